@@ -1,0 +1,93 @@
+vco_buffer block testbench
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../cells/vco_buffer.spice
+.param supply=1.8
+.temp 27
+
+* SUPPLIES
+* The divider load has its own supply so that vdd carries the buffer current alone
+vdd vdd 0 {supply}
+vload vddload 0 {supply}
+
+* TANK DRIVE
+* 0.5 V peak per side around 0.85 V, the frequency is set in the control block
+vlp lpsrc 0 dc 0.85 ac 1 sin(0.85 0.5 2.9e9)
+vln lnsrc 0 dc 0.85 sin(0.85 -0.5 2.9e9)
+rlp lpsrc lp 50
+rln lnsrc ln 50
+
+xdut lp ln outp outn vdd 0 vco_buffer
+
+* DIVIDER LOAD
+xloadnp dividerp outp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16
+xloadpp dividerp outp vddload vddload sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=5.16 ps=5.16
+cwirep outp 0 10f
+xloadnn dividern outn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16
+xloadpn dividern outn vddload vddload sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=5.16 ps=5.16
+cwiren outn 0 10f
+
+.control
+set num_threads=1
+
+* BIAS AND INPUT CAPACITANCE
+op
+let supplynow = v(vdd)
+let bias = v(xdut.inp)
+let quiescent = -i(vdd)*1e6
+echo "self-bias $&bias V  quiescent $&quiescent uA"
+ac lin 1 2.4e9 2.4e9
+let cin = imag(-i(vlp)/v(lp))/(2*pi*2.4e9)*1e15
+echo "small-signal input capacitance $&cin fF"
+destroy all
+
+* SWITCHING
+* Every one of ten settled cycles must reach below 10% and above 90% of vdd
+foreach freq 1.9e9 2.9e9
+  alter @vlp[sin] = [ 0.85 0.5 $freq ]
+  alter @vln[sin] = [ 0.85 -0.5 $freq ]
+  let period = 1/$freq
+  let tstep = period/100
+  let tstop = 30*period
+  tran $&tstep $&tstop 0 $&tstep
+  linearize
+  let period = 1/$freq
+  let omega = 2*pi*$freq
+  let supplynow = v(vdd)[0]
+  let tstart = 20*period
+  let tend = 30*period
+  let lowp = -1
+  let highp = 10
+  let lown = -1
+  let highn = 10
+  let cycle = 0
+  while cycle < 10
+    let ta = tstart + cycle*period
+    let tb = ta + period
+    meas tran minp min v(outp) from=$&ta to=$&tb
+    meas tran maxp max v(outp) from=$&ta to=$&tb
+    meas tran minn min v(outn) from=$&ta to=$&tb
+    meas tran maxn max v(outn) from=$&ta to=$&tb
+    let lowp = minp > lowp ? minp : lowp
+    let highp = maxp < highp ? maxp : highp
+    let lown = minn > lown ? minn : lown
+    let highn = maxn < highn ? maxn : highn
+    let cycle = cycle + 1
+  end
+  let low10 = 0.1*supplynow
+  let high90 = 0.9*supplynow
+  let pass = lowp < low10 & lown < low10 & highp > high90 & highn > high90
+  meas tran current avg i(vdd) from=$&tstart to=$&tend
+  let power = -current*supplynow*1e3
+  meas tran rise trig v(outp) val=$&low10 rise=1 td=$&tstart targ v(outp) val=$&high90 rise=1 td=$&tstart
+  meas tran fall trig v(outp) val=$&high90 fall=1 td=$&tstart targ v(outp) val=$&low10 fall=1 td=$&tstart
+  let riseps = rise*1e12
+  let fallps = fall*1e12
+  let quadrature = -i(vlp)*cos(omega*time)
+  meas tran charge integ quadrature from=$&tstart to=$&tend
+  let cinlarge = 2*charge/(10*period)/(0.5*omega)*1e15
+  echo "f $freq  outp $&lowp to $&highp V  outn $&lown to $&highn V  pass $&pass"
+  echo "f $freq  power $&power mW  rise $&riseps ps  fall $&fallps ps  large-signal input capacitance $&cinlarge fF"
+  destroy all
+end
+.endc
+.end

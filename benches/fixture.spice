@@ -1,0 +1,37 @@
+* Bench around saklo_vco: supply, reference, tuning, code, enable, coil and divider load
+* Parameters: bit3 bit2 bit1 bit0 (0 or 1), vtune, en_low (level before t_en), t_en
+
+.subckt divider_load in vdd vss
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cwire in vss 10f
+.ends divider_load
+
+* SUPPLY AND REFERENCE
+* The divider load has its own supply, so vsupply carries the IP's power alone.
+vsupply vdd 0 {vdd}
+vload vdd_load 0 {vdd}
+iref_bench iref 0 50u
+rref_bench iref 0 1meg
+
+* TUNING AND CODE
+vtune_bench vtune_source 0 {vtune}
+rtune_bench vtune_source vtune 1k
+vb3_bench b3_source 0 {vdd*bit3}
+vb2_bench b2_source 0 {vdd*bit2}
+vb1_bench b1_source 0 {vdd*bit1}
+vb0_bench b0_source 0 {vdd*bit0}
+rb3_bench b3_source b3 1k
+rb2_bench b2_source b2 1k
+rb1_bench b1_source b1 1k
+rb0_bench b0_source b0 1k
+
+* ENABLE
+ven_bench en_source 0 pulse({en_low} {vdd} {t_en} 100p 100p 1 2)
+ren_bench en_source en 100
+
+* DEVICE UNDER TEST
+xdut vdd 0 iref en vtune b3 b2 b1 b0 lp ln outp outn saklo_vco
+xcoil lp ln 0 coil
+xloadp outp vdd_load 0 divider_load
+xloadn outn vdd_load 0 divider_load

@@ -1,0 +1,29 @@
+SAKLO start-up from enable, code 0 at 0.2 V and code 15 at 1.6 V
+.include cells/saklo_vco.spice
+.include benches/coil.spice
+.param bit3=0 bit2=0 bit1=0 bit0=0 vtune=0.2 en_low=0 t_en=5n
+.include benches/fixture.spice
+
+* TANK NOISE
+* Seeded white current across the tank at the thermal density 4kT/Rp of a 400 ohm tank, sampled every 10 ps.
+.param rp_tank=400 noise_step=10p
+.param noise_sigma={sqrt(4*1.380649e-23*300/rp_tank/(2*noise_step))}
+inoise lp ln dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save v(lp) v(ln) v(en)
+tran 4p 125n
+wrdata startup_code0.txt v(lp) v(ln) v(en)
+alterparam bit3=1
+alterparam bit2=1
+alterparam bit1=1
+alterparam bit0=1
+alterparam vtune=1.6
+reset
+tran 4p 125n
+wrdata startup_code15.txt v(lp) v(ln) v(en)
+.endc
+.end

@@ -1,0 +1,29 @@
+.subckt vco_buffer lp ln outp outn vdd vss
+
+* POSITIVE SIDE
+* The coupling capacitor is only about twice the first-stage gate capacitance, so the tank sees
+* under 10 fF and the gate still gets 0.75 of the tank swing.
+xcp lp inp sky130_fd_pr__cap_mim_m3_1 w=4 l=4                ; 34 fF
+xrfp inp midp vss sky130_fd_pr__res_high_po w=0.35 l=60      ; 57k self-bias, 1 fF at each end
+xn1p midp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2
++ ad=0.58 as=0.58 pd=3.74 ps=3.74                          ; lvt for gain at ss_cold
+xp1p midp inp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2
++ ad=1.16 as=1.16 pd=5.74 ps=5.74
+xn2p outp midp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
++ ad=1.16 as=1.16 pd=5.74 ps=5.74                          ; 2x the divider input
+xp2p outp midp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
++ ad=2.32 as=2.32 pd=9.74 ps=9.74
+
+* NEGATIVE SIDE
+xcn ln inn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xrfn inn midn vss sky130_fd_pr__res_high_po w=0.35 l=60
+xn1n midn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2
++ ad=0.58 as=0.58 pd=3.74 ps=3.74
+xp1n midn inn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2
++ ad=1.16 as=1.16 pd=5.74 ps=5.74
+xn2n outn midn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
++ ad=1.16 as=1.16 pd=5.74 ps=5.74
+xp2n outn midn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
++ ad=2.32 as=2.32 pd=9.74 ps=9.74
+
+.ends vco_buffer

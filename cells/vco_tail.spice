@@ -1,0 +1,63 @@
+.subckt vco_tail iref en tail pgate vdd vss
+
+* REFERENCE
+* 32/0.5 in four 8 um fingers is the mirror unit, about 0.11 V overdrive at 50 uA at every corner
+xref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4
++ ad=9.28 as=9.28 pd=18.9 ps=18.9
+
+* NOISE FILTER
+* 259 kohm against 10.4 pF of MIM plus about 5 pF of tail gate puts the corner near
+* 40 kHz. The cap returns to vdd, so supply steps move gate and source of the tail together.
+xrfilt1 iref filter1 vss sky130_fd_pr__res_high_po w=0.35 l=86
+xrfilt2 filter1 filter2 vss sky130_fd_pr__res_high_po w=0.35 l=86
+xrfilt3 filter2 pgate vss sky130_fd_pr__res_high_po w=0.35 l=86
+xcfilt1 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+xcfilt2 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+xcfilt3 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+xcfilt4 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+
+* TAIL
+* 53 units of the reference, ten lines of five and one of three, for 2.5 mA at tt where
+* the tail sees much less drain voltage than the reference. The low overdrive keeps
+* 1.85 mA in triode at ss_cold, where the lvt core leaves about 0.1 V for header, tail
+* and footer. The kit model bins stop near 1000 um of total width, hence the split.
+xtail1 mirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=20
++ ad=46.4 as=46.4 pd=28.18 ps=28.18
+xtail2 mirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=20
++ ad=46.4 as=46.4 pd=28.18 ps=28.18
+xtail3 mirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=20
++ ad=46.4 as=46.4 pd=28.18 ps=28.18
+xtail4 mirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=20
++ ad=46.4 as=46.4 pd=28.18 ps=28.18
+xtail5 mirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=20
++ ad=46.4 as=46.4 pd=28.18 ps=28.18
+xtail6 mirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=20
++ ad=46.4 as=46.4 pd=28.18 ps=28.18
+xtail7 mirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=20
++ ad=46.4 as=46.4 pd=28.18 ps=28.18
+xtail8 mirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=20
++ ad=46.4 as=46.4 pd=28.18 ps=28.18
+xtail9 mirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=20
++ ad=46.4 as=46.4 pd=28.18 ps=28.18
+xtail10 mirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=20
++ ad=46.4 as=46.4 pd=28.18 ps=28.18
+xtail11 mirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12
++ ad=27.84 as=27.84 pd=23.54 ps=23.54
+
+* HEADER
+* L 0.2 because shorter headers leak 0.1 to 11 nA/um at ff_hot, and that current lifts
+* the held tank common mode through the 1 Mohm ties. 1200 um drops about 10 mV at ss_cold.
+* Turning the header on pulls the tail drains down, and their Cgd kicks pgate 20 to 30 mV
+* low, so the current starts up to 30% high and settles with the filter time constant.
+xheader1 tail header_gate mirror vdd sky130_fd_pr__pfet_01v8 w=600 l=0.2 nf=60
++ ad=174 as=174 pd=55.38 ps=55.38
+xheader2 tail header_gate mirror vdd sky130_fd_pr__pfet_01v8 w=600 l=0.2 nf=60
++ ad=174 as=174 pd=55.38 ps=55.38
+
+* ENABLE INVERTER
+xinvp header_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
++ ad=2.32 as=2.32 pd=9.74 ps=9.74
+xinvn header_gate en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=9.16 ps=9.16
+
+.ends vco_tail

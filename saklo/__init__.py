@@ -1,0 +1,1 @@
+"""Measurement and run code of the SAKLO VCO."""

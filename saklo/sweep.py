@@ -1,0 +1,244 @@
+"""The sweep bench: 16 band codes at both tuning ends, each a short transient from a kick.
+
+Run by signoff as a command bench. It writes one deck per run around $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, runs them in a pool of one-thread ngspice processes (one folder each) and
+prints the figures as 'name = value'.
+"""
+
+import csv
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from saklo import measure
+from saklo.netlist import read_subcircuits, transistors
+from saklo.waveform import read_wrdata
+
+CODES = range(16)
+TUNING = (0.2, 1.6)
+STOP_NS = 15.0
+SAVE_FROM_NS = 9.0
+STEP_PS = 4.0
+CYCLES = 10
+
+# Varactor gates recover through their bias resistors in tens of us, so each run is repeated with
+# corrected initial gate voltages until the gates' mean equals their bias over the last cycles.
+COUPLED = (("xdut.xvar.gp", "xdut.xvar.vbias"), ("xdut.xvar.gn", "xdut.xvar.vbias"))
+BIAS_TOLERANCE = 2e-3
+MAX_PASSES = 4
+
+DECK = """\
+* SAKLO sweep, code {code}, vtune {vtune} V, pass {npass}
+.include {header}
+.include {netlist}
+.include {root}/cells/saklo_vco.spice
+.include {root}/benches/coil.spice
+.param bit3={bit3} bit2={bit2} bit1={bit1} bit0={bit0} vtune={vtune} en_low={{vdd}} t_en=0
+.include {root}/benches/fixture.spice
+
+* KICK
+ikick lp ln pulse(0 0.5m 0.1n 50p 50p 0.2n 1)
+{ics}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save {saves}
+tran {step}p {stop}n {save_from}n
+wrdata wave.txt {waves}
+wrdata devices.txt {device_nets}
+rusage all
+.endc
+.end
+"""
+
+
+# The kit's model cards need HSPICE compatibility (agauss and friends).
+SPICEINIT = """\
+set num_threads=1
+set ngbehavior=hsa
+set ng_nomodcheck
+set norefvalue
+"""
+
+
+@dataclass
+class Run:
+    code: int
+    vtune: float
+    folder: Path
+    passes: int = 0
+    ics: dict = field(default_factory=dict)
+    oscillating: bool = False
+    frequency: float = float("nan")
+    swing: float = float("nan")
+    device_v: float = float("nan")
+    device: str = ""
+    bias_error: float = float("nan")
+    bias_history: list = field(default_factory=list)
+    points: int = 0
+    seconds: float = 0.0
+    note: str = ""
+
+
+class SimulationError(Exception):
+    """ngspice failed on a run."""
+
+
+def bits(code):
+    return {f"bit{k}": code >> k & 1 for k in range(4)}
+
+
+def device_list(header_netlist, root):
+    subcircuits = read_subcircuits([header_netlist, root / "cells" / "saklo_vco.spice"])
+    ports = ["vdd", "0", "iref", "en", "vtune", "b3", "b2", "b1", "b0", "lp", "ln", "outp", "outn"]
+    return list(transistors(subcircuits, "saklo_vco", "xdut", ports))
+
+
+def write_deck(run, env, devices):
+    nets = sorted({net for _, _, pins in devices for net in pins if net != "0"})
+    waves = ["v(lp)", "v(ln)", "v(outp)", "v(outn)"] + [f"v({node})" for pair in COUPLED for node in pair]
+    waves = list(dict.fromkeys(waves))
+    ics = "\n".join(f".ic v({node})={value:.6f}" for node, value in run.ics.items())
+    deck = DECK.format(
+        code=run.code, vtune=run.vtune, npass=run.passes, header=env["header"], netlist=env["netlist"],
+        root=env["root"], ics=ics, step=STEP_PS, stop=STOP_NS, save_from=SAVE_FROM_NS,
+        saves=" ".join(dict.fromkeys(waves + [f"v({net})" for net in nets])),
+        waves=" ".join(waves), device_nets=" ".join(f"v({net})" for net in nets),
+        **bits(run.code))
+    (run.folder / "run.sp").write_text(deck)
+    (run.folder / ".spiceinit").write_text(SPICEINIT)
+    return nets
+
+
+def simulate(run):
+    log = run.folder / "run.log"
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run.folder, stdout=out,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
+    if status != 0 or errors or "Transient timepoints" not in text:
+        raise SimulationError(f"{run.folder}: ngspice failed ({errors[0].strip() if errors else 'exit ' + str(status)})")
+    points = re.search(r"Accepted timepoints\s*=\s*(\d+)", text)
+    seconds = re.search(r"Transient analysis time\s*=\s*([\d.eE+-]+)", text)
+    run.points += int(points.group(1)) if points else 0
+    run.seconds += float(seconds.group(1)) if seconds else 0.0
+
+
+def evaluate(run, env, nets, devices):
+    wave = read_wrdata(run.folder / "wave.txt", ["v(lp)", "v(ln)", "v(outp)", "v(outn)"])
+    time = wave["time"]
+    differential = wave["v(lp)"] - wave["v(ln)"]
+    try:
+        edges = measure.cycle_edges(time, differential, CYCLES)
+    except measure.MeasurementError as error:
+        run.oscillating, run.note = False, str(error)
+        return
+    window = (time >= edges[0]) & (time <= edges[-1])
+    swings = measure.cycle_swings(time, differential, CYCLES)
+    run.frequency = measure.frequency(time, differential, CYCLES)
+    run.swing = swings.mean()
+    steady = measure.is_steady(swings)
+    rails = all(measure.rail_to_rail(time, wave[name], edges, env["vdd"]) for name in ("v(outp)", "v(outn)"))
+    run.oscillating = steady and rails and run.swing > 0.1
+    run.note = "" if run.oscillating else ("swing not steady" if not steady else "buffer not rail to rail")
+
+    errors = {}
+    for gate, bias in COUPLED:
+        errors[gate] = wave[f"v({gate})"][window].mean() - wave[f"v({bias})"][window].mean()
+    run.bias_error = max(abs(value) for value in errors.values())
+    run.bias_history.append(run.bias_error)
+    if run.bias_error > BIAS_TOLERANCE:
+        for gate, bias in COUPLED:
+            start = run.ics.get(gate, wave[f"v({bias})"][window].mean())
+            run.ics[gate] = start - errors[gate]
+
+    levels = read_wrdata(run.folder / "devices.txt")
+    stamp = levels["time"]
+    inside = (stamp >= edges[0]) & (stamp <= edges[-1])
+    worst, where = 0.0, ""
+    for name, model, pins in devices:
+        traces = [levels[f"v({pin})"][inside] if pin != "0" else np.zeros(inside.sum()) for pin in pins]
+        for i in range(4):
+            for j in range(i + 1, 4):
+                peak = np.max(np.abs(traces[i] - traces[j]))
+                if peak > worst:
+                    worst, where = peak, name
+    run.device_v, run.device = worst, where
+
+
+def execute(run, env, devices):
+    run.folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        run.passes += 1
+        nets = write_deck(run, env, devices)
+        simulate(run)
+        evaluate(run, env, nets, devices)
+        if not run.oscillating or run.bias_error <= BIAS_TOLERANCE or run.passes >= MAX_PASSES:
+            return run
+
+
+def figures(runs):
+    """The sweep's figures from all its runs; a figure that cannot be taken is left out."""
+    results = {"runs_oscillating": sum(run.oscillating for run in runs)}
+    good = [run for run in runs if run.oscillating]
+    if good:
+        results["f_low_ghz"] = min(run.frequency for run in good) / 1e9
+        results["f_high_ghz"] = max(run.frequency for run in good) / 1e9
+        results["swing_min_vpp"] = min(run.swing for run in good)
+        results["device_v_max"] = max(run.device_v for run in good)
+    if len(good) == len(runs):
+        table = {(run.code, run.vtune): run.frequency for run in runs}
+        f_top = [table[(code, TUNING[0])] for code in CODES]
+        f_bottom = [table[(code, TUNING[1])] for code in CODES]
+        try:
+            results["overlap_min_pct"] = float(np.min(measure.band_overlaps(f_top, f_bottom)))
+            results["step_error_max_pct"] = float(np.max(np.abs(measure.step_errors(f_top, f_bottom))))
+        except measure.MeasurementError as error:
+            print(f"# band coverage not measured: {error}", file=sys.stderr)
+    return results
+
+
+def main():
+    root = Path.cwd()
+    env = {
+        "root": root,
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+    }
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    jobs = int(os.environ.get("SAKLO_JOBS", os.cpu_count() or 1))
+    devices = device_list(env["netlist"], root)
+    runs = [Run(code, vtune, folder / f"run_c{code:02d}_v{vtune:.1f}") for code in CODES for vtune in TUNING]
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        done = list(pool.map(lambda run: execute(run, env, devices), runs))
+
+    with open(folder / "sweep_table.csv", "w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(["code", "vtune_v", "oscillating", "f_ghz", "swing_vpp", "device_v_max", "device",
+                         "bias_error_mv_by_pass", "passes", "points", "cpu_s", "note"])
+        for run in done:
+            writer.writerow([run.code, run.vtune, int(run.oscillating), f"{run.frequency / 1e9:.5f}",
+                             f"{run.swing:.4f}", f"{run.device_v:.4f}", run.device,
+                             "/".join(f"{value * 1e3:.2f}" for value in run.bias_history), run.passes, run.points, f"{run.seconds:.2f}", run.note])
+
+    for name, value in figures(done).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"sweep failed: {error}", file=sys.stderr)
+        sys.exit(1)

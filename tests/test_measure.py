@@ -1,0 +1,162 @@
+import numpy as np
+import pytest
+
+from saklo import measure
+
+STEP = 2e-12
+
+
+def sine(frequency, amplitude, stop=10e-9, phase=0.3):
+    time = np.arange(0, stop, STEP)
+    return time, amplitude * np.sin(2 * np.pi * frequency * time + phase)
+
+
+def test_frequency_of_a_known_sine():
+    time, wave = sine(2.4e9, 0.6)
+    assert measure.frequency(time, wave) == pytest.approx(2.4e9, rel=1e-4)
+
+
+def test_swing_is_peak_to_peak():
+    time, wave = sine(2.0e9, 0.6)
+    swings = measure.cycle_swings(time, wave)
+    assert swings == pytest.approx(np.full(10, 1.2), rel=2e-3)
+    assert measure.is_steady(swings)
+
+
+def test_growing_swing_is_not_steady():
+    time, wave = sine(2.0e9, 1.0)
+    wave = wave * (0.5 + time / time[-1])
+    assert not measure.is_steady(measure.cycle_swings(time, wave))
+
+
+def test_too_few_cycles_is_refused():
+    time, wave = sine(2.0e9, 1.0, stop=2e-9)
+    with pytest.raises(measure.MeasurementError, match="whole cycles"):
+        measure.frequency(time, wave)
+
+
+def test_falling_crossings_are_not_rising():
+    time, wave = sine(1e9, 1.0, stop=3e-9, phase=np.pi / 2)
+    rising = measure.crossings(time, wave, 0.0, rising=True)
+    falling = measure.crossings(time, wave, 0.0, rising=False)
+    assert rising[0] == pytest.approx(0.75e-9, abs=1e-13)
+    assert falling[0] == pytest.approx(0.25e-9, abs=1e-13)
+
+
+def test_rail_to_rail_output():
+    vdd = 1.8
+    time, wave = sine(2e9, 1.0)
+    edges = measure.cycle_edges(time, wave, 10)
+    full = vdd / 2 + 0.95 * vdd / 2 * np.sign(wave)
+    short = vdd / 2 + 0.7 * vdd / 2 * np.sign(wave)
+    assert measure.rail_to_rail(time, full, edges, vdd)
+    assert not measure.rail_to_rail(time, short, edges, vdd)
+
+
+def test_rail_to_rail_catches_one_missed_cycle():
+    vdd = 1.8
+    time, wave = sine(2e9, 1.0)
+    edges = measure.cycle_edges(time, wave, 10)
+    output = vdd / 2 + 0.95 * vdd / 2 * np.sign(wave)
+    stuck = (time > edges[4]) & (time < edges[5])
+    output[stuck] = 0.95 * vdd
+    assert not measure.rail_to_rail(time, output, edges, vdd)
+
+
+# BAND COVERAGE
+
+def test_overlap_of_two_bands():
+    # band 0: 2.80 to 2.90 GHz, band 1: 2.75 to 2.85 GHz; centres 2.85 and 2.80, overlap 0.05
+    overlap = measure.band_overlaps([2.90, 2.85], [2.80, 2.75])
+    assert overlap == pytest.approx([100.0])
+
+
+def test_overlap_picks_the_smallest_in_either_order():
+    top = [3.00, 2.92, 2.80]
+    bottom = [2.88, 2.80, 2.70]
+    overlaps = measure.band_overlaps(top, bottom)
+    assert overlaps == pytest.approx([50.0, 0.0], abs=1e-9)
+    # the same bands listed with the narrow pair first
+    top = [3.00, 2.88, 2.80]
+    bottom = [2.88, 2.78, 2.72]
+    overlaps = measure.band_overlaps(top, bottom)
+    assert overlaps == pytest.approx([0.0, 100 * 0.02 / 0.07], abs=1e-9)
+
+
+def test_gap_between_bands_is_negative():
+    # centres 2.85 and 2.65 GHz, a gap of 0.10 GHz
+    overlaps = measure.band_overlaps([2.90, 2.70], [2.80, 2.60])
+    assert overlaps == pytest.approx([-50.0])
+
+
+def test_band_with_wrong_tuning_sign_is_refused():
+    with pytest.raises(measure.MeasurementError, match="tuning"):
+        measure.band_overlaps([2.80, 2.70], [2.90, 2.60])
+
+
+def bands_from_capacitance(capacitance, tuning=0.05):
+    """Band edges of a tank whose centre frequency is 1/sqrt(C), tuned +-5% in C."""
+    capacitance = np.asarray(capacitance, float)
+    return 1 / np.sqrt(capacitance * (1 - tuning)), 1 / np.sqrt(capacitance * (1 + tuning))
+
+
+def test_equal_capacitance_steps_have_no_error():
+    f_top, f_bottom = bands_from_capacitance([1.0, 1.1, 1.2, 1.3])
+    centres = (f_top + f_bottom) / 2
+    # equal steps in C, and yet unequal steps in frequency
+    assert np.ptp(np.diff(centres)) > 0.01
+    assert measure.step_errors(f_top, f_bottom) == pytest.approx([0, 0, 0], abs=0.2)
+
+
+def test_step_errors_in_either_order():
+    # steps of 0.15 and 0.05 in C against a mean of 0.10
+    f_top, f_bottom = bands_from_capacitance([1.0, 1.15, 1.2])
+    assert measure.step_errors(f_top, f_bottom) == pytest.approx([50.0, -50.0], abs=0.5)
+    f_top, f_bottom = bands_from_capacitance([1.0, 1.05, 1.2])
+    assert measure.step_errors(f_top, f_bottom) == pytest.approx([-50.0, 50.0], abs=0.5)
+
+
+# START-UP
+
+def startup_wave(t_enable=5e-9, rise=4e-9, stop=120e-9, frequency=2.4e9, final=1.0, drift=0.0, chirp=0.0):
+    time = np.arange(0, stop, STEP)
+    envelope = final * np.clip((time - t_enable) / rise, 0.0, 1.0) * (1 + drift * time / stop)
+    phase = 2 * np.pi * frequency * (time + chirp * np.exp(-time / 20e-9) * 20e-9)
+    return time, envelope * np.sin(phase)
+
+
+def test_startup_time_of_a_ramp():
+    # linear rise over 4 ns: 90% is reached 3.6 ns after enable
+    time, wave = startup_wave()
+    assert measure.startup_time(time, wave, 5e-9) == pytest.approx(3.6e-9, abs=0.25e-9)
+
+
+def test_startup_time_counts_from_enable():
+    time, wave = startup_wave(t_enable=10e-9)
+    assert measure.startup_time(time, wave, 10e-9) == pytest.approx(3.6e-9, abs=0.25e-9)
+    assert measure.startup_time(time, wave, 5e-9) == pytest.approx(8.6e-9, abs=0.25e-9)
+
+
+def test_startup_takes_the_last_entry():
+    time, wave = startup_wave()
+    dip = (time > 20e-9) & (time < 22e-9)
+    wave[dip] *= 0.5
+    assert measure.startup_time(time, wave, 5e-9) == pytest.approx(17e-9, abs=0.5e-9)
+
+
+def test_startup_refuses_a_rising_envelope():
+    time, wave = startup_wave(drift=0.2)
+    with pytest.raises(measure.MeasurementError, match="not settled"):
+        measure.startup_time(time, wave, 5e-9)
+
+
+def test_startup_refuses_a_moving_frequency():
+    time, wave = startup_wave(chirp=0.2)
+    with pytest.raises(measure.MeasurementError, match="frequency"):
+        measure.startup_time(time, wave, 5e-9)
+
+
+def test_startup_refuses_no_oscillation():
+    time = np.arange(0, 120e-9, STEP)
+    with pytest.raises(measure.MeasurementError):
+        measure.startup_time(time, np.zeros_like(time), 5e-9)
