@@ -67,15 +67,26 @@ foreach freq 1.9e9 2.9e9
     meas tran maxp max v(outp) from=$&ta to=$&tb
     meas tran minn min v(outn) from=$&ta to=$&tb
     meas tran maxn max v(outn) from=$&ta to=$&tb
-    let lowp = minp > lowp ? minp : lowp
-    let highp = maxp < highp ? maxp : highp
-    let lown = minn > lown ? minn : lown
-    let highn = maxn < highn ? maxn : highn
+    if minp > lowp
+      let lowp = minp
+    end
+    if maxp < highp
+      let highp = maxp
+    end
+    if minn > lown
+      let lown = minn
+    end
+    if maxn < highn
+      let highn = maxn
+    end
     let cycle = cycle + 1
   end
   let low10 = 0.1*supplynow
   let high90 = 0.9*supplynow
-  let pass = lowp < low10 & lown < low10 & highp > high90 & highn > high90
+  let pass = 0
+  if lowp < low10 & lown < low10 & highp > high90 & highn > high90
+    let pass = 1
+  end
   meas tran current avg i(vdd) from=$&tstart to=$&tend
   let power = -current*supplynow*1e3
   meas tran rise trig v(outp) val=$&low10 rise=1 td=$&tstart targ v(outp) val=$&high90 rise=1 td=$&tstart
