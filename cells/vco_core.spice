@@ -1,4 +1,3 @@
-* Complementary cross-coupled negative-resistance core
 .subckt vco_core lp ln tail foot vss
 
 * PMOS pair, n-well at the tail node
