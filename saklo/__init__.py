@@ -1,1 +1,0 @@
-"""Measurement and run code of the SAKLO VCO."""

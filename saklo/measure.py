@@ -1,5 +1,3 @@
-"""Oscillator figures from sampled waveforms: frequency, swing, band coverage and start-up."""
-
 import numpy as np
 
 

@@ -1,5 +1,3 @@
-"""Flattening the project's SPICE to find every transistor's terminal nets."""
-
 from pathlib import Path
 
 

@@ -1,5 +1,3 @@
-"""Start-up figures from the start-up bench's waveforms in $SIGNOFF_DIR."""
-
 import os
 import sys
 from pathlib import Path

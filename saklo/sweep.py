@@ -1,10 +1,3 @@
-"""The sweep bench: 16 band codes at both tuning ends, each a short transient from a kick.
-
-Run by signoff as a command bench. It writes one deck per run around $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, runs them in a pool of one-thread ngspice processes (one folder each) and
-prints the figures as 'name = value'.
-"""
-
 import csv
 import os
 import re

@@ -1,5 +1,3 @@
-"""Print the sweep's table of frequency and swing per code."""
-
 import csv
 import sys
 

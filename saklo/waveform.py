@@ -1,5 +1,3 @@
-"""Reading the wrdata files that the benches write."""
-
 from pathlib import Path
 
 import numpy as np

@@ -5,11 +5,11 @@ VCO tail, footer and common-mode hold around the core, DC and filter corner
 .param supply=1.8
 .temp 27
 
-.include /work/main/cells/vco_tail.spice
-.include /work/main/cells/vco_footer.spice
-.include /work/main/cells/vco_cmhold.spice
-.include /work/main/cells/vco_core.spice
-.include /work/main/benches/coil.spice
+.include ../../cells/vco_tail.spice
+.include ../../cells/vco_footer.spice
+.include ../../cells/vco_cmhold.spice
+.include ../../cells/vco_core.spice
+.include ../../benches/coil.spice
 
 * SUPPLY AND CONTROLS
 vsupply supply 0 {supply}

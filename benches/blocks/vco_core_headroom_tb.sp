@@ -8,11 +8,11 @@ VCO core stack headroom at ss_cold, lvt and standard-threshold pairs
 .param supply=1.62
 .temp -40
 
-.include /work/main/cells/vco_tail.spice
-.include /work/main/cells/vco_footer.spice
-.include /work/main/cells/vco_cmhold.spice
-.include /work/main/cells/vco_core.spice
-.include /work/main/benches/coil.spice
+.include ../../cells/vco_tail.spice
+.include ../../cells/vco_footer.spice
+.include ../../cells/vco_cmhold.spice
+.include ../../cells/vco_core.spice
+.include ../../benches/coil.spice
 
 * STANDARD-THRESHOLD CORE
 * same sizes as vco_core with nfet_01v8 and pfet_01v8

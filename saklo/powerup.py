@@ -1,0 +1,149 @@
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from saklo.startup import startup
+from saklo.sweep import SPICEINIT, SimulationError, bits
+from saklo.waveform import read_wrdata
+
+T_RAMP_US = 1.0
+WAIT_US = float(os.environ.get("SAKLO_WAIT_US", "50"))
+LEAD_NS = 5.0
+RUNS = ((0, 0.2), (15, 1.6))
+
+SETTLE = """\
+* SAKLO power-up, code {code}, vtune {vtune} V, en low until {t_en} us
+.include {header}
+.include {netlist}
+.include {root}/cells/saklo_vco.spice
+.include {root}/benches/coil.spice
+.include {root}/benches/divider_load.spice
+.param bit3={bit3} bit2={bit2} bit1={bit1} bit0={bit0} vtune={vtune}
+
+* RAMPED SOURCES
+vsupply vdd 0 pwl(0 0 {t_ramp}u {{vdd}})
+vload vdd_load 0 pwl(0 0 {t_ramp}u {{vdd}})
+iref_bench iref 0 pwl(0 0 {t_ramp}u 50u)
+rref_bench iref 0 1meg
+vtune_bench vtune_source 0 pwl(0 0 {t_ramp}u {{vtune}})
+rtune_bench vtune_source vtune 1k
+vb3_bench b3_source 0 pwl(0 0 {t_ramp}u {{vdd*bit3}})
+vb2_bench b2_source 0 pwl(0 0 {t_ramp}u {{vdd*bit2}})
+vb1_bench b1_source 0 pwl(0 0 {t_ramp}u {{vdd*bit1}})
+vb0_bench b0_source 0 pwl(0 0 {t_ramp}u {{vdd*bit0}})
+rb3_bench b3_source b3 1k
+rb2_bench b2_source b2 1k
+rb1_bench b1_source b1 1k
+rb0_bench b0_source b0 1k
+ven_bench en_source 0 0
+ren_bench en_source en 100
+
+* DEVICE UNDER TEST
+xdut vdd 0 iref en vtune b3 b2 b1 b0 lp ln outp outn saklo_vco
+xcoil lp ln 0 coil
+xloadp outp vdd_load 0 divider_load
+xloadn outn vdd_load 0 divider_load
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+tran 1n {t_stop}u {t_save}u
+wrdata state.txt all
+rusage all
+.endc
+.end
+"""
+
+START = """\
+* SAKLO start-up from the power-up state, code {code}, vtune {vtune} V
+.include {header}
+.include {netlist}
+.include {root}/cells/saklo_vco.spice
+.include {root}/benches/coil.spice
+.param bit3={bit3} bit2={bit2} bit1={bit1} bit0={bit0} vtune={vtune} en_low=0 t_en={lead}n
+.include {root}/benches/fixture.spice
+
+* TANK NOISE
+.param rp_tank=400 noise_step=10p
+.param noise_sigma={{sqrt(4*1.380649e-23*300/rp_tank/(2*noise_step))}}
+inoise lp ln dc 0 trrandom(2 {{noise_step}} 0 {{noise_sigma}} 0)
+
+* POWER-UP STATE
+{ics}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save v(lp) v(ln) v(en)
+tran 4p 125n uic
+wrdata startup_code{code}.txt v(lp) v(ln) v(en)
+rusage all
+.endc
+.end
+"""
+
+
+def ngspice(folder, deck):
+    log = folder / f"{deck}.log"
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL).returncode
+    text = log.read_text(errors="replace")
+    if status != 0 or "Transient timepoints" not in text:
+        raise SimulationError(f"{log}: ngspice failed (exit {status})")
+
+
+def final_state(path):
+    """Node voltages at the last saved point of the settle run; branch currents are left out."""
+    wave = read_wrdata(path)
+    return {name: values[-1] for name, values in wave.items() if name != "time" and "#" not in name}
+
+
+def power_up(code, vtune, env):
+    folder = env["folder"] / f"run_c{code:02d}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    common = dict(code=code, vtune=vtune, header=env["header"], netlist=env["netlist"], root=env["root"],
+                  **bits(code))
+
+    # The settle run takes 1 ns steps, which serve only while the core is off, so it stops
+    # 5 ns short of en and its last point starts the start-up run.
+    t_stop = T_RAMP_US + WAIT_US - LEAD_NS / 1e3
+    (folder / "settle.sp").write_text(SETTLE.format(
+        t_ramp=T_RAMP_US, t_en=T_RAMP_US + WAIT_US, t_stop=f"{t_stop:.4f}", t_save=f"{t_stop - 0.01:.4f}",
+        **common))
+    ngspice(folder, "settle.sp")
+
+    state = final_state(folder / "state.txt")
+    ics = "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(state.items()))
+    (folder / "start.sp").write_text(START.format(lead=LEAD_NS, ics=ics, **common))
+    ngspice(folder, "start.sp")
+    return startup(folder / f"startup_code{code}.txt", env["vdd"])
+
+
+def main():
+    env = {
+        "root": Path.cwd(),
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+    }
+    with ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
+        futures = {code: pool.submit(power_up, code, vtune, env) for code, vtune in RUNS}
+    failed = False
+    for code, future in futures.items():
+        try:
+            print(f"t90_code{code}_ns = {future.result() * 1e9:.4g}")
+        except Exception as error:
+            print(f"start-up of code {code} after power-up not measured: {error}", file=sys.stderr)
+            failed = True
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
