@@ -11,7 +11,7 @@ xp1p midp inp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2
 + ad=1.16 as=1.16 pd=5.74 ps=5.74
 xn2p outp midp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
 + ad=1.16 as=1.16 pd=5.74 ps=5.74                          ; 2x the divider input
-xp2p outp midp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
+xp2p outp midp vout vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
 + ad=2.32 as=2.32 pd=9.74 ps=9.74
 
 * NEGATIVE SIDE
@@ -23,7 +23,14 @@ xp1n midn inn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2
 + ad=1.16 as=1.16 pd=5.74 ps=5.74
 xn2n outn midn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
 + ad=1.16 as=1.16 pd=5.74 ps=5.74
-xp2n outn midn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
+xp2n outn midn vout vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
 + ad=2.32 as=2.32 pd=9.74 ps=9.74
+
+* OUTPUT RAIL
+* Each output edge starts with a Miller bump of about 50 mV beyond the rail it leaves, which
+* breaks the 1.98 V device limit at ff_hot when that rail is vdd. The output stages run from a
+* local rail that sits about 0.1 V below vdd at ff_hot and still clears 90% of vdd at ss_cold.
+xrout vdd vout vss sky130_fd_pr__res_high_po w=2.85 l=1.5   ; 314 ohm
+xcout vout vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20         ; 0.8 pF holds the ripple near 40 mV
 
 .ends vco_buffer

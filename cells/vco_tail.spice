@@ -55,9 +55,13 @@ xheader2 tail header_gate mirror vdd sky130_fd_pr__pfet_01v8 w=600 l=0.2 nf=60
 + ad=174 as=174 pd=55.38 ps=55.38
 
 * ENABLE INVERTER
+* The running core ripples the tail by about 80 mVpp, and the header's gate capacitance carries
+* it onto header_gate. A strong pull-down and 2 pF of MIM keep that ripple near 16 mV, because
+* every mV below vss adds to the voltage across the inverter and the header at ff_hot.
 xinvp header_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
 + ad=2.32 as=2.32 pd=9.74 ps=9.74
-xinvn header_gate en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
-+ ad=1.16 as=1.16 pd=9.16 ps=9.16
+xinvn header_gate en vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
++ ad=4.64 as=4.64 pd=18.32 ps=18.32
+xcgate header_gate vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32   ; 2 pF
 
 .ends vco_tail

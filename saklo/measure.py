@@ -109,37 +109,53 @@ def envelope(time, differential):
     return np.array(times), np.array(peaks)
 
 
+def settled_oscillation(time, differential, window=20e-9):
+    """Mean envelope and frequency over the last window of a run."""
+    env_time, env = envelope(time, differential)
+    part = env[env_time >= time[-1] - window]
+    edges = crossings(time, differential, 0.0, rising=True)
+    late = edges[edges >= time[-1] - window]
+    if len(part) < 4 or len(late) < 3:
+        raise MeasurementError("no oscillation in the final window")
+    return part.mean(), (len(late) - 1) / (late[-1] - late[0])
+
+
+def oscillation_near(time, differential, t_check, span=2e-9):
+    """Mean envelope and frequency within span of t_check."""
+    env_time, env = envelope(time, differential)
+    part = env[np.abs(env_time - t_check) <= span]
+    edges = crossings(time, differential, 0.0, rising=True)
+    near = edges[np.abs(edges - t_check) <= span]
+    if len(part) < 4 or len(near) < 3:
+        raise MeasurementError(f"too few cycles near {t_check * 1e9:.1f} ns")
+    return part.mean(), (len(near) - 1) / (near[-1] - near[0])
+
+
 def startup_time(time, differential, t_enable, final_window=20e-9, settle_window=50e-9,
-                 settle_tolerance=0.02, check_delay=50e-9, frequency_tolerance=0.005):
+                 settle_tolerance=0.02, check_delay=50e-9, frequency_tolerance=0.005, reference=None):
     """Time from t_enable until the envelope last enters 90% of its final value.
 
     The final value is the mean envelope over the last final_window. A run that has not settled is
     refused: the envelope must hold within settle_tolerance over the last settle_window, and the
     frequency at t_enable + check_delay must be within frequency_tolerance of the final one.
+    A reference (envelope, frequency) from a run with every bias settled replaces the run's own
+    final values as the target, after the run has passed its own settling check.
     """
     t_end = time[-1]
     if t_end - t_enable < check_delay + settle_window:
         raise MeasurementError("the run is too short to judge start-up")
     env_time, env = envelope(time, differential)
-
-    final_part = env[env_time >= t_end - final_window]
-    if len(final_part) < 4:
-        raise MeasurementError("no oscillation in the final window")
-    final = final_part.mean()
+    final, f_final = settled_oscillation(time, differential, final_window)
 
     settle_part = env[env_time >= t_end - settle_window]
     if np.max(np.abs(settle_part - final)) > settle_tolerance * final:
         raise MeasurementError(
             f"envelope not settled: it moves {100 * np.ptp(settle_part) / final:.1f}% over the last "
             f"{settle_window * 1e9:.0f} ns")
+    if reference is not None:
+        final, f_final = reference
 
-    edges = crossings(time, differential, 0.0, rising=True)
-    late = edges[edges >= t_end - final_window]
-    near = edges[(edges >= t_enable + check_delay - 2e-9) & (edges <= t_enable + check_delay + 2e-9)]
-    if len(late) < 3 or len(near) < 3:
-        raise MeasurementError("too few cycles to compare the frequency at the check time with the final one")
-    f_final = (len(late) - 1) / (late[-1] - late[0])
-    f_check = (len(near) - 1) / (near[-1] - near[0])
+    _, f_check = oscillation_near(time, differential, t_enable + check_delay)
     if abs(f_check / f_final - 1) > frequency_tolerance:
         raise MeasurementError(
             f"frequency at enable + {check_delay * 1e9:.0f} ns is {100 * (f_check / f_final - 1):+.2f}% "
@@ -152,8 +168,33 @@ def startup_time(time, differential, t_enable, final_window=20e-9, settle_window
         return 0.0
     last_below = below[-1]
     if last_below + 1 >= len(env):
-        raise MeasurementError("the envelope ends below 90% of its final value")
+        raise MeasurementError(
+            f"the envelope ends at {100 * env[-1] / final:.1f}% of its final value, below 90%")
     t0, t1 = env_time[last_below], env_time[last_below + 1]
     e0, e1 = env[last_below], env[last_below + 1]
     t90 = t0 + (threshold - e0) * (t1 - t0) / (e1 - e0)
     return t90 - t_enable
+
+
+# HOPPING
+
+def cycle_frequencies(time, differential, average=8):
+    """Frequency of each run of `average` whole cycles, placed at the middle of that run."""
+    edges = crossings(time, differential, 0.0, rising=True)
+    if len(edges) < average + 1:
+        raise MeasurementError(f"only {max(len(edges) - 1, 0)} whole cycles, {average} needed")
+    spans = edges[average:] - edges[:-average]
+    return (edges[average:] + edges[:-average]) / 2, average / spans
+
+
+def settling_time(times, values, t_step, final, tolerance):
+    """Time from t_step until the values last leave final +- tolerance * |final|."""
+    after = times > t_step
+    if not np.any(after):
+        raise MeasurementError("no samples after the step")
+    outside = np.nonzero(after & (np.abs(values - final) > tolerance * abs(final)))[0]
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] == len(values) - 1:
+        raise MeasurementError("the last sample is still outside the tolerance band")
+    return times[outside[-1] + 1] - t_step

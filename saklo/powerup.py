@@ -4,7 +4,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from saklo.startup import startup
+from saklo import measure
+from saklo.startup import read_startup
 from saklo.sweep import SPICEINIT, SimulationError, bits
 from saklo.waveform import read_wrdata
 
@@ -58,7 +59,7 @@ rusage all
 """
 
 START = """\
-* SAKLO start-up from the power-up state, code {code}, vtune {vtune} V
+* SAKLO start-up from {origin}, code {code}, vtune {vtune} V
 .include {header}
 .include {netlist}
 .include {root}/cells/saklo_vco.spice
@@ -71,7 +72,6 @@ START = """\
 .param noise_sigma={{sqrt(4*1.380649e-23*300/rp_tank/(2*noise_step))}}
 inoise lp ln dc 0 trrandom(2 {{noise_step}} 0 {{noise_sigma}} 0)
 
-* POWER-UP STATE
 {ics}
 
 .control
@@ -79,8 +79,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(lp) v(ln) v(en)
-tran 4p 125n uic
-wrdata startup_code{code}.txt v(lp) v(ln) v(en)
+tran 4p 125n {uic}
+wrdata {wave}.txt v(lp) v(ln) v(en)
 rusage all
 .endc
 .end
@@ -120,9 +120,29 @@ def power_up(code, vtune, env):
 
     state = final_state(folder / "state.txt")
     ics = "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(state.items()))
-    (folder / "start.sp").write_text(START.format(lead=LEAD_NS, ics=ics, **common))
+    (folder / "start.sp").write_text(START.format(
+        lead=LEAD_NS, ics="* POWER-UP STATE\n" + ics, uic="uic", wave="powerup", origin="the power-up state",
+        **common))
     ngspice(folder, "start.sp")
-    return startup(folder / f"startup_code{code}.txt", env["vdd"])
+
+    # The same start-up from the DC operating point, with every bias settled, sets the target.
+    (folder / "settled.sp").write_text(START.format(
+        lead=LEAD_NS, ics="", uic="", wave="settled", origin="the DC operating point", **common))
+    ngspice(folder, "settled.sp")
+
+    time, differential, t_enable = read_startup(folder / "settled.txt", env["vdd"])
+    reference = measure.settled_oscillation(time, differential)
+    time, differential, t_enable = read_startup(folder / "powerup.txt", env["vdd"])
+    swing, f_check = measure.oscillation_near(time, differential, t_enable + 50e-9)
+    figures = {
+        f"swing_50ns_code{code}_pct": 100 * swing / reference[0],
+        f"f_error_50ns_code{code}_pct": 100 * (f_check / reference[1] - 1),
+    }
+    try:
+        figures[f"t90_code{code}_ns"] = 1e9 * measure.startup_time(time, differential, t_enable, reference=reference)
+    except measure.MeasurementError as error:
+        print(f"start-up of code {code} after power-up not measured: {error}", file=sys.stderr)
+    return figures
 
 
 def main():
@@ -138,10 +158,14 @@ def main():
     failed = False
     for code, future in futures.items():
         try:
-            print(f"t90_code{code}_ns = {future.result() * 1e9:.4g}")
+            figures = future.result()
         except Exception as error:
             print(f"start-up of code {code} after power-up not measured: {error}", file=sys.stderr)
             failed = True
+            continue
+        failed = failed or f"t90_code{code}_ns" not in figures
+        for name, value in figures.items():
+            print(f"{name} = {value:.4g}")
     return 1 if failed else 0
 
 

@@ -6,14 +6,18 @@ from saklo import measure
 from saklo.waveform import read_wrdata
 
 
-def startup(path, vdd):
+def read_startup(path, vdd):
     wave = read_wrdata(path, ["v(lp)", "v(ln)", "v(en)"])
     time = wave["time"]
     enable = measure.crossings(time, wave["v(en)"], vdd / 2, rising=True)
     if len(enable) != 1:
         raise measure.MeasurementError(f"{path.name}: en crosses vdd/2 {len(enable)} times, once expected")
-    differential = wave["v(lp)"] - wave["v(ln)"]
-    return measure.startup_time(time, differential, enable[0])
+    return time, wave["v(lp)"] - wave["v(ln)"], enable[0]
+
+
+def startup(path, vdd, reference=None):
+    time, differential, t_enable = read_startup(path, vdd)
+    return measure.startup_time(time, differential, t_enable, reference=reference)
 
 
 def main():

@@ -160,3 +160,55 @@ def test_startup_refuses_no_oscillation():
     time = np.arange(0, 120e-9, STEP)
     with pytest.raises(measure.MeasurementError):
         measure.startup_time(time, np.zeros_like(time), 5e-9)
+
+
+def test_startup_against_a_settled_reference():
+    # a 20 ns ramp to 1.0 reaches 0.9 at 18 ns, and 0.9 of a 1.05 reference at 18.9 ns
+    time, wave = startup_wave(rise=20e-9, stop=150e-9)
+    assert measure.startup_time(time, wave, 5e-9) == pytest.approx(18e-9, abs=0.3e-9)
+    reference = (1.05, 2.4e9)
+    assert measure.startup_time(time, wave, 5e-9, reference=reference) == pytest.approx(18.9e-9, abs=0.3e-9)
+
+
+def test_startup_refuses_a_run_short_of_the_reference():
+    time, wave = startup_wave()
+    with pytest.raises(measure.MeasurementError, match="below 90%"):
+        measure.startup_time(time, wave, 5e-9, reference=(1.2, 2.4e9))
+
+
+def test_startup_refuses_a_frequency_off_the_reference():
+    time, wave = startup_wave()
+    with pytest.raises(measure.MeasurementError, match="frequency"):
+        measure.startup_time(time, wave, 5e-9, reference=(1.0, 2.4e9 * 1.01))
+
+
+# HOPPING
+
+def test_cycle_frequencies_follow_a_frequency_step():
+    time = np.arange(0, 40e-9, STEP)
+    frequency = np.where(time < 20e-9, 2.4e9, 2.3e9)
+    wave = np.sin(2 * np.pi * np.cumsum(frequency) * STEP)
+    times, freqs = measure.cycle_frequencies(time, wave)
+    assert freqs[times < 18e-9] == pytest.approx(2.4e9, rel=1e-3)
+    assert freqs[times > 22e-9] == pytest.approx(2.3e9, rel=1e-3)
+
+
+def test_settling_of_an_exponential():
+    times = np.linspace(0, 100e-9, 10001)
+    values = 1.0 + 0.5 * np.exp(-(times - 10e-9).clip(0) / 10e-9)
+    # 0.5 exp(-t/10 ns) falls to 1e-3 at 10 ns * ln(500) = 62.1 ns after the step
+    settle = measure.settling_time(times, values, 10e-9, 1.0, 1e-3)
+    assert settle == pytest.approx(10e-9 * np.log(500), rel=1e-3)
+
+
+def test_settling_of_a_falling_step_has_the_same_time():
+    times = np.linspace(0, 100e-9, 10001)
+    values = 1.0 - 0.5 * np.exp(-(times - 10e-9).clip(0) / 10e-9)
+    assert measure.settling_time(times, values, 10e-9, 1.0, 1e-3) == pytest.approx(62.15e-9, rel=1e-3)
+
+
+def test_settling_that_never_ends_is_refused():
+    times = np.linspace(0, 100e-9, 1001)
+    values = 1.0 + 0.5 * np.exp(-times / 1e-6)
+    with pytest.raises(measure.MeasurementError, match="still outside"):
+        measure.settling_time(times, values, 0.0, 1.0, 1e-3)

@@ -1,0 +1,42 @@
+SAKLO operating point with en left open, tt, 1.8 V, 27 C
+
+* CORNER
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.temp 27
+
+.include ../../cells/vco_core.spice
+.include ../../cells/vco_bank.spice
+.include ../../cells/vco_varactor.spice
+.include ../../cells/vco_tail.spice
+.include ../../cells/vco_footer.spice
+.include ../../cells/vco_cmhold.spice
+.include ../../cells/vco_buffer.spice
+.include ../../cells/saklo_vco.spice
+.include ../coil.spice
+.include ../divider_load.spice
+
+* SOURCES
+vsupply vdd 0 {vdd}
+vload vdd_load 0 {vdd}
+iref_bench iref 0 50u
+rref_bench iref 0 1meg
+vtune_bench vtune 0 0.2
+vb3 b3 0 0
+vb2 b2 0 0
+vb1 b1 0 0
+vb0 b0 0 0
+
+* DEVICE UNDER TEST
+* en has no connection outside the IP.
+xdut vdd 0 iref en vtune b3 b2 b1 b0 lp ln outp outn saklo_vco
+xcoil lp ln 0 coil
+xloadp outp vdd_load 0 divider_load
+xloadn outn vdd_load 0 divider_load
+
+.control
+op
+let supply_ua = -i(vsupply) * 1e6
+print v(en) v(xdut.xfoot.pull) v(xdut.xtail.header_gate) v(xdut.tail) v(xdut.foot) v(lp) v(ln) supply_ua
+.endc
+.end

@@ -1,0 +1,37 @@
+SAKLO start-up with iref stepped at en, code 0 at 0.2 V, tt, 1.8 V, 27 C
+
+* CORNER
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.temp 27
+
+.include ../../cells/vco_core.spice
+.include ../../cells/vco_bank.spice
+.include ../../cells/vco_varactor.spice
+.include ../../cells/vco_tail.spice
+.include ../../cells/vco_footer.spice
+.include ../../cells/vco_cmhold.spice
+.include ../../cells/vco_buffer.spice
+.include ../../cells/saklo_vco.spice
+.include ../coil.spice
+.param bit3=0 bit2=0 bit1=0 bit0=0 vtune=0.2 en_low=0 t_en=5n
+.include ../fixture.spice
+
+* IREF STEP
+* Cancels the fixture's 50 uA until en rises, so the reference and en step together.
+icancel 0 iref pwl(0 50u 5n 50u 5.1n 0)
+
+* TANK NOISE
+.param rp_tank=400 noise_step=10p
+.param noise_sigma={sqrt(4*1.380649e-23*300/rp_tank/(2*noise_step))}
+inoise lp ln dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
+
+.control
+save v(lp) v(ln) v(xdut.pgate) i(vsupply)
+tran 4p 125n
+let differential = v(lp) - v(ln)
+meas tran vpp_at_50ns pp differential from=53n to=55n
+meas tran vpp_at_120ns pp differential from=118n to=120n
+meas tran pgate_at_55ns find v(xdut.pgate) at=55n
+.endc
+.end

@@ -1,0 +1,45 @@
+import sys
+from pathlib import Path
+
+from saklo import measure
+from saklo.waveform import read_wrdata
+
+HOPS = ((100e-9, 7, 8), (250e-9, 8, 7))
+FINAL_WINDOW = 30e-9
+GUARD = 5e-9  # each frequency averages 8 cycles, so samples this close to the next hop are mixed
+TOLERANCES = (1e-3, 1e-4)
+
+
+def hop_figures(path, hops=HOPS, end=None):
+    wave = read_wrdata(path, ["v(lp)", "v(ln)"])
+    times, freqs = measure.cycle_frequencies(wave["time"], wave["v(lp)"] - wave["v(ln)"])
+    stops = [t for t, _, _ in hops[1:]] + [end if end is not None else wave["time"][-1]]
+    figures = {}
+    for (t_hop, before, after), stop in zip(hops, stops):
+        inside = (times > t_hop) & (times < stop - GUARD)
+        final_part = freqs[inside & (times >= stop - GUARD - FINAL_WINDOW)]
+        if len(final_part) < 10:
+            raise measure.MeasurementError(f"{path.name}: too few cycles before {stop * 1e9:.0f} ns")
+        final = final_part.mean()
+        name = f"hop_{before}_to_{after}"
+        figures[f"{name}_final_ghz"] = final / 1e9
+        for tolerance in TOLERANCES:
+            settle = measure.settling_time(times[inside], freqs[inside], t_hop, final, tolerance)
+            figures[f"{name}_settle_{tolerance * 100:g}pct_ns"] = settle * 1e9
+    return figures
+
+
+def main():
+    path = Path(sys.argv[1] if len(sys.argv) > 1 else "hop.txt")
+    try:
+        figures = hop_figures(path)
+    except Exception as error:
+        print(f"hop not measured: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
