@@ -10,7 +10,7 @@ from saklo.sweep import SPICEINIT, SimulationError, bits
 from saklo.waveform import read_wrdata
 
 T_RAMP_US = 1.0
-WAIT_US = float(os.environ.get("SAKLO_WAIT_US", "50"))
+WAIT_US = float(os.environ.get("SAKLO_WAIT_US", "100"))
 LEAD_NS = 5.0
 RUNS = ((0, 0.2), (15, 1.6))
 

@@ -175,7 +175,11 @@ def execute(run, env, devices):
         nets = write_deck(run, env, devices)
         simulate(run)
         evaluate(run, env, nets, devices)
-        if not run.oscillating or run.bias_error <= BIAS_TOLERANCE or run.passes >= MAX_PASSES:
+        if not run.oscillating or run.bias_error <= BIAS_TOLERANCE:
+            return run
+        if run.passes >= MAX_PASSES:
+            run.oscillating = False
+            run.note = f"varactor bias still {run.bias_error * 1e3:.1f} mV off after {run.passes} passes"
             return run
 
 

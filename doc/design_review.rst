@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the specification and the kit's
+model cards, and again later for two further cases. Each finding below is tied to the test or
+run that covers it in this project, with its status on the schematic. Figures come from the runs
+named in ``design_notes.rst`` and in the README.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 1
+     - A standard-threshold pair needs 0.70 + 0.93 V of stack at ss, 1.62 V and -40 C, more
+       than the supply, so the core cannot start.
+     - fatal
+     - Cross-coupled pair in nfet_01v8_lvt and pfet_01v8_lvt.
+     - Core operating point at ss_cold with both flavours (design notes); ``function`` and
+       ``swing`` rows at ss_cold.
+     - met
+   * - 2
+     - 160 fF bank units give too small a step, so code 15 at ff_hot stays near 2.17 GHz.
+     - fatal
+     - Unit sized from the step, typical target 1.98 to 2.90 GHz.
+     - ``coverage_bottom`` at ff_hot.
+     - met on the schematic; extracted pending
+   * - 3
+     - Capacitance margin left empty raises the bottom band to about 2.13 GHz.
+     - serious
+     - Margin taken by a fixed MIM pair that puts code 0 at 2.90 GHz.
+     - ``coverage_bottom`` and ``coverage_top``; after extraction.
+     - met on the schematic with a 126 fF pair; to be resized after extraction
+   * - 4
+     - Enable steps the tank common mode by about 1.1 V, turning off bank units on and moving
+       the varactor gates, so t90 exceeds 50 ns.
+     - fatal
+     - Header and footer open the core while off, and a CM hold keeps the tank at its running
+       common mode.
+     - ``startup_code0`` at every corner and over 8 mismatch samples.
+     - met on the schematic
+   * - 5
+     - A start-up bench can read a lossy state that outlasts a short run as final.
+     - serious
+     - Final amplitude from the last 20 ns of a 125 ns run; a run whose envelope moves over 2%
+       in its last 50 ns, or whose frequency at en + 50 ns is over 0.5% off, is refused.
+     - pytest cases on a rising envelope, a moving frequency and no oscillation.
+     - met
+   * - 6
+     - A self-biased standard-threshold buffer has no gain at ss_cold.
+     - serious
+     - First buffer stage in nfet_01v8_lvt and pfet_01v8_lvt.
+     - ``function`` row at ss_cold.
+     - met
+   * - 7
+     - Swing at ss_cold, code 15, 1.6 V is tight.
+     - serious
+     - Tail overdrive at most 0.15 V, 3.0 nH coil, slow and hot run as a crossing.
+     - ``swing`` at ss_cold; crossing at ss, 1.62 V, 105 C.
+     - ``swing`` met on the schematic; crossing not yet run (pending)
+   * - 8
+     - Varactor and bank oxides see up to 2.3 V.
+     - serious
+     - Varactor gates and off bank terminals biased away from the rails; 1.98 V held by a
+       project goal.
+     - Sweep prints the largest device voltage; row ``device_voltage`` and its goal.
+     - unmet at ff_hot (2.0031 V), pending after three recorded attempts
+   * - 9
+     - A serial sweep takes about 38 minutes.
+     - serious
+     - Sweep decks run in a pool of one-thread ngspice processes; counts bound every run.
+     - Points and CPU seconds per run recorded; CI wall time recorded.
+     - met
+   * - 10
+     - en raised before iref settles leaves the filtered tail gate far from its value.
+     - minor
+     - Port rule on iref before en.
+     - Start-up with iref stepped at en (design notes).
+     - run; the rule is now 100 us (case 2 below)
+   * - 11
+     - A floating en leaves the footer gate without a DC path.
+     - minor
+     - res_high_po pull-down on en inside the IP.
+     - Operating point with en open (design notes).
+     - met
+   * - 12
+     - vtune above vdd forward-biases the varactor's S/D to n-well diode.
+     - minor
+     - Port rule: vtune at most vdd + 0.3 V.
+     - Port table of the README; datasheet.
+     - stated in the README; datasheet pending
+   * - 13
+     - The varactor bias resistors add about 43 fF at code 0.
+     - minor
+     - Counted in the varactor's share of the fixed capacitance.
+     - ``coverage_top``.
+     - met on the schematic
+   * - 14
+     - Swing and coil Q at the bottom band are lower than first budgeted.
+     - minor
+     - Budget updated.
+     - ``pn_2g1`` at ff_hot.
+     - pending (model not built)
+   * - 15
+     - Bank code changes settle through the terminal bias resistors.
+     - minor
+     - Terminal resistors chosen for 20 ns or less where power allows.
+     - Hop run between codes 7 and 8 (design notes).
+     - run: 34 to 38 ns to 0.1%, 74 to 78 ns to 0.01%
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 22 10
+
+   * - #
+     - Case
+     - Fix
+     - Test or run
+     - Status
+   * - 1
+     - Each 15 ns sweep run starts from the non-oscillating operating point, so the varactor
+       gates, which recover through their 5 Mohm bias in tens of us, sit too low while the
+       frequency and overlap are read.
+     - Every sweep run is repeated with corrected initial gate voltages until the mean gate
+       voltage over the measured cycles is within 2 mV of its bias.
+     - Sweep table column ``bias_error_mv_by_pass``: 10 to 83 mV in the first pass, under
+       2 mV in the last, at all three corners. No long transient was run to compare.
+     - fixed
+   * - 2
+     - vdd and iref raised together and en raised 20 us later, with the filter 15% slow, start
+       up with the biases still moving.
+     - Port rule: vdd, iref and vtune settled at least 100 us before en, since the varactor
+       gate bias is slower than the filter. The power-up bench ramps them from zero, waits
+       100 us and judges start-up against the start-up from a settled operating point.
+     - Rows ``startup_powerup_code0`` and ``startup_powerup_code15`` at every corner; the
+       recorded 20 us and 50 us runs with the slow filter (design notes).
+     - fixed
