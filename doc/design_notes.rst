@@ -50,7 +50,8 @@ alone on 5 one-thread workers (``SAKLO_JOBS=5 signoff sim signoff/saklo.toml swe
 tt``), the 32 runs at tt took 115 CPU seconds, or 0.43 ms per point. Inside the full ``signoff
 run``, where every bench shares the 8 cores, the same runs took 491 CPU seconds, or 1.84 ms per
 point. Both come from the sweep table's ``points`` and ``cpu_s`` columns. The whole of ``.ci/run`` on a clean
-clone took WALLTIME.
+clone (``HOME=$(mktemp -d) bash .ci/run``) took 299 s of wall time, which it prints on its last
+line.
 
 Varactor bias in short runs
 ---------------------------
