@@ -4,11 +4,7 @@ SAKLO start-up from enable, code 0 at 0.2 V and code 15 at 1.6 V
 .param bit3=0 bit2=0 bit1=0 bit0=0 vtune=0.2 en_low=0 t_en=5n
 .include benches/fixture.spice
 
-* TANK NOISE
-* Seeded white current across the tank at the thermal density 4kT/Rp of a 400 ohm tank, sampled every 10 ps.
-.param rp_tank=400 noise_step=10p
-.param noise_sigma={sqrt(4*1.380649e-23*300/rp_tank/(2*noise_step))}
-inoise lp ln dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
+.include benches/tank_noise.spice
 
 .control
 set wr_singlescale

@@ -109,15 +109,15 @@ results in ``build/recorded/powerup_slow_filter``):
    * - 50 us
      - 100.0%, 100.1%
      - -0.03%, +0.25%
-     - 2.906 ns, 5.658 ns
+     - 3.009 ns, 5.624 ns
 
 At 20 us the tank common mode is still 30 mV low and the code-15 varactor gate 19 mV high
 against the 50 us state, because the CM hold's mirror leg and the varactor bias settle with the
 filter. Together with the ss_cold result above, this sets the 100 us rule of the port table.
 
 Starting with iref stepped at en (``make recorded``, deck ``iref_at_en.sp``, tt, code 0 at
-0.2 V) the core does not start within the run: the differential swing is 0.31 uV at 53 to 55 ns
-and 3 pV at 118 to 120 ns, and the filtered tail gate is at 0.928 V at 55 ns against 0.693 V
+0.2 V) the core does not start within the run: the differential swing is 0.16 uV at 53 to 55 ns
+and 6 pV at 118 to 120 ns, and the filtered tail gate is at 0.928 V at 55 ns against 0.693 V
 when settled, so the tail is still nearly off.
 
 With en left open (``en_open.sp``, tt, code 0, 0.2 V) the operating point has en at 0 V through
@@ -219,6 +219,10 @@ Design failures
 - **Power-up wait.** 50 us was too short for the varactor gates at ss_cold. The wait is 100 us.
 - **Run log.** The first settle deck had no ``rusage``, so its log lacked the time-point count
   that the bench requires of a finished run.
+- **Unseeded recorded runs.** The iref-at-en deck and the header of the slow-filter script set
+  no ``.option seed``, so their trrandom noise changed from run to run (0.31 against 0.16 uV at
+  53 to 55 ns in two runs of the same deck). Both set seed 1 now, as the signoff header does, and
+  the figures above come from the seeded runs.
 - **Include paths.** The fixture's include of the divider load broke when decks were written
   in run folders. It is included relative to the fixture.
 - **Buffer output overshoot, header gate ripple.** See the device voltage above.

@@ -10,10 +10,10 @@ GUARD = 5e-9  # each frequency averages 8 cycles, so samples this close to the n
 TOLERANCES = (1e-3, 1e-4)
 
 
-def hop_figures(path, hops=HOPS, end=None):
+def hop_figures(path, hops=HOPS):
     wave = read_wrdata(path, ["v(lp)", "v(ln)"])
     times, freqs = measure.cycle_frequencies(wave["time"], wave["v(lp)"] - wave["v(ln)"])
-    stops = [t for t, _, _ in hops[1:]] + [end if end is not None else wave["time"][-1]]
+    stops = [t for t, _, _ in hops[1:]] + [wave["time"][-1]]
     figures = {}
     for (t_hop, before, after), stop in zip(hops, stops):
         inside = (times > t_hop) & (times < stop - GUARD)

@@ -1,17 +1,16 @@
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from saklo import measure
 from saklo.startup import read_startup
-from saklo.sweep import SPICEINIT, SimulationError, bits
+from saklo.sweep import SPICEINIT, bits, run_ngspice
 from saklo.waveform import read_wrdata
 
 T_RAMP_US = 1.0
 WAIT_US = float(os.environ.get("SAKLO_WAIT_US", "100"))
-LEAD_NS = 5.0
+EN_DELAY_NS = 5.0
 RUNS = ((0, 0.2), (15, 1.6))
 
 SETTLE = """\
@@ -64,13 +63,10 @@ START = """\
 .include {netlist}
 .include {root}/cells/saklo_vco.spice
 .include {root}/benches/coil.spice
-.param bit3={bit3} bit2={bit2} bit1={bit1} bit0={bit0} vtune={vtune} en_low=0 t_en={lead}n
+.param bit3={bit3} bit2={bit2} bit1={bit1} bit0={bit0} vtune={vtune} en_low=0 t_en={en_delay}n
 .include {root}/benches/fixture.spice
 
-* TANK NOISE
-.param rp_tank=400 noise_step=10p
-.param noise_sigma={{sqrt(4*1.380649e-23*300/rp_tank/(2*noise_step))}}
-inoise lp ln dc 0 trrandom(2 {{noise_step}} 0 {{noise_sigma}} 0)
+.include {root}/benches/tank_noise.spice
 
 {ics}
 
@@ -88,13 +84,7 @@ rusage all
 
 
 def ngspice(folder, deck):
-    log = folder / f"{deck}.log"
-    with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL).returncode
-    text = log.read_text(errors="replace")
-    if status != 0 or "Transient timepoints" not in text:
-        raise SimulationError(f"{log}: ngspice failed (exit {status})")
+    run_ngspice(folder, deck, folder / f"{deck}.log")
 
 
 def final_state(path):
@@ -112,7 +102,7 @@ def power_up(code, vtune, env):
 
     # The settle run takes 1 ns steps, which serve only while the core is off, so it stops
     # 5 ns short of en and its last point starts the start-up run.
-    t_stop = T_RAMP_US + WAIT_US - LEAD_NS / 1e3
+    t_stop = T_RAMP_US + WAIT_US - EN_DELAY_NS / 1e3
     (folder / "settle.sp").write_text(SETTLE.format(
         t_ramp=T_RAMP_US, t_en=T_RAMP_US + WAIT_US, t_stop=f"{t_stop:.4f}", t_save=f"{t_stop - 0.01:.4f}",
         **common))
@@ -121,13 +111,13 @@ def power_up(code, vtune, env):
     state = final_state(folder / "state.txt")
     ics = "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(state.items()))
     (folder / "start.sp").write_text(START.format(
-        lead=LEAD_NS, ics="* POWER-UP STATE\n" + ics, uic="uic", wave="powerup", origin="the power-up state",
+        en_delay=EN_DELAY_NS, ics="* POWER-UP STATE\n" + ics, uic="uic", wave="powerup", origin="the power-up state",
         **common))
     ngspice(folder, "start.sp")
 
     # The same start-up from the DC operating point, with every bias settled, sets the target.
     (folder / "settled.sp").write_text(START.format(
-        lead=LEAD_NS, ics="", uic="", wave="settled", origin="the DC operating point", **common))
+        en_delay=EN_DELAY_NS, ics="", uic="", wave="settled", origin="the DC operating point", **common))
     ngspice(folder, "settled.sp")
 
     time, differential, t_enable = read_startup(folder / "settled.txt", env["vdd"])

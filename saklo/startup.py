@@ -15,9 +15,9 @@ def read_startup(path, vdd):
     return time, wave["v(lp)"] - wave["v(ln)"], enable[0]
 
 
-def startup(path, vdd, reference=None):
+def startup(path, vdd):
     time, differential, t_enable = read_startup(path, vdd)
-    return measure.startup_time(time, differential, t_enable, reference=reference)
+    return measure.startup_time(time, differential, t_enable)
 
 
 def main():

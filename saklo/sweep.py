@@ -111,15 +111,20 @@ def write_deck(run, env, devices):
     return nets
 
 
-def simulate(run):
-    log = run.folder / "run.log"
+def run_ngspice(folder, deck, log):
+    """Run one deck in its folder and return the log, refusing a run that failed or did not finish."""
     with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run.folder, stdout=out,
+        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
     text = log.read_text(errors="replace")
     errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
     if status != 0 or errors or "Transient timepoints" not in text:
-        raise SimulationError(f"{run.folder}: ngspice failed ({errors[0].strip() if errors else 'exit ' + str(status)})")
+        raise SimulationError(f"{log}: ngspice failed ({errors[0].strip() if errors else 'exit ' + str(status)})")
+    return text
+
+
+def simulate(run):
+    text = run_ngspice(run.folder, "run.sp", run.folder / "run.log")
     points = re.search(r"Accepted timepoints\s*=\s*(\d+)", text)
     seconds = re.search(r"Transient analysis time\s*=\s*([\d.eE+-]+)", text)
     run.points += int(points.group(1)) if points else 0

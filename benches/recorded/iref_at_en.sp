@@ -4,6 +4,7 @@ SAKLO start-up with iref stepped at en, code 0 at 0.2 V, tt, 1.8 V, 27 C
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .temp 27
+.option seed=1
 
 .include ../../cells/vco_core.spice
 .include ../../cells/vco_bank.spice
@@ -21,10 +22,7 @@ SAKLO start-up with iref stepped at en, code 0 at 0.2 V, tt, 1.8 V, 27 C
 * Cancels the fixture's 50 uA until en rises, so the reference and en step together.
 icancel 0 iref pwl(0 50u 5n 50u 5.1n 0)
 
-* TANK NOISE
-.param rp_tank=400 noise_step=10p
-.param noise_sigma={sqrt(4*1.380649e-23*300/rp_tank/(2*noise_step))}
-inoise lp ln dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
+.include ../tank_noise.spice
 
 .control
 save v(lp) v(ln) v(xdut.pgate) i(vsupply)

@@ -9,6 +9,7 @@ cat > "$out/header.spice" <<HEADER
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd=1.8
+.option seed=1
 HEADER
 sed -e 's/ l=86$/ l=98.9/' -e 's/ w=36 l=36$/ w=38.61 l=38.61/' cells/vco_tail.spice > "$out/cells.spice"
 grep -c 'l=98.9\|w=38.61' "$out/cells.spice" | grep -qx 7 || { echo "filter not scaled" >&2; exit 1; }
