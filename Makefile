@@ -1,10 +1,10 @@
 PYTHON ?= python3
 CORNER ?= tt
 SIM = build/signoff/saklo.sim.sweep/spec/sweep/$(CORNER)
-RECORDED = build/recorded
 BLOCK_BENCHES = $(wildcard benches/blocks/*.sp)
+LAYOUTS = vco_core vco_bank vco_varactor
 
-.PHONY: all deps sweep startup power powerup blocks recorded pytest signoff test clean
+.PHONY: all deps sweep startup power powerup blocks recorded layout pytest signoff test clean
 
 all: sweep
 
@@ -27,18 +27,24 @@ powerup: deps
 	signoff sim signoff/saklo.toml powerup --corner $(CORNER)
 
 # RECORDED RUNS
-blocks:
-	cd benches/blocks && for bench in $(notdir $(BLOCK_BENCHES)); do \
-	  echo "== $$bench"; ngspice -b $$bench 2>&1 | grep -E "RESULT|pass|fF|mW|V " || exit 1; done
+blocks: deps
+	for bench in $(BLOCK_BENCHES); do \
+	  echo "== $$bench"; bash benches/run_deck.sh $$bench || exit 1; \
+	  grep -E "RESULT|pass|fF|mW|V " build/decks/$$(basename $$bench .sp)/$$(basename $$bench .sp).log; done
 
 recorded: deps
-	mkdir -p $(RECORDED)/en_open $(RECORDED)/iref_at_en $(RECORDED)/hop
 	for run in en_open iref_at_en hop; do \
-	  cp benches/recorded/.spiceinit $(RECORDED)/$$run/ && \
-	  (cd $(RECORDED)/$$run && ngspice -b $(CURDIR)/benches/recorded/$$run.sp > $$run.log 2>&1) || exit 1; \
-	  grep -E "^(v\(|supply_ua|vpp_|pgate_)" $(RECORDED)/$$run/$$run.log || true; done
-	$(PYTHON) -m saklo.hop $(RECORDED)/hop/hop.txt
+	  bash benches/run_deck.sh benches/recorded/$$run.sp || exit 1; \
+	  grep -E "^(v\(|supply_ua|vpp_|pgate_)" build/decks/$$run/$$run.log || true; done
+	$(PYTHON) -m saklo.hop build/decks/hop/hop.txt
 	bash benches/recorded/powerup_slow_filter.sh
+
+# LAYOUT
+layout: deps $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/kit.py
+	mkdir -p build/gds
+	$(PYTHON) layout/$*.py $@
 
 # TESTS
 pytest: deps
@@ -49,7 +55,7 @@ signoff: deps
 	@cat signoff/pending
 	signoff run signoff/saklo.toml
 
-test: pytest signoff
+test: pytest layout signoff
 
 clean:
 	rm -rf build

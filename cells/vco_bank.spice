@@ -34,9 +34,11 @@ xu14 lp ln b3 mid vss vco_bank_unit
 .subckt vco_bank_unit lp ln bit mid vss
 
 * MIM PLATES
-* 164 fF a side, which sets the 68 fF differential step after the off-state remainder is taken away
+* 164 fF a side, which sets the 68 fF differential step after the off-state remainder is taken away.
+* Both top plates face the tank, so the two halves mirror about the tank axis, and each bottom
+* plate's substrate capacitance sits on a switch node, which the on switch shorts.
 xcp lp a sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
-xcn b ln sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
+xcn ln b sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
 
 * SERIES SWITCH
 * 46 um gives an on-unit Q of 61 at 1.9 GHz. Each extra micron costs 3.4 fF of off-state bank capacitance.

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from saklo import measure
 from saklo.startup import read_startup
-from saklo.sweep import SPICEINIT, bits, run_ngspice
+from saklo.runner import bits, prepare, run_ngspice
 from saklo.waveform import read_wrdata
 
 T_RAMP_US = 1.0
@@ -63,10 +63,8 @@ START = """\
 .include {netlist}
 .include {root}/cells/saklo_vco.spice
 .include {root}/benches/coil.spice
-.param bit3={bit3} bit2={bit2} bit1={bit1} bit0={bit0} vtune={vtune} en_low=0 t_en={en_delay}n
+.param bit3={bit3} bit2={bit2} bit1={bit1} bit0={bit0} vtune={vtune} en_low=0 t_en={en_delay}n tank_noise=1
 .include {root}/benches/fixture.spice
-
-.include {root}/benches/tank_noise.spice
 
 {ics}
 
@@ -95,8 +93,7 @@ def final_state(path):
 
 def power_up(code, vtune, env):
     folder = env["folder"] / f"run_c{code:02d}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    prepare(folder)
     common = dict(code=code, vtune=vtune, header=env["header"], netlist=env["netlist"], root=env["root"],
                   **bits(code))
 

@@ -1,7 +1,6 @@
 import csv
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -11,6 +10,7 @@ import numpy as np
 
 from saklo import measure
 from saklo.netlist import read_subcircuits, transistors
+from saklo.runner import bits, prepare, run_ngspice
 from saklo.waveform import read_wrdata
 
 CODES = range(16)
@@ -32,7 +32,7 @@ DECK = """\
 .include {netlist}
 .include {root}/cells/saklo_vco.spice
 .include {root}/benches/coil.spice
-.param bit3={bit3} bit2={bit2} bit1={bit1} bit0={bit0} vtune={vtune} en_low={{vdd}} t_en=0
+.param bit3={bit3} bit2={bit2} bit1={bit1} bit0={bit0} vtune={vtune} en_low={{vdd}} t_en=0 tank_noise=0
 .include {root}/benches/fixture.spice
 
 * KICK
@@ -50,15 +50,6 @@ wrdata devices.txt {device_nets}
 rusage all
 .endc
 .end
-"""
-
-
-# The kit's model cards need HSPICE compatibility (agauss and friends).
-SPICEINIT = """\
-set num_threads=1
-set ngbehavior=hsa
-set ng_nomodcheck
-set norefvalue
 """
 
 
@@ -81,14 +72,6 @@ class Run:
     note: str = ""
 
 
-class SimulationError(Exception):
-    """ngspice failed on a run."""
-
-
-def bits(code):
-    return {f"bit{k}": code >> k & 1 for k in range(4)}
-
-
 def device_list(header_netlist, root):
     subcircuits = read_subcircuits([header_netlist, root / "cells" / "saklo_vco.spice"])
     ports = ["vdd", "0", "iref", "en", "vtune", "b3", "b2", "b1", "b0", "lp", "ln", "outp", "outn"]
@@ -107,20 +90,7 @@ def write_deck(run, env, devices):
         waves=" ".join(waves), device_nets=" ".join(f"v({net})" for net in nets),
         **bits(run.code))
     (run.folder / "run.sp").write_text(deck)
-    (run.folder / ".spiceinit").write_text(SPICEINIT)
     return nets
-
-
-def run_ngspice(folder, deck, log):
-    """Run one deck in its folder and return the log, refusing a run that failed or did not finish."""
-    with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
-    text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
-    if status != 0 or errors or "Transient timepoints" not in text:
-        raise SimulationError(f"{log}: ngspice failed ({errors[0].strip() if errors else 'exit ' + str(status)})")
-    return text
 
 
 def simulate(run):
@@ -174,7 +144,7 @@ def evaluate(run, env, nets, devices):
 
 
 def execute(run, env, devices):
-    run.folder.mkdir(parents=True, exist_ok=True)
+    prepare(run.folder)
     while True:
         run.passes += 1
         nets = write_deck(run, env, devices)

@@ -1,6 +1,6 @@
 * vco_bank differential capacitance, Q and bias power per band code
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../cells/vco_bank.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $ROOT/cells/vco_bank.spice
 .temp 27
 
 .param supply=1.8 cm=0.85

@@ -1,15 +1,15 @@
 VCO tail, footer and common-mode hold around the core, DC and filter corner
 
 * CORNER
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param supply=1.8
 .temp 27
 
-.include ../../cells/vco_tail.spice
-.include ../../cells/vco_footer.spice
-.include ../../cells/vco_cmhold.spice
-.include ../../cells/vco_core.spice
-.include ../../benches/coil.spice
+.include $ROOT/cells/vco_tail.spice
+.include $ROOT/cells/vco_footer.spice
+.include $ROOT/cells/vco_cmhold.spice
+.include $ROOT/cells/vco_core.spice
+.include $ROOT/benches/coil.spice
 
 * SUPPLY AND CONTROLS
 vsupply supply 0 {supply}

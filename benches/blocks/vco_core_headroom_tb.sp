@@ -2,17 +2,17 @@ VCO core stack headroom at ss_cold, lvt and standard-threshold pairs
 
 * CORNER
 * ss FETs with high res and cap, 1.62 V, -40 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
 .param supply=1.62
 .temp -40
 
-.include ../../cells/vco_tail.spice
-.include ../../cells/vco_footer.spice
-.include ../../cells/vco_cmhold.spice
-.include ../../cells/vco_core.spice
-.include ../../benches/coil.spice
+.include $ROOT/cells/vco_tail.spice
+.include $ROOT/cells/vco_footer.spice
+.include $ROOT/cells/vco_cmhold.spice
+.include $ROOT/cells/vco_core.spice
+.include $ROOT/benches/coil.spice
 
 * STANDARD-THRESHOLD CORE
 * same sizes as vco_core with nfet_01v8 and pfet_01v8

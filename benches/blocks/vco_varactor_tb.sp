@@ -1,6 +1,6 @@
 vco_varactor block testbench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../cells/vco_varactor.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $ROOT/cells/vco_varactor.spice
 .param supply=1.8
 .temp 27
 

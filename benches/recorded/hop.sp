@@ -1,20 +1,20 @@
 SAKLO band hop between codes 7 and 8 at 0.9 V tuning, tt, 1.8 V, 27 C
 
 * CORNER
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .temp 27
 
-.include ../../cells/vco_core.spice
-.include ../../cells/vco_bank.spice
-.include ../../cells/vco_varactor.spice
-.include ../../cells/vco_tail.spice
-.include ../../cells/vco_footer.spice
-.include ../../cells/vco_cmhold.spice
-.include ../../cells/vco_buffer.spice
-.include ../../cells/saklo_vco.spice
-.include ../coil.spice
-.include ../divider_load.spice
+.include $ROOT/cells/vco_core.spice
+.include $ROOT/cells/vco_bank.spice
+.include $ROOT/cells/vco_varactor.spice
+.include $ROOT/cells/vco_tail.spice
+.include $ROOT/cells/vco_footer.spice
+.include $ROOT/cells/vco_cmhold.spice
+.include $ROOT/cells/vco_buffer.spice
+.include $ROOT/cells/saklo_vco.spice
+.include $ROOT/benches/coil.spice
+.include $ROOT/benches/divider_load.spice
 
 * SUPPLY AND REFERENCE
 vsupply vdd 0 {vdd}

@@ -1,28 +1,27 @@
 SAKLO start-up with iref stepped at en, code 0 at 0.2 V, tt, 1.8 V, 27 C
 
 * CORNER
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .temp 27
 .option seed=1
 
-.include ../../cells/vco_core.spice
-.include ../../cells/vco_bank.spice
-.include ../../cells/vco_varactor.spice
-.include ../../cells/vco_tail.spice
-.include ../../cells/vco_footer.spice
-.include ../../cells/vco_cmhold.spice
-.include ../../cells/vco_buffer.spice
-.include ../../cells/saklo_vco.spice
-.include ../coil.spice
-.param bit3=0 bit2=0 bit1=0 bit0=0 vtune=0.2 en_low=0 t_en=5n
-.include ../fixture.spice
+.include $ROOT/cells/vco_core.spice
+.include $ROOT/cells/vco_bank.spice
+.include $ROOT/cells/vco_varactor.spice
+.include $ROOT/cells/vco_tail.spice
+.include $ROOT/cells/vco_footer.spice
+.include $ROOT/cells/vco_cmhold.spice
+.include $ROOT/cells/vco_buffer.spice
+.include $ROOT/cells/saklo_vco.spice
+.include $ROOT/benches/coil.spice
+.param bit3=0 bit2=0 bit1=0 bit0=0 vtune=0.2 en_low=0 t_en=5n tank_noise=1
+.include $ROOT/benches/fixture.spice
 
 * IREF STEP
 * Cancels the fixture's 50 uA until en rises, so the reference and en step together.
 icancel 0 iref pwl(0 50u 5n 50u 5.1n 0)
 
-.include ../tank_noise.spice
 
 .control
 save v(lp) v(ln) v(xdut.pgate) i(vsupply)
