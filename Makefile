@@ -4,7 +4,7 @@ SIM = build/signoff/saklo.sim.sweep/spec/sweep/$(CORNER)
 BLOCK_BENCHES = $(wildcard benches/blocks/*.sp)
 LAYOUTS = vco_core vco_bank vco_varactor
 
-.PHONY: all deps sweep startup power powerup blocks recorded layout pytest signoff test clean
+.PHONY: all deps sweep startup power powerup blocks recorded crossings layout pictures pytest signoff test clean
 
 all: sweep
 
@@ -39,20 +39,39 @@ recorded: deps
 	$(PYTHON) -m saklo.hop build/decks/hop/hop.txt
 	bash benches/recorded/powerup_slow_filter.sh
 
+# CROSSINGS
+# Sweep and start-up at all 24 crossings of the ranges, outside CI; about 25 minutes on 8 cores.
+crossings: deps layout
+	rm -rf build/crossings && mkdir -p build/crossings/logs
+	SAKLO_JOBS=1 signoff sim signoff/crossings.toml sweep startup -j 8 --out build/crossings/sim \
+	  > build/crossings/logs/sim.log 2>&1 || { tail -n 20 build/crossings/logs/sim.log; exit 1; }
+	$(PYTHON) -m saklo.crossings build/crossings/logs | tee build/crossings/table.md
+
 # LAYOUT
-layout: deps $(LAYOUTS:%=build/gds/%.gds)
+layout: deps $(LAYOUTS:%=build/merged/%.spice)
 
 build/gds/%.gds: layout/%.py layout/kit.py
 	mkdir -p build/gds
 	$(PYTHON) layout/$*.py $@
 
+# Magic's extraction with each device's fingers merged, which the sweep and start-up simulate
+build/merged/%.spice: build/gds/%.gds cells/%.spice signoff/%.toml saklo/fingers.py
+	signoff extract signoff/$*.toml $* > build/extract_$*.log 2>&1 || { cat build/extract_$*.log; exit 1; }
+	$(PYTHON) -m saklo.fingers build/extracted/$*.spice $@
+
+# Pictures of the drawn blocks for the notes
+pictures: deps $(LAYOUTS:%=build/gds/%.gds)
+	for block in $(LAYOUTS); do $(PYTHON) layout/png.py build/gds/$$block.gds doc/$$block.png || exit 1; done
+
 # TESTS
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
+# The drawn blocks first, each against its own configuration, then the whole VCO
+signoff: deps layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	for block in $(LAYOUTS); do signoff run signoff/$$block.toml || exit 1; done
 	signoff run signoff/saklo.toml
 
 test: pytest layout signoff

@@ -25,6 +25,5 @@ ren_bench en_source en 100
 
 * DEVICE UNDER TEST
 xdut vdd 0 iref en vtune b3 b2 b1 b0 lp ln outp outn saklo_vco
-xcoil lp ln 0 coil noise={tank_noise}
 xloadp outp vdd_load 0 divider_load
 xloadn outn vdd_load 0 divider_load

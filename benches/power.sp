@@ -1,8 +1,9 @@
 SAKLO supply power, code 0 at 0.2 V and code 15 at 1.6 V
 .include cells/saklo_vco.spice
 .include benches/coil.spice
-.param bit3=0 bit2=0 bit1=0 bit0=0 vtune=0.2 en_low={vdd} t_en=0 tank_noise=0
+.param bit3=0 bit2=0 bit1=0 bit0=0 vtune=0.2 en_low={vdd} t_en=0
 .include benches/fixture.spice
+xcoil lp ln 0 coil
 
 * KICK
 ikick lp ln pulse(0 0.5m 0.1n 50p 50p 0.2n 1)

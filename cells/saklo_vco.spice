@@ -4,22 +4,25 @@
 xtail iref en tail pgate vdd vss vco_tail
 xfoot foot en vss vco_footer
 xhold lp ln pgate vdd vss vco_cmhold
+xvbias pgate vgate vwell vdd vss vco_varbias
 
 * TANK AND CORE
 xcore lp ln tail foot vss vco_core
 xbank lp ln b3 b2 b1 b0 vdd vss vco_bank
-xvar lp ln vtune vdd vss vco_varactor
-xcfix1 lp ln sky130_fd_pr__cap_mim_m3_1 w=5.46 l=5.46   ; 63 fF: with xcfix2 126 fF centres code 0 at 0.2 V on 2.90 GHz at tt
-xcfix2 ln lp sky130_fd_pr__cap_mim_m3_1 w=5.46 l=5.46   ; crossed so each node sees one bottom plate
+xvar lp ln vtune vgate vwell vss vco_varactor
+xcfix1 lp ln sky130_fd_pr__cap_mim_m3_1 w=2.91 l=2.91   ; 18 fF: with xcfix2 36 fF puts code 0 at 0.2 V on 2.89 GHz at tt, extracted
+xcfix2 ln lp sky130_fd_pr__cap_mim_m3_1 w=2.91 l=2.91   ; crossed so each node sees one bottom plate
 
 * OUTPUT
 xbuf lp ln outp outn vdd vss vco_buffer
 
 * WIRE LOAD ESTIMATES
-* Estimates until the core is drawn: 80 fF differential on the tank, short stubs elsewhere.
-cwire_lp lp vss 160f
-cwire_ln ln vss 160f
-cwire_tail tail vss 30f
-cwire_foot foot vss 30f
+* The core, bank and varactor are drawn and bring their own extracted wiring. These stand for the
+* undrawn links between blocks: 150 um tank trunks on met4 to the buffer and the fixed MIM pair,
+* and short tail and foot stubs to the bias blocks.
+cwire_lp lp vss 40f
+cwire_ln ln vss 40f
+cwire_tail tail vss 10f
+cwire_foot foot vss 10f
 
 .ends saklo_vco

@@ -6,10 +6,10 @@ xleg hold pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2
 + ad=4.64 as=4.64 pd=17.74 ps=17.74
 
 * REPLICA
-* core NMOS current density would give 1.6 um. 2.0 um puts hold on the core's tt operating
+* core NMOS current density would give 1.3 um. 1.6 um puts hold near the core's tt operating
 * point, because the narrow single finger has a higher threshold than the 5 um core fingers.
-xreplica hold hold vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1
-+ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xreplica hold hold vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 nf=1
++ ad=0.464 as=0.464 pd=4.36 ps=4.36
 
 * TANK TIES
 * 1 Mohm per side loads the tank far less than the coil loss

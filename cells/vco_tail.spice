@@ -17,10 +17,12 @@ xcfilt3 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 xcfilt4 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 
 * TAIL
-* 53 units of the reference, ten lines of five and one of three, for 2.5 mA at tt where
-* the tail sees much less drain voltage than the reference. The low overdrive keeps
-* 1.85 mA in triode at ss_cold, where the lvt core leaves about 0.1 V for header, tail
-* and footer. The kit model bins stop near 1000 um of total width, hence the split.
+* 64 units of the reference, twelve lines of five and one of four, for 3.0 mA at tt where
+* the tail sees much less drain voltage than the reference. 3.0 mA keeps 1.4 Vpp of swing at
+* code 15 with the coil hot and the bank at its lossiest (ff, 1.62 V, 105 C, passives high).
+* The low overdrive keeps the current in triode at ss_cold, where the lvt core leaves about
+* 0.1 V for header, tail and footer. The kit model bins stop near 1000 um of total width,
+* hence the split.
 xtail1 mirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=20
 + ad=46.4 as=46.4 pd=28.18 ps=28.18
 xtail2 mirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=20
@@ -41,8 +43,12 @@ xtail9 mirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=20
 + ad=46.4 as=46.4 pd=28.18 ps=28.18
 xtail10 mirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=20
 + ad=46.4 as=46.4 pd=28.18 ps=28.18
-xtail11 mirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12
-+ ad=27.84 as=27.84 pd=23.54 ps=23.54
+xtail11 mirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=20
++ ad=46.4 as=46.4 pd=28.18 ps=28.18
+xtail12 mirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=20
++ ad=46.4 as=46.4 pd=28.18 ps=28.18
+xtail13 mirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.5 nf=16
++ ad=37.12 as=37.12 pd=25.86 ps=25.86
 
 * HEADER
 * L 0.2 because shorter headers leak 0.1 to 11 nA/um at ff_hot, and that current lifts

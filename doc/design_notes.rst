@@ -1,11 +1,13 @@
 Design notes
 ============
 
-These notes keep the runs that shaped the first cut and every design failure met on the way,
+These notes keep the runs that shaped the design and every design failure met on the way,
 each with its cause and fix. Every figure names the command that made it. Block benches in
-``benches/blocks`` and the decks in ``benches/recorded`` are run with ``ngspice -b`` from their
-own folder or through the Makefile targets named below. All runs are on the schematic with
-estimated wire loads.
+``benches/blocks`` and the decks in ``benches/recorded`` run through ``benches/run_deck.sh``
+(``make blocks``, ``make recorded``), which fills in ``$PDK_ROOT`` and the project root. They
+simulate the schematic. The sweep, start-up, power and power-up benches simulate the drawn core
+(``vco_core``, ``vco_bank`` and ``vco_varactor``) from its extraction, unless a run is named as
+schematic.
 
 Core headroom at ss_cold
 ------------------------
@@ -69,9 +71,10 @@ table's ``bias_error_mv_by_pass`` column. No long transient was run to compare.
 Start-up and power-up
 ---------------------
 
-The start-up bench raises en at 5 ns from a settled operating point, with a seeded trrandom
-current across the tank at the thermal density of a 400 ohm tank, and runs 125 ns. Its figures
-are in the README.
+The start-up bench raises en at 5 ns from a settled operating point and runs 125 ns. The coil
+there is ``coil_noisy``, which puts the thermal noise of the coil's own 4.52 ohm, at the run's
+temperature and with its tc1, in series with the winding as a seeded trrandom voltage sampled
+every 10 ps. Its figures are in the README.
 
 The power-up bench (``signoff sim signoff/saklo.toml powerup --corner tt``) ramps vdd, iref,
 vtune and the code pins from zero in 1 us and holds en low for 100 us more. This stretch runs in
@@ -116,13 +119,14 @@ against the 50 us state, because the CM hold's mirror leg and the varactor bias 
 filter. Together with the ss_cold result above, this sets the 100 us rule of the port table.
 
 Starting with iref stepped at en (``make recorded``, deck ``iref_at_en.sp``, tt, code 0 at
-0.2 V) the core does not start within the run: the differential swing is 0.16 uV at 53 to 55 ns
-and 6 pV at 118 to 120 ns, and the filtered tail gate is at 0.928 V at 55 ns against 0.693 V
-when settled, so the tail is still nearly off.
+0.2 V) the core does not start within the run: the differential swing is 0.43 mV at 53 to 55 ns
+and 0.41 mV at 118 to 120 ns, which is the coil's own noise, and the filtered tail gate is at
+0.927 V at 55 ns, so the tail is still nearly off. The first cut on the Q = 19 coil read
+0.928 V, with the tail gate at 0.693 V when settled.
 
 With en left open (``en_open.sp``, tt, code 0, 0.2 V) the operating point has en at 0 V through
-the internal pull-down, the header gate at 1.8 V, the tank held at 0.694 V by the CM hold, and
-924 uA from vdd, most of it in the self-biased buffer, which has no enable.
+the internal pull-down, the header gate at 1.8 V, the tank held at 0.713 V by the CM hold, and
+884 uA from vdd, most of it in the self-biased buffer, which has no enable.
 
 Band hop
 --------
@@ -139,13 +143,13 @@ over each 8 cycles:
      - Within 0.1%
      - Within 0.01%
    * - 7 to 8
-     - 2.3514 GHz
-     - 34 ns
-     - 74 ns
+     - 2.4693 GHz
+     - 33 ns
+     - 65 ns
    * - 8 to 7
-     - 2.4040 GHz
-     - 38 ns
-     - 78 ns
+     - 2.5294 GHz
+     - 36 ns
+     - 66 ns
 
 The slow tail, about 20 ns in time constant, is the bank's terminal bias releasing the units
 that turn off.
@@ -226,3 +230,31 @@ Design failures
 - **Include paths.** The fixture's include of the divider load broke when decks were written
   in run folders. It is included relative to the fixture.
 - **Buffer output overshoot, header gate ripple.** See the device voltage above.
+- **Bench coil at Q = 19.** One 2.26 ohm stood where 4.52 ohm was meant. Each half now has
+  2.26 ohm, and ``tests/test_coil.py`` holds Q and L at the terminals.
+- **Varactor range at high supply and cold.** The gate level at 0.39 vdd and the n-well on vdd
+  moved the C-V knee above the tuning range at 1.98 V and -40 C. The gates and n-well now sit
+  on fixed levels from ``vco_varbias``.
+- **Noise source in the sweep.** With the trrandom source in the sweep's coil, kicked runs
+  stopped with "timestep too small" at 0.1 ns. The sweep uses the quiet coil, and only the
+  start-up and power-up benches use ``coil_noisy``.
+- **Coincident breakpoints.** With the noise samples on a 10 ps grid from zero, one sample fell
+  a rounding error away from the en edge at 5 ns, and ngspice took steps below the printed
+  resolution of the time column, so the start-up measurement refused every run ("time does not
+  increase"). The samples now start at 3 ps.
+- **Extracted fingers.** Magic's netlist of the drawn core has one MOSFET per finger and made a
+  sweep about seven times slower. The fingers of each device are merged (see merged fingers).
+- **Swing at the hot crossing.** 1.195 Vpp at ff, 1.62 V, 105 C with the passives high against
+  the 1.3 Vpp aimed for. The tail went from 53 to 64 units, and the CM replica from 2.0 to 1.6 um
+  to follow the core's higher current density.
+- **Band centring after extraction.** The drawn blocks added about 130 fF at the top band and the
+  larger tail current lowered it by 1.1% more. The fixed pair went from 126 to 51 and then to
+  36 fF.
+- **Varactor decoupling plates.** KLayout's capm.2b flagged the corners where the decoupling
+  MIMs share their bottom plate. The met3 bridge between neighbouring plates now reaches 1.2 um
+  past the smaller plate's corners.
+- **Tune plate over the gates.** A met2 vtune plate over the varactor gates coupled 23 fF from
+  each gate to vtune. vtune now runs on met1 columns to a bar on the axis, 19.9 fF.
+- **Parallel signoff runs.** Two ``signoff sim`` commands on the same configuration share an
+  output folder and the second refuses to start. The crossings run is one ``signoff sim`` over
+  every corner with ``-j 8``, and its sweep runs its 32 decks one at a time.

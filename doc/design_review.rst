@@ -146,3 +146,73 @@ Second review
      - Rows ``startup_powerup_code0`` and ``startup_powerup_code15`` at every corner; the
        recorded 20 us and 50 us runs with the slow filter (design notes).
      - fixed
+
+Review of the first circuit on the specified coil
+-------------------------------------------------
+
+The first circuit was run again at corners and crossings it had not met, on a coil set to
+Q = 10, and the plan for the drawn core was read against the specification. Findings 16 to 23:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 22 10
+
+   * - #
+     - Case
+     - Fix
+     - Test or run
+     - Status
+   * - 16
+     - The bench coil had one 2.26 ohm where 4.52 ohm was meant, so it read Q = 19.2 at
+       2.4 GHz and every tank figure was made on a tank twice as good.
+     - 2.26 ohm in each half, Q = omega L / R = 10 at 2.4 GHz and 27 C (9.73 at the
+       terminals). The start-up noise is the thermal noise of that resistance at the run's
+       temperature.
+     - ``tests/test_coil.py`` (AC of the coil alone); every row re-run at every corner, old and
+       new figures side by side in the design notes.
+     - fixed
+   * - 17
+     - On Q = 10 the lowest frequency at ss, 1.62 V, -40 C with the passives low was 2.1185 GHz.
+     - Varactor rebiased for three bank steps of range; bands re-centred after extraction
+       with the fixed MIM pair; tail raised to 3.0 mA for swing at the hot crossings.
+     - ``make crossings`` (24 combinations, design notes); ``coverage_bottom`` and
+       ``coverage_top`` at every corner, extracted.
+     - @@R17@@
+   * - 18
+     - The varactor range fell to 51 to 60 fF at 1.98 V and -40 C, under the bank step, and
+       0.2 to 0.9 V moved it by 1 to 4 fF, because its gate level and n-well followed vdd.
+     - Gates near 0.25 V and n-well near 1.35 V from ``vco_varbias``, a mirror leg of the
+       filtered reference into a resistor divider. Knee near 1.1 V, held there by the oxide
+       limit from vtune to gate.
+     - Varactor block bench over supply, temperature and process (220 to 230 fF at 0.45 V
+       peak); every row at ff_cold; ``tuning_range`` of ``signoff/vco_varactor.toml``.
+     - fixed; knee near 1.1 V, not 0.9 V
+   * - 19
+     - Block and recorded decks named the kit by an absolute path.
+     - The decks name ``$PDK_ROOT`` and ``$ROOT``, which ``benches/run_deck.sh`` fills in.
+     - ``make blocks`` and ``make recorded``.
+     - fixed
+   * - 20
+     - AC of the biased core reads the tank capacitance about 6% low against the transient.
+     - For the model: loss from AC with the core off, capacitance from a driven large-signal
+       bench, fixed pair included.
+     - ``model_agreement`` at every corner.
+     - open, with the model
+   * - 21
+     - A planted fault in a drawn block's schematic moves only LVS, because the extraction is
+       simulated.
+     - The fault that must move a model figure goes into a block that stays schematic.
+     - Its ``[[fault]]`` entry.
+     - open, with the model
+   * - 22
+     - A core that never starts makes the start-up bench refuse its run, which scores as an
+       error, and a CM tie typed in kohm fails nothing.
+     - Start-up faults are aimed at a measured failure or at ``function``.
+     - The circuit ``[[fault]]`` entries.
+     - open, with the circuit faults
+   * - 23
+     - The bank unit had one MIM with its top plate on the tank and the other on the switch
+       node, so a mirrored drawing could not match it.
+     - Both MIMs have their top plate on the tank.
+     - LVS of ``vco_bank`` in ``signoff/vco_bank.toml``.
+     - fixed

@@ -63,8 +63,9 @@ START = """\
 .include {netlist}
 .include {root}/cells/saklo_vco.spice
 .include {root}/benches/coil.spice
-.param bit3={bit3} bit2={bit2} bit1={bit1} bit0={bit0} vtune={vtune} en_low=0 t_en={en_delay}n tank_noise=1
+.param bit3={bit3} bit2={bit2} bit1={bit1} bit0={bit0} vtune={vtune} en_low=0 t_en={en_delay}n
 .include {root}/benches/fixture.spice
+xcoil lp ln 0 coil_noisy
 
 {ics}
 

@@ -22,7 +22,7 @@ CYCLES = 10
 
 # Varactor gates recover through their bias resistors in tens of us, so each run is repeated with
 # corrected initial gate voltages until the gates' mean equals their bias over the last cycles.
-COUPLED = (("xdut.xvar.gp", "xdut.xvar.vbias"), ("xdut.xvar.gn", "xdut.xvar.vbias"))
+COUPLED = (("xdut.xvar.gp", "xdut.vgate"), ("xdut.xvar.gn", "xdut.vgate"))
 BIAS_TOLERANCE = 2e-3
 MAX_PASSES = 4
 
@@ -32,8 +32,9 @@ DECK = """\
 .include {netlist}
 .include {root}/cells/saklo_vco.spice
 .include {root}/benches/coil.spice
-.param bit3={bit3} bit2={bit2} bit1={bit1} bit0={bit0} vtune={vtune} en_low={{vdd}} t_en=0 tank_noise=0
+.param bit3={bit3} bit2={bit2} bit1={bit1} bit0={bit0} vtune={vtune} en_low={{vdd}} t_en=0
 .include {root}/benches/fixture.spice
+xcoil lp ln 0 coil
 
 * KICK
 ikick lp ln pulse(0 0.5m 0.1n 50p 50p 0.2n 1)

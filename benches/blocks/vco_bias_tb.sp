@@ -8,6 +8,7 @@ VCO tail, footer and common-mode hold around the core, DC and filter corner
 .include $ROOT/cells/vco_tail.spice
 .include $ROOT/cells/vco_footer.spice
 .include $ROOT/cells/vco_cmhold.spice
+.include $ROOT/cells/vco_varbias.spice
 .include $ROOT/cells/vco_core.spice
 .include $ROOT/benches/coil.spice
 

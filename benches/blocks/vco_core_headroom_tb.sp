@@ -11,6 +11,7 @@ VCO core stack headroom at ss_cold, lvt and standard-threshold pairs
 .include $ROOT/cells/vco_tail.spice
 .include $ROOT/cells/vco_footer.spice
 .include $ROOT/cells/vco_cmhold.spice
+.include $ROOT/cells/vco_varbias.spice
 .include $ROOT/cells/vco_core.spice
 .include $ROOT/benches/coil.spice
 

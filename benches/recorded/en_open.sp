@@ -11,6 +11,7 @@ SAKLO operating point with en left open, tt, 1.8 V, 27 C
 .include $ROOT/cells/vco_tail.spice
 .include $ROOT/cells/vco_footer.spice
 .include $ROOT/cells/vco_cmhold.spice
+.include $ROOT/cells/vco_varbias.spice
 .include $ROOT/cells/vco_buffer.spice
 .include $ROOT/cells/saklo_vco.spice
 .include $ROOT/benches/coil.spice

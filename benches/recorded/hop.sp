@@ -11,6 +11,7 @@ SAKLO band hop between codes 7 and 8 at 0.9 V tuning, tt, 1.8 V, 27 C
 .include $ROOT/cells/vco_tail.spice
 .include $ROOT/cells/vco_footer.spice
 .include $ROOT/cells/vco_cmhold.spice
+.include $ROOT/cells/vco_varbias.spice
 .include $ROOT/cells/vco_buffer.spice
 .include $ROOT/cells/saklo_vco.spice
 .include $ROOT/benches/coil.spice

@@ -12,11 +12,13 @@ SAKLO start-up with iref stepped at en, code 0 at 0.2 V, tt, 1.8 V, 27 C
 .include $ROOT/cells/vco_tail.spice
 .include $ROOT/cells/vco_footer.spice
 .include $ROOT/cells/vco_cmhold.spice
+.include $ROOT/cells/vco_varbias.spice
 .include $ROOT/cells/vco_buffer.spice
 .include $ROOT/cells/saklo_vco.spice
 .include $ROOT/benches/coil.spice
-.param bit3=0 bit2=0 bit1=0 bit0=0 vtune=0.2 en_low=0 t_en=5n tank_noise=1
+.param bit3=0 bit2=0 bit1=0 bit0=0 vtune=0.2 en_low=0 t_en=5n
 .include $ROOT/benches/fixture.spice
+xcoil lp ln 0 coil_noisy
 
 * IREF STEP
 * Cancels the fixture's 50 uA until en rises, so the reference and en step together.

@@ -13,7 +13,7 @@ cat > "$out/header.spice" <<HEADER
 HEADER
 sed -e 's/ l=86$/ l=98.9/' -e 's/ w=36 l=36$/ w=38.61 l=38.61/' cells/vco_tail.spice > "$out/cells.spice"
 grep -c 'l=98.9\|w=38.61' "$out/cells.spice" | grep -qx 7 || { echo "filter not scaled" >&2; exit 1; }
-for cell in vco_core vco_bank vco_varactor vco_footer vco_cmhold vco_buffer; do
+for cell in vco_core vco_bank vco_varactor vco_footer vco_cmhold vco_varbias vco_buffer; do
   cat "cells/$cell.spice" >> "$out/cells.spice"
 done
 

@@ -1,6 +1,6 @@
 # SAKLO
 
-SAKLO is a differential LC VCO for 2.1 to 2.8 GHz, hard IP on SKY130 for the local oscillator of a frequency-hopped 2.4 GHz receiver. A complementary cross-coupled pair drives a tank made of an off-core coil, a 4-bit switched MIM bank and a small AC-coupled varactor pair. The bank picks one of 16 coarse bands and the varactor tunes inside a band, so the varactor stays small and the coil sets the tank Q. A PMOS tail mirror with an RC noise filter sets the core current from a bench reference, and a differential inverter buffer drives the divider input. Every block is a hand-written SPICE subcircuit on the sky130A kit, in `cells/`.
+SAKLO is a differential LC VCO for 2.1 to 2.8 GHz, hard IP on SKY130 for the local oscillator of a frequency-hopped 2.4 GHz receiver. A complementary cross-coupled pair drives a tank made of an off-core coil, a 4-bit switched MIM bank and a small AC-coupled varactor pair. The bank picks one of 16 coarse bands and the varactor tunes inside a band, so the varactor stays small and the coil sets the tank Q. A PMOS tail mirror with an RC noise filter sets the core current from a bench reference, and a differential inverter buffer drives the divider input. Every block is a hand-written SPICE subcircuit on the sky130A kit, in `cells/`. The core (cross-coupled pair, varactor block and bank) is drawn with short klayout.db scripts in `layout/` and simulated from its extraction.
 
 ```
           vdd                                        vdd
@@ -21,7 +21,13 @@ SAKLO is a differential LC VCO for 2.1 to 2.8 GHz, hard IP on SKY130 for the loc
         b3..b0 --> bank      vtune --> varactor
 ```
 
-The circuit is a first cut on the schematic with estimated wire loads. Nothing is drawn yet, so no figure below is extracted.
+| Drawn block | Area | Picture |
+|---|---|---|
+| `vco_core` | 610 um2 | [doc/vco_core.png](doc/vco_core.png) |
+| `vco_varactor` | 12754 um2 | [doc/vco_varactor.png](doc/vco_varactor.png) |
+| `vco_bank` | 13720 um2 | [doc/vco_bank.png](doc/vco_bank.png) |
+
+The pictures are made by `make pictures` (`layout/png.py`) from the GDS that `make layout` writes. The tail, footer, CM hold, varactor bias and buffer stay schematic, and the top cell carries an estimate of the wiring between blocks.
 
 ## Results
 
@@ -83,22 +89,23 @@ The plot was made from the same sweep table by `python3 -m saklo.plot build/sign
 | vdd, vss | supply | 1.62 to 1.98 V | one supply domain |
 | iref | bias | 50 uA sunk by the bench | benches put 1 Mohm beside the source |
 | en | static input | CMOS level | high turns the core on; held low inside the IP by 300 kohm |
-| vtune | analog input | 0.2 to 1.6 V | benches drive it through 1 kohm; never above vdd + 0.3 V |
+| vtune | analog input | 0.2 to 1.6 V | benches drive it through 1 kohm; never above 1.8 V, so the varactor's p+ to n-well junctions (n-well at 1.35 to 1.51 V) stay off |
 | b3 b2 b1 b0 | static inputs | CMOS level | b3 is the MSB; code 0 is the top band |
 | lp, ln | tank | | coil terminals |
 | outp, outn | outputs | rail to rail | each into one divider input |
 
-vdd, iref and vtune must be settled at least 100 us before en rises. The varactor gates recover from the ramps of vtune and vdd through 5.1 Mohm, and at ss_cold 50 us left code 15 0.5% off frequency at 50 ns after en. The divider load of every bench is, per output, a CMOS inverter input (nfet_01v8 2 um, pfet_01v8 4 um, L 0.15 um) plus 10 fF of wire, in `benches/divider_load.spice`. The coil is a lumped 3.0 nH model with Q = 10 at 2.4 GHz in `benches/coil.spice`, never part of the IP.
+vdd, iref and vtune must be settled at least 100 us before en rises. The varactor gates recover from the ramps of vtune and vdd through 5.1 Mohm, and at ss_cold 50 us left code 15 0.5% off frequency at 50 ns after en. The divider load of every bench is, per output, a CMOS inverter input (nfet_01v8 2 um, pfet_01v8 4 um, L 0.15 um) plus 10 fF of wire, in `benches/divider_load.spice`. The coil is a lumped 3.0 nH model in `benches/coil.spice`, never part of the IP. Its Q is omega L / R = 10 at 2.4 GHz and 27 C, with 4.52 ohm of copper in series, which reads Q = 9.73 and L = 3.08 nH at its terminals (`tests/test_coil.py`).
 
 ## Blocks
 
 | Cell | Contents |
 |---|---|
-| `saklo_vco` | the top cell: block wiring, a 126 fF fixed MIM pair that centres the bands, and estimated wire loads |
+| `saklo_vco` | the top cell: block wiring, a 36 fF fixed MIM pair that centres the bands after extraction, and estimated wiring between blocks |
 | `vco_core` | cross-coupled nfet_01v8_lvt and pfet_01v8_lvt pairs |
 | `vco_bank` | 15 equal switched MIM units, bit k has 2^k units |
-| `vco_varactor` | two AC-coupled pfet_01v8 inversion-mode varactors with their gate bias and vtune decoupling |
-| `vco_tail` | reference, RC noise filter, 53-unit tail mirror, header switch and its en inverter |
+| `vco_varactor` | two AC-coupled pfet_01v8 varactors in an n-well at a fixed level, their gate resistors, and decoupling of vtune, gate and well levels |
+| `vco_varbias` | gate (about 0.25 V) and n-well (about 1.35 V) levels of the varactors from one mirror leg of the filtered reference, so neither follows vdd |
+| `vco_tail` | reference, RC noise filter, 64-unit tail mirror (3.0 mA), header switch and its en inverter |
 | `vco_footer` | footer switch and the en pull-down |
 | `vco_cmhold` | replica that holds the tank at its running common mode while the core is off |
 | `vco_buffer` | per side an AC-coupled lvt inverter with resistor self-bias, then an output inverter on a local rail |
@@ -112,17 +119,18 @@ Two commands do all the set-up and work on a fresh machine. Both install the Pyt
 | Command | What it does |
 |---|---|
 | `make sweep` | the main job: the typical sweep of 32 runs and its table of frequency and swing per code |
-| `make test` | the tests: pytest on the measurement code, then the list of open items and `signoff run signoff/saklo.toml` |
+| `make test` | the tests: pytest on the measurement code and the coil, the layouts, then the list of open items, `signoff run` on each drawn block's configuration and `signoff run signoff/saklo.toml` |
 
-Other targets run one bench at one corner (`make startup`, `make power`, `make powerup`, each with `CORNER=ss_cold` or `CORNER=ff_hot` if wanted), the block benches (`make blocks`), and the recorded runs of the design notes (`make recorded`). `.ci/run` installs what it uses and calls `make test`. Runs land in `build/`, which is never committed.
+Other targets run one bench at one corner (`make startup`, `make power`, `make powerup`, each with `CORNER=ss_cold`, `CORNER=ff_hot` or `CORNER=ff_cold` if wanted), the block benches (`make blocks`), the recorded runs of the design notes (`make recorded`), and the sweep and start-up at all 24 crossings of process, supply, temperature and passives (`make crossings`, about 35 minutes, outside CI). `make layout` draws the three blocks into `build/gds`, extracts them with `signoff extract` and merges each device's fingers (`saklo/fingers.py`) into `build/merged`, which the sweep and start-up simulate. `make pictures` redraws the PNGs of the drawn blocks. `.ci/run` installs what it uses and calls `make test`. Runs land in `build/`, which is never committed, and no GDS is committed.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
 | `cells/` | the IP, one subcircuit per file |
-| `benches/` | the start-up and power decks, the fixture, coil and divider load; `blocks/` holds block benches and `recorded/` the decks of the recorded runs |
-| `saklo/` | Python that writes the command benches' decks and measures frequency, swing, buffer edges, band overlap, band-step error, start-up and hop settling from `wrdata` files |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | pytest cases; inputs the project writes are in `tests/cases/` |
+| `layout/` | one klayout.db script per drawn block, the layer table (`kit.py`) and the picture script |
+| `benches/` | the start-up and power decks, the fixture, coil and divider load; `blocks/` holds block benches, `drawn/` the benches of the drawn blocks' own configurations, and `recorded/` the decks of the recorded runs |
+| `saklo/` | Python that writes the command benches' decks and measures frequency, swing, buffer edges, band overlap, band-step error, start-up and hop settling from `wrdata` files; the shared ngspice runner; the finger merge of extracted netlists, the wiring-capacitance table and the crossings table |
+| `signoff/` | the configuration of the VCO, one per drawn block, the crossings, the locked limits and the pending list |
+| `tests/` | pytest cases; inputs the project writes are in `tests/cases/`, the planted layout fault in `tests/faults/` |
 | `doc/` | design notes, design review and plots |
