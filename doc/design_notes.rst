@@ -42,6 +42,576 @@ cannot start. The low-threshold pair leaves 0.1 V, the tail runs in triode there
 current is set by the stack. The buffer's first stage is low-threshold for the same reason, to
 keep gain at ss_cold.
 
+Bench coil
+----------
+
+The coil is not part of the IP. ``benches/coil.spice`` models it as two 1.5 nH halves, each
+with 2.26 ohm of copper (tc1 = 3.9e-3), 20 fF across the terminals and 40 fF from each terminal
+to vss. The 4.52 ohm in all give Q = omega L / R = 10 at 2.4 GHz and 27 C, which is the coil
+of the specification. At the terminals, where the capacitances count, the AC run of
+``tests/test_coil.py`` reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Q at the terminals
+     - L at the terminals
+   * - -40 C
+     - 13.18
+     - 3.084 nH
+   * - 27 C
+     - 9.73
+     - 3.083 nH
+   * - 105 C
+     - 7.46
+     - 3.083 nH
+
+The test fails unless Q at 27 C is 10 within 5% and L is 3.0 nH within 5%. The first bench coil
+had a single 2.26 ohm and read Q = 19.2, so every tank figure of the first cut was made on a
+tank twice as good as the specified one. ``coil_noisy`` has the same winding and adds the
+thermal noise of the 4.52 ohm at the run's temperature (see start-up below). The sweep uses the
+quiet ``coil``, because the noise source's breakpoints stalled kicked sweep runs.
+
+The figures of the first cut on the Q = 19 coil, of the redesigned circuit on the Q = 10 coil
+as a schematic, and of the same circuit with the core drawn, are side by side below. Each is
+the worst over the corners of its run. The first column is the ``signoff run`` of the first cut
+(tt, ss_cold and ff_hot). The second is ``signoff sim signoff/saklo.toml sweep`` and
+``startup`` at the four corners, run before the core was drawn, with the 126 fF fixed pair and
+160 fF wire-load estimates per side of the first cut, 2.5 mA of tail current and the new varactor
+bias. Power, power-up and the mismatch samples were not run on that intermediate schematic. The
+third column is the ``signoff run`` of the drawn core @@CI_RUN@@.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Q = 19, schematic
+     - Q = 10, schematic
+     - Q = 10, drawn core extracted
+   * - coverage_bottom (GHz)
+     - 2.0673 at ff_hot
+     - 2.0606 at ff_cold
+     - @@E_FLOW@@
+   * - coverage_top (GHz)
+     - 2.8913 at ss_cold
+     - 2.9630 at ss_cold
+     - @@E_FHIGH@@
+   * - band_overlap (%)
+     - 67.0 at ss_cold
+     - 144.1 at ss_cold
+     - @@E_OVERLAP@@
+   * - band_step_error (%)
+     - 0.69 at tt
+     - 1.10 at ss_cold
+     - @@E_STEP@@
+   * - swing (Vpp)
+     - 2.273 at ff_hot
+     - 1.539 at ff_hot
+     - @@E_SWING@@
+   * - startup_code0 (ns)
+     - 3.053 at ff_hot
+     - 3.236 at ss_cold
+     - @@E_ST0@@
+   * - startup_code15 (ns)
+     - 6.183 at ss_cold
+     - 6.959 at ss_cold
+     - @@E_ST15@@
+   * - startup mismatch, code 0 and 15 (ns)
+     - 2.915, 5.069
+     - not run
+     - @@E_MC@@
+   * - power (mW, tt)
+     - 6.299
+     - not run
+     - @@E_POWER@@
+   * - power-up, code 0 and 15 (ns)
+     - 3.051, 6.502
+     - not run
+     - @@E_POWERUP@@
+   * - device_voltage (V)
+     - 2.0031 at ff_hot
+     - 2.0153 at ff_cold
+     - @@E_DEVV@@
+
+Varactor bias
+-------------
+
+The first varactor biased its gates at 0.39 vdd and tied its n-well to vdd. Large-signal runs
+of the varactor alone showed that the differential capacitance hardly moved below 0.9 V of
+vtune and that its range fell to about 55 fF at 1.98 V and -40 C, under the bank step, so the
+bands left gaps. Both the gate level and the n-well followed vdd, and the n-well's back bias
+at high vdd moved the knee of the C-V curve above the tuning range.
+
+We tried three n-well connections in a large-signal bench of the varactor pair (0.4 and 0.65 V
+peak per side at 2.2 GHz):
+
+- n-well on vtune made the capacitance U-shaped with vtune, because the device then goes from
+  inversion through depletion into accumulation. Rejected.
+- n-well on vdd with a gate level low enough to centre the knee put more than 1.98 V from gate
+  to n-well in the negative peak of the swing.
+- n-well on a fixed level near 1.35 V with the gates near 0.25 V kept the knee near 1.1 V at
+  every process and corner and kept every oxide under 1.98 V. This is the design.
+
+Both levels come from ``vco_varbias``: one finger of the tail mirror, fed from the filtered
+reference, drives 12.5 uA into a res_high_po divider of 88 kohm and 20 kohm, so neither level
+follows vdd. The levels are decoupled at the varactor block, because the gate swing reaches the
+n-well through the depletion capacitance. The varactors shrank from 260 to 200 um and their
+coupling MIMs from 51 to 40 um, since the bias now gives a range of more than three bank steps.
+
+A lower gate level would centre the knee at 0.9 V, but the largest vtune-to-gate voltage, at
+vtune 1.6 V in the negative peak, is already 1.883 V. The knee therefore sits near 1.1 V, and
+0.2 to 0.9 V moves the capacitance by 10 to 60 fF where it moved 1 to 4 fF before.
+
+``make blocks`` runs ``benches/blocks/vco_varactor_tb.sp`` with the real bias block at tt over the
+supply and temperature grid. The ss and ff columns come from the same deck with its ``.lib``
+line set to ss and ff. Differential capacitance range from vtune 0.2 to 1.6 V at 2.4 GHz, with
+0.45 and 0.65 V peak per side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply, temperature
+     - tt, 0.45 V / 0.65 V
+     - ss, 0.45 V / 0.65 V
+     - ff, 0.45 V / 0.65 V
+   * - 1.8 V, 27 C
+     - 226.3 / 218.5 fF
+     - 225.5 / 217.8 fF
+     - 227.1 / 219.1 fF
+   * - 1.62 V, -40 C
+     - 222.8 / 211.4 fF
+     - 221.8 / 210.6 fF
+     - 223.8 / 212.2 fF
+   * - 1.62 V, 105 C
+     - 229.8 / 224.8 fF
+     - 229.0 / 223.9 fF
+     - 230.7 / 225.7 fF
+   * - 1.98 V, -40 C
+     - 221.0 / 208.0 fF
+     - 220.3 / 207.6 fF
+     - 221.7 / 208.4 fF
+   * - 1.98 V, 105 C
+     - 228.9 / 223.1 fF
+     - 228.2 / 222.5 fF
+     - 229.5 / 223.6 fF
+
+The range varies by less than 11% over the grid, against 136 to 51 fF before. The worst oxide
+voltages over the grid and the three processes are 1.855 V from n-well to gate, 1.889 V from
+vtune to gate and 0.705 V from gate to vtune.
+
+Tail current
+------------
+
+On the Q = 10 coil with the drawn core, the smallest swing of the crossings run was 1.195 Vpp,
+at code 15 and 1.6 V with ff, 1.62 V, 105 C and the passives high. There the hot coil and the
+bank's on-state loss bring the tank resistance down, and the core is current limited. The same
+run deck with 64 tail units in place of 53 read 1.448 Vpp in place of 1.204 Vpp. The tail has
+64 units now, 3.0 mA at tt, and the CM hold's replica narrowed from 2.0 to 1.6 um so that the
+held common mode stays within 6 mV of the running one at tt (``make blocks``, bias bench:
+0.7129 V held against 0.7192 V running). The larger swing lowered the top band by 1.1% at tt, which the
+fixed pair took back (see band centring below).
+
+Layout
+------
+
+The core, the varactor block and the bank are drawn by ``layout/vco_core.py``,
+``layout/vco_varactor.py`` and ``layout/vco_bank.py``, each a short klayout.db script on the
+kit's layers. ``make layout`` writes ``build/gds``, and ``make pictures`` the PNGs in ``doc``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Floorplan and matching
+   * - ``vco_core``
+     - 610 um2
+     - The NMOS pair is one row of 32 fingers of 5 um and the PMOS pair one row of 32 fingers of
+       10 um, each in units of two fingers on a shared drain ordered ABBA ABBA, so both devices
+       of a pair have their centroid at the row centre, with one dummy finger at each end. Four
+       met3 trunks, lp ln lp ln, join the drains of both rows, so lp and ln see the same length,
+       layers and crossings. Each row sits in its own tap ring, and the PMOS ring is the tail.
+   * - ``vco_varactor``
+     - 12754 um2
+     - The two varactors share one n-well on the tank axis, with an n-tap on the axis and a ring
+       around them. The lp and ln coupling MIMs sit above and below them as mirror images, and
+       the two gate resistors (137 segments of 40 um each, joined by met1) face each other
+       across the axis. The three decoupling MIMs sit over the resistor arrays, centred on the
+       axis. A p-tap ring closes the block.
+   * - ``vco_bank``
+     - 13720 um2
+     - Fifteen units in a row, ordered by bit 3 3 2 3 2 1 3 0 3 1 2 3 2 3 3, so every bit has its
+       centroid at the centre. The lp half (MIMs above the switches) and the ln half (below) are
+       mirror images about the tank axis, and every MIM has its top plate on the tank. The bit
+       lines run twice, once on each side of the switches, so both halves see the same lines.
+
+Each block has its own configuration of kind analog with the four corners of the locked limits
+and one bench on the block alone. ``signoff run`` on each showed zero errors in the KLayout and
+Magic decks, an LVS match and C extraction @@CI_RUN@@:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Row
+     - Limit
+     - Worst over the corners
+   * - ``signoff/vco_core.toml``
+     - ``startup_margin``: negative conductance of the core at 2.4 GHz, 3.0 mA, over the loss
+       of the Q = 10 tank
+     - at least 3
+     - @@CORE_ROW@@
+   * - ``signoff/vco_bank.toml``
+     - ``unit_step`` at 2.0 GHz; ``bank_q`` at code 15
+     - 50 to 90 fF; at least 40
+     - @@BANK_ROW@@
+   * - ``signoff/vco_varactor.toml``
+     - ``tuning_range`` and ``tuning_ratio``, vtune 0.2 to 1.6 V, 0.45 V peak per side
+     - at least 150 fF; at least 2.6
+     - @@VAR_ROW@@
+
+The bank configuration also holds the planted layout fault: a patch to ``layout/vco_bank.py``
+that takes the switch gates of one bit-1 unit to b2, which LVS must refuse.
+
+Wiring capacitance
+------------------
+
+``python3 -m saklo.wiring build/extracted/*.spice`` sums Magic's coupling capacitors per port
+net. To every other net, including the inner nets of the block:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - lp
+     - ln
+     - tail
+     - largest pairs
+   * - ``vco_core``
+     - 96.1 fF
+     - 96.2 fF
+     - 127.0 fF
+     - tail to vss 43.3, lp to tail 41.9, ln to tail 41.8, lp to ln 29.6 fF
+   * - ``vco_bank``
+     - 140.4 fF
+     - 140.4 fF
+     -
+     - mostly top to bottom plate over each MIM, 17.3 fF from each tank node to vss
+   * - ``vco_varactor``
+     - 143.4 fF
+     - 143.4 fF
+     -
+     - 137.8 fF from each tank node to its gate over the coupling MIM, 4.1 fF to vss
+
+lp and ln match within 0.1 fF in every block. The schematic carried 160 fF from each tank node
+and 30 fF from the tail to vss as estimates. The drawn blocks replace them, and the top cell
+keeps 40 fF per tank node and 10 fF on tail and foot for the undrawn links between blocks.
+
+What extraction moved
+---------------------
+
+With the schematic's 126 fF fixed pair, typical code 0 at 0.2 V fell from 2.9949 GHz on the
+schematic with its estimates to 2.8055 GHz with all three blocks drawn, and code 15 at 1.6 V from
+1.9874 to 1.9489 GHz (``signoff sim signoff/saklo.toml sweep --corner tt``). That is about
+130 fF more differential capacitance at the top band, of which the varactor's gate wiring and
+coupling-MIM bottom plates are about 32 fF at vtune 0.2 V (111 fF in the drawn varactor's own
+bench against 79 fF in the schematic block bench). The fixed pair took
+the margin back. It is now 2.91 by 2.91 um per MIM, 36 fF for the pair, which puts the typical
+bands at 1.9784 to 2.8892 GHz and balances the two band edges at the worst crossings (below).
+The band-step error as drawn is @@STEP_ERR@@.
+
+Crossings
+---------
+
+``make crossings`` runs the sweep and the start-up bench with the drawn core at every
+combination of process (tt, ss, ff), supply (1.62, 1.98 V), temperature (-40, 105 C) and
+passives (res and cap both low or both high), 24 in all, from ``signoff/crossings.toml``, and
+``python3 -m saklo.crossings`` tabulates them. It is not part of CI. The run of the final
+circuit took 31 min 36 s of wall time and 225 CPU minutes on the 8 cores.
+
+Every figure holds its limit and the margin aimed for at every crossing. The worst of each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - worst
+     - at
+     - limit
+     - aimed for
+     - limit met
+     - aim met
+   * - f_low_ghz
+     - 2.0681
+     - ss_1v62_m40_low
+     - 2.1
+     - 2.079
+     - yes
+     - yes
+   * - f_high_ghz
+     - 2.8329
+     - ff_1v98_m40_high
+     - 2.8
+     - 2.828
+     - yes
+     - yes
+   * - overlap_min_pct
+     - 131.81
+     - ss_1v98_m40_high
+     - 30
+     - 40
+     - yes
+     - yes
+   * - swing_min_vpp
+     - 1.45
+     - ff_1v62_105_high
+     - 1
+     - 1.3
+     - yes
+     - yes
+   * - runs_oscillating
+     - 32
+     - ff_1v62_105_high
+     - 32
+     - 32
+     - yes
+     - yes
+   * - t90_code0_ns
+     - 3.325
+     - ff_1v62_105_high
+     - 50
+     - 35
+     - yes
+     - yes
+   * - t90_code15_ns
+     - 8.229
+     - ss_1v62_105_high
+     - 50
+     - 35
+     - yes
+     - yes
+
+All 24, from ``build/crossings/table.md``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - lowest f (GHz)
+     - highest f (GHz)
+     - overlap (%)
+     - swing (Vpp)
+     - runs oscillating
+     - t90 code 0 (ns)
+     - t90 code 15 (ns)
+   * - ff_1v62_105_high
+     - 1.8815
+     - 2.8565
+     - 198.8
+     - 1.45
+     - 32
+     - 3.325
+     - 7.492
+   * - ff_1v62_105_low
+     - 2.038
+     - 2.8983
+     - 287.13
+     - 1.6949
+     - 32
+     - 3.042
+     - 5.818
+   * - ff_1v62_m40_high
+     - 1.9003
+     - 2.8455
+     - 149.76
+     - 2.4247
+     - 32
+     - 2.435
+     - 4.999
+   * - ff_1v62_m40_low
+     - 2.0445
+     - 2.883
+     - 258.09
+     - 2.5684
+     - 32
+     - 2.274
+     - 4.12
+   * - ff_1v98_105_high
+     - 1.8823
+     - 2.8565
+     - 185.93
+     - 1.5312
+     - 32
+     - 3.04
+     - 6.89
+   * - ff_1v98_105_low
+     - 2.0355
+     - 2.8949
+     - 283.48
+     - 1.7679
+     - 32
+     - 2.79
+     - 5.371
+   * - ff_1v98_m40_high
+     - 1.9007
+     - 2.8329
+     - 132.34
+     - 2.505
+     - 32
+     - 2.302
+     - 4.729
+   * - ff_1v98_m40_low
+     - 2.04
+     - 2.8684
+     - 248.5
+     - 2.6436
+     - 32
+     - 2.187
+     - 3.884
+   * - ss_1v62_105_high
+     - 1.8968
+     - 2.8822
+     - 196.62
+     - 1.6554
+     - 32
+     - 3.268
+     - 8.229
+   * - ss_1v62_105_low
+     - 2.0585
+     - 2.9269
+     - 286.04
+     - 1.9286
+     - 32
+     - 2.993
+     - 6.442
+   * - ss_1v62_m40_high
+     - 1.9202
+     - 2.8943
+     - 143.72
+     - 2.7035
+     - 32
+     - 2.803
+     - 6.477
+   * - ss_1v62_m40_low
+     - 2.0681
+     - 2.9356
+     - 248.71
+     - 2.8758
+     - 32
+     - 2.589
+     - 5.175
+   * - ss_1v98_105_high
+     - 1.8973
+     - 2.8806
+     - 184.71
+     - 1.7466
+     - 32
+     - 2.981
+     - 6.87
+   * - ss_1v98_105_low
+     - 2.0557
+     - 2.9219
+     - 282.12
+     - 2.0086
+     - 32
+     - 2.764
+     - 5.357
+   * - ss_1v98_m40_high
+     - 1.9223
+     - 2.8679
+     - 131.81
+     - 2.7275
+     - 32
+     - 2.434
+     - 4.696
+   * - ss_1v98_m40_low
+     - 2.0664
+     - 2.9058
+     - 243.35
+     - 2.9016
+     - 32
+     - 2.266
+     - 3.873
+   * - tt_1v62_105_high
+     - 1.889
+     - 2.8675
+     - 197.4
+     - 1.5715
+     - 32
+     - 3.189
+     - 7.588
+   * - tt_1v62_105_low
+     - 2.0478
+     - 2.9106
+     - 286.57
+     - 1.8273
+     - 32
+     - 2.937
+     - 5.92
+   * - tt_1v62_m40_high
+     - 1.9119
+     - 2.8662
+     - 146.96
+     - 2.5461
+     - 32
+     - 2.484
+     - 5.355
+   * - tt_1v62_m40_low
+     - 2.0576
+     - 2.9054
+     - 254.62
+     - 2.7088
+     - 32
+     - 2.32
+     - 4.363
+   * - tt_1v98_105_high
+     - 1.8896
+     - 2.867
+     - 184.78
+     - 1.6584
+     - 32
+     - 2.95
+     - 6.798
+   * - tt_1v98_105_low
+     - 2.0451
+     - 2.9069
+     - 282.62
+     - 1.9053
+     - 32
+     - 2.728
+     - 5.312
+   * - tt_1v98_m40_high
+     - 1.9123
+     - 2.8511
+     - 132.71
+     - 2.6142
+     - 32
+     - 2.399
+     - 4.665
+   * - tt_1v98_m40_low
+     - 2.054
+     - 2.8878
+     - 247.12
+     - 2.7717
+     - 32
+     - 2.231
+     - 3.836
+
+Merged fingers
+--------------
+
+Magic writes every finger as its own MOSFET, so the three drawn blocks have 328 MOSFET instances
+where their schematics have 51. A sweep at tt on that netlist took 3 min 34 s on 8 workers and 1491 CPU
+seconds, against 35 s on the schematic, which would have put CI over 30 minutes. With C-only
+extraction the fingers of one device share all four nets, so ``saklo/fingers.py`` writes each
+group of parallel fingers as one instance with the summed width, junction areas and perimeters
+and nf set to the finger count, as the schematic does. ``make layout`` builds these netlists
+in ``build/merged`` from ``signoff extract``, and ``signoff/saklo.toml`` names them in each
+drawn cell's ``extracted`` key. The merged core reads code 0 at 0.2 V 0.2% higher than the
+unmerged one (2.8055 against 2.7996 GHz at tt), because BSIM4 spreads the junction areas over
+nf fingers. The same sweep takes 70 s and 458 CPU seconds.
+
 Simulation cost
 ---------------
 
@@ -106,17 +676,18 @@ results in ``build/recorded/powerup_slow_filter``):
      - Frequency at en + 50 ns against settled
      - t90 (code 0, code 15)
    * - 20 us
-     - 94.2%, 93.0%
-     - +1.02%, +0.90%
+     - 92.1%, 90.3%
+     - +0.83%, +0.86%
      - refused, the frequency is more than 0.5% off
    * - 50 us
-     - 100.0%, 100.1%
-     - -0.03%, +0.25%
-     - 3.009 ns, 5.624 ns
+     - 99.9%, 100.3%
+     - -0.12%, +0.14%
+     - 2.266 ns, 5.260 ns
 
-At 20 us the tank common mode is still 30 mV low and the code-15 varactor gate 19 mV high
-against the 50 us state, because the CM hold's mirror leg and the varactor bias settle with the
-filter. Together with the ss_cold result above, this sets the 100 us rule of the port table.
+In the first cut, at 20 us, the tank common mode was still 30 mV low and the code-15 varactor
+gate 19 mV high against the 50 us state, because the CM hold's mirror leg and the varactor bias
+settle with the filter. The varactor's gate and n-well levels now come from a mirror leg of the
+same filter too. The table above is from the current circuit (schematic, Q = 10 coil). Together with the ss_cold result above, this sets the 100 us rule of the port table.
 
 Starting with iref stepped at en (``make recorded``, deck ``iref_at_en.sp``, tt, code 0 at
 0.2 V) the core does not start within the run: the differential swing is 0.43 mV at 53 to 55 ns

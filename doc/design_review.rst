@@ -177,7 +177,7 @@ Q = 10, and the plan for the drawn core was read against the specification. Find
        with the fixed MIM pair; tail raised to 3.0 mA for swing at the hot crossings.
      - ``make crossings`` (24 combinations, design notes); ``coverage_bottom`` and
        ``coverage_top`` at every corner, extracted.
-     - @@R17@@
+     - fixed; every crossing met with the margin aimed for
    * - 18
      - The varactor range fell to 51 to 60 fF at 1.98 V and -40 C, under the bank step, and
        0.2 to 0.9 V moved it by 1 to 4 fF, because its gate level and n-well followed vdd.
