@@ -80,7 +80,7 @@ the worst over the corners of its run. The first column is the ``signoff run`` o
 ``startup`` at the four corners, run before the core was drawn, with the 126 fF fixed pair and
 160 fF wire-load estimates per side of the first cut, 2.5 mA of tail current and the new varactor
 bias. Power, power-up and the mismatch samples were not run on that intermediate schematic. The
-third column is the ``signoff run`` of the drawn core @@CI_RUN@@.
+third column is the ``signoff run`` of the drawn core on a clean clone (``HOME=$(mktemp -d) bash .ci/run``, 1266 s of wall time).
 
 .. list-table::
    :header-rows: 1
@@ -92,47 +92,47 @@ third column is the ``signoff run`` of the drawn core @@CI_RUN@@.
    * - coverage_bottom (GHz)
      - 2.0673 at ff_hot
      - 2.0606 at ff_cold
-     - @@E_FLOW@@
+     - 2.0400 at ff_cold
    * - coverage_top (GHz)
      - 2.8913 at ss_cold
      - 2.9630 at ss_cold
-     - @@E_FHIGH@@
+     - 2.8684 at ff_cold
    * - band_overlap (%)
      - 67.0 at ss_cold
      - 144.1 at ss_cold
-     - @@E_OVERLAP@@
+     - 143.7 at ss_cold
    * - band_step_error (%)
      - 0.69 at tt
      - 1.10 at ss_cold
-     - @@E_STEP@@
+     - 1.70 at ss_cold
    * - swing (Vpp)
      - 2.273 at ff_hot
      - 1.539 at ff_hot
-     - @@E_SWING@@
+     - 1.768 at ff_hot
    * - startup_code0 (ns)
      - 3.053 at ff_hot
      - 3.236 at ss_cold
-     - @@E_ST0@@
+     - 2.803 at ss_cold
    * - startup_code15 (ns)
      - 6.183 at ss_cold
      - 6.959 at ss_cold
-     - @@E_ST15@@
+     - 6.477 at ss_cold
    * - startup mismatch, code 0 and 15 (ns)
      - 2.915, 5.069
      - not run
-     - @@E_MC@@
+     - 2.520, 4.473
    * - power (mW, tt)
      - 6.299
      - not run
-     - @@E_POWER@@
+     - 7.303
    * - power-up, code 0 and 15 (ns)
      - 3.051, 6.502
      - not run
-     - @@E_POWERUP@@
+     - 2.806, 6.491 at ss_cold
    * - device_voltage (V)
      - 2.0031 at ff_hot
      - 2.0153 at ff_cold
-     - @@E_DEVV@@
+     - 2.0182 at ff_cold
 
 Varactor bias
 -------------
@@ -144,7 +144,7 @@ bands left gaps. Both the gate level and the n-well followed vdd, and the n-well
 at high vdd moved the knee of the C-V curve above the tuning range.
 
 We tried three n-well connections in a large-signal bench of the varactor pair (0.4 and 0.65 V
-peak per side at 2.2 GHz):
+peak per side at 2.2 GHz, a scratch deck that was not kept):
 
 - n-well on vtune made the capacitance U-shaped with vtune, because the device then goes from
   inversion through depletion into accumulation. Rejected.
@@ -161,7 +161,7 @@ coupling MIMs from 51 to 40 um, since the bias now gives a range of more than th
 
 A lower gate level would centre the knee at 0.9 V, but the largest vtune-to-gate voltage, at
 vtune 1.6 V in the negative peak, is already 1.883 V. The knee therefore sits near 1.1 V, and
-0.2 to 0.9 V moves the capacitance by 10 to 60 fF where it moved 1 to 4 fF before.
+0.2 to 0.9 V moves the capacitance by 11 to 62 fF where it moved 1 to 4 fF before.
 
 ``make blocks`` runs ``benches/blocks/vco_varactor_tb.sp`` with the real bias block at tt over the
 supply and temperature grid. The ss and ff columns come from the same deck with its ``.lib``
@@ -248,7 +248,7 @@ kit's layers. ``make layout`` writes ``build/gds``, and ``make pictures`` the PN
 
 Each block has its own configuration of kind analog with the four corners of the locked limits
 and one bench on the block alone. ``signoff run`` on each showed zero errors in the KLayout and
-Magic decks, an LVS match and C extraction @@CI_RUN@@:
+Magic decks, an LVS match and C extraction on a clean clone (``HOME=$(mktemp -d) bash .ci/run``, 1266 s of wall time):
 
 .. list-table::
    :header-rows: 1
@@ -261,15 +261,15 @@ Magic decks, an LVS match and C extraction @@CI_RUN@@:
      - ``startup_margin``: negative conductance of the core at 2.4 GHz, 3.0 mA, over the loss
        of the Q = 10 tank
      - at least 3
-     - @@CORE_ROW@@
+     - 4.74 at ff_hot (6.59 at best)
    * - ``signoff/vco_bank.toml``
      - ``unit_step`` at 2.0 GHz; ``bank_q`` at code 15
      - 50 to 90 fF; at least 40
-     - @@BANK_ROW@@
+     - 56.8 fF at ff_hot to 76.4 fF; Q 49.4 at ss_cold
    * - ``signoff/vco_varactor.toml``
      - ``tuning_range`` and ``tuning_ratio``, vtune 0.2 to 1.6 V, 0.45 V peak per side
      - at least 150 fF; at least 2.6
-     - @@VAR_ROW@@
+     - 212.0 fF and 2.88 at ff_cold
 
 The bank configuration also holds the planted layout fault: a patch to ``layout/vco_bank.py``
 that takes the switch gates of one bit-1 unit to b2, which LVS must refuse.
@@ -319,7 +319,7 @@ coupling-MIM bottom plates are about 32 fF at vtune 0.2 V (111 fF in the drawn v
 bench against 79 fF in the schematic block bench). The fixed pair took
 the margin back. It is now 2.91 by 2.91 um per MIM, 36 fF for the pair, which puts the typical
 bands at 1.9784 to 2.8892 GHz and balances the two band edges at the worst crossings (below).
-The band-step error as drawn is @@STEP_ERR@@.
+The band-step error as drawn is 0.57% at tt and 1.70% at ss_cold, the worst corner (``band_step_error``, reported only).
 
 Crossings
 ---------
@@ -617,22 +617,42 @@ Simulation cost
 
 Each sweep run is 15 ns at a 4 ps step, which ngspice resolves into 3769 accepted time points
 per pass. A run takes two or three passes (see the varactor bias below), so 7538 to 11307
-points, 8362 on average, and each 15 ns pass stays under the 10,000 points of the budget. Run
-alone on 5 one-thread workers (``SAKLO_JOBS=5 signoff sim signoff/saklo.toml sweep --corner
-tt``), the 32 runs at tt took 115 CPU seconds, or 0.43 ms per point. Inside the full ``signoff
-run``, where every bench shares the 8 cores, the same runs took 491 CPU seconds, or 1.84 ms per
-point. Both come from the sweep table's ``points`` and ``cpu_s`` columns. The whole of ``.ci/run`` on a clean
-clone (``HOME=$(mktemp -d) bash .ci/run``) took 299 s of wall time, which it prints on its last
-line.
+points, and each 15 ns pass stays under the 10,000 points of the budget. The figures below come
+from the sweep table's ``points`` and ``cpu_s`` columns and from the last line of ``.ci/run``
+on a clean clone (``HOME=$(mktemp -d) bash .ci/run``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Points per run at tt, mean
+     - CPU per point at tt, sweep alone
+     - CPU per point at tt, inside ``signoff run``
+     - ``.ci/run`` wall time
+   * - first cut, schematic, three corners
+     - 8362
+     - 0.43 ms (5 workers)
+     - 1.84 ms
+     - 299 s
+   * - drawn core, merged extraction, four corners
+     - 8362
+     - 1.7 ms (8 workers)
+     - 7.65 ms
+     - 1266 s
+
+Inside the full run the sweep took 1935 to 2061 CPU seconds per corner. The extraction, the
+fourth corner and the longer power-up runs on the extracted netlist account for the rest of
+the growth. CI stays under 30 minutes with about 9 minutes to spare.
 
 Varactor bias in short runs
 ---------------------------
 
 A sweep run starts from the operating point without oscillation. Once the swing builds, the
 tank common mode falls, and the coupling MIMs carry that step to the varactor gates, which
-recover through 5 Mohm in tens of us. In the full ``signoff run`` the first pass of each run read the
+recover through 5 Mohm in tens of us. In the full ``signoff run`` of the first cut the first pass of each run read the
 gates 10 to 83 mV away from their bias over the three corners, up to about a fifth of a band
-step. The sweep therefore repeats each
+step. With the drawn core on the Q = 10 coil it reads 25 to 118 mV over the four corners, and the
+last pass stays under 2 mV. The sweep therefore repeats each
 run with the initial gate voltages corrected by the measured error until the mean gate voltage
 over the measured cycles is within 2 mV of its bias, in at most four passes. A run that is not
 within 2 mV after four passes counts as failed. The errors of every pass are in the sweep
@@ -749,7 +769,11 @@ each with ``signoff sim signoff/saklo.toml sweep --corner ff_hot`` unless named 
    bank series switch (``xdut.xbank.xu1.xsw``, code 2 at 1.6 V), whose gate is on vdd while its
    channel follows the tank ripple below vss. The footer reads 1.993 V for the same reason.
 
-The row stays unmet at 2.0031 V and is listed in ``signoff/pending``. Meeting it needs every
+With the drawn core on the Q = 10 coil, the 3.0 mA tail and the fourth corner, the same figure
+reads 2.0182 V at ff_cold and 2.0049 V at ff_hot, both on a bank series switch (code 1 and 15
+at 0.2 V), in the ``signoff run`` of ``.ci/run``. The cold tank swings up to 2.9 Vpp and carries
+the switch channel further below vss. At tt and ss_cold the worst device is a varactor, at up to
+1.9435 V. The row stays unmet at 2.0182 V and is listed in ``signoff/pending``. Meeting it needs every
 rail-driven switch gate offset inward from the rail by more than the ripple, with a DC current
 to hold the offset.
 

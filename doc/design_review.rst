@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reading it against the specification and the kit's
 model cards, and again later for two further cases. Each finding below is tied to the test or
-run that covers it in this project, with its status on the schematic. Figures come from the runs
+run that covers it in this project, with its status. Figures come from the runs
 named in ``design_notes.rst`` and in the README.
 
 Findings
@@ -32,13 +32,13 @@ Findings
      - fatal
      - Unit sized from the step, typical target 1.98 to 2.90 GHz.
      - ``coverage_bottom`` at ff_hot.
-     - met on the schematic; extracted pending
+     - met, extracted (2.0400 GHz worst, at ff_cold)
    * - 3
      - Capacitance margin left empty raises the bottom band to about 2.13 GHz.
      - serious
      - Margin taken by a fixed MIM pair that puts code 0 at 2.90 GHz.
      - ``coverage_bottom`` and ``coverage_top``; after extraction.
-     - met on the schematic with a 126 fF pair; to be resized after extraction
+     - met, extracted; the pair is 36 fF after extraction
    * - 4
      - Enable steps the tank common mode by about 1.1 V, turning off bank units on and moving
        the varactor gates, so t90 exceeds 50 ns.
@@ -46,7 +46,7 @@ Findings
      - Header and footer open the core while off, and a CM hold keeps the tank at its running
        common mode.
      - ``startup_code0`` at every corner and over 8 mismatch samples.
-     - met on the schematic
+     - met, extracted
    * - 5
      - A start-up bench can read a lossy state that outlasts a short run as final.
      - serious
@@ -65,14 +65,14 @@ Findings
      - serious
      - Tail overdrive at most 0.15 V, 3.0 nH coil, slow and hot run as a crossing.
      - ``swing`` at ss_cold; crossing at ss, 1.62 V, 105 C.
-     - ``swing`` met on the schematic; crossing not yet run (pending)
+     - met, extracted: 1.768 Vpp at the corners, 1.45 Vpp at the worst crossing
    * - 8
      - Varactor and bank oxides see up to 2.3 V.
      - serious
      - Varactor gates and off bank terminals biased away from the rails; 1.98 V held by a
        project goal.
      - Sweep prints the largest device voltage; row ``device_voltage`` and its goal.
-     - unmet at ff_hot (2.0031 V), pending after three recorded attempts
+     - unmet (2.0182 V at ff_cold), pending after three recorded attempts
    * - 9
      - A serial sweep takes about 38 minutes.
      - serious
@@ -94,7 +94,10 @@ Findings
    * - 12
      - vtune above vdd forward-biases the varactor's S/D to n-well diode.
      - minor
-     - Port rule: vtune at most vdd + 0.3 V.
+     - Port rule: vtune at most 1.8 V, since the n-well now sits at a fixed 1.35 to 1.51 V.
+       An operating point of the varactor and its bias block at tt and ff, 27 and 105 C
+       and 1.98 V showed no junction current up to vtune 2.2 V (3 pA), so the rule is kept from
+       the junction's built-in voltage, not from a simulated current.
      - Port table of the README; datasheet.
      - stated in the README; datasheet pending
    * - 13
@@ -102,7 +105,7 @@ Findings
      - minor
      - Counted in the varactor's share of the fixed capacitance.
      - ``coverage_top``.
-     - met on the schematic
+     - met, extracted
    * - 14
      - Swing and coil Q at the bottom band are lower than first budgeted.
      - minor

@@ -31,56 +31,60 @@ The pictures are made by `make pictures` (`layout/png.py`) from the GDS that `ma
 
 ## Results
 
-Every figure comes from the `signoff run signoff/saklo.toml` that `.ci/run` made on a clean clone, on the schematic, at the corners of the locked limits (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C, res and cap high; ff_hot: ff, 1.98 V, 105 C, res and cap low). Its last line was `SIGNOFF OPEN`.
+Every figure below comes from the `signoff run signoff/saklo.toml` that `.ci/run` made on a clean clone (`HOME=$(mktemp -d) bash .ci/run`, 1266 s), at the four corners of the locked limits (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C, res and cap high; ff_hot: ff, 1.98 V, 105 C, res and cap low; ff_cold: ff, 1.98 V, -40 C, res and cap low). Its last line was `SIGNOFF OPEN`. In the Netlist column, extracted means that the core, the varactor block and the bank were simulated from their extraction (with each device's fingers merged) and the tail, footer, CM hold, varactor bias and buffer from their schematics, with the coil of `benches/coil.spice`. signoff's own table calls these rows "met on the schematic", because part of the VCO stays schematic.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| function_typ: 32 runs oscillate, buffers rail to rail | at least 32 runs | 32 | tt | met |
-| function: the same at every corner | at least 32 runs | 32 | all | met |
-| coverage_bottom: code 15 at 1.6 V | at most 2.1 GHz | 2.0673 GHz | ff_hot | met |
-| coverage_top: code 0 at 0.2 V | at least 2.8 GHz | 2.8913 GHz | ss_cold | met |
-| band_overlap: smallest overlap of adjacent bands | at least 30% of a step | 67.0% | ss_cold | met |
-| band_step_error (stretch, reported only) | none | 0.69% | tt | reported |
-| startup_code0: en to 90% of final swing | at most 50 ns | 3.053 ns | ff_hot | met |
-| startup_code15 | at most 50 ns | 6.183 ns | ss_cold | met |
-| startup_code0_mismatch, 8 fixed-seed samples | at most 50 ns | 2.915 ns | tt | met |
-| startup_code15_mismatch, 8 fixed-seed samples | at most 50 ns | 5.069 ns | tt | met |
-| swing: smallest differential tank swing | at least 1.0 Vpp | 2.273 Vpp | ff_hot | met |
-| power: core and buffer into the divider load | at most 16 mW | 6.299 mW | tt | met |
-| top_fast_stretch (stretch) | at least 2.9 GHz | 2.9476 GHz | ff_hot | met |
-| device_voltage (project row and goal) | at most 1.98 V | 2.0031 V | ff_hot | missed, pending |
-| startup_powerup_code0: en 100 us after power-up (project row) | at most 50 ns | 3.051 ns | ff_hot | met |
-| startup_powerup_code15 (project row) | at most 50 ns | 6.502 ns | ss_cold | met |
-| pn_2g1, pn_2g8, pn_flatness, model_agreement | see the limits | | | not built, pending |
+| Row | Limit | Worst | Where | Netlist | Bench | Status |
+|---|---|---|---|---|---|---|
+| function_typ: 32 runs oscillate, buffers rail to rail | at least 32 runs | 32 | tt | extracted | sweep | met |
+| function: the same at every corner | at least 32 runs | 32 | all | extracted | sweep | met |
+| coverage_bottom: code 15 at 1.6 V | at most 2.1 GHz | 2.0400 GHz | ff_cold | extracted | sweep | met |
+| coverage_top: code 0 at 0.2 V | at least 2.8 GHz | 2.8684 GHz | ff_cold | extracted | sweep | met |
+| band_overlap: smallest overlap of adjacent bands | at least 30% of a step | 143.7% | ss_cold | extracted | sweep | met |
+| band_step_error (stretch, reported only) | none | 1.70% | ss_cold | extracted | sweep | reported |
+| startup_code0: en to 90% of final swing | at most 50 ns | 2.803 ns | ss_cold | extracted | startup | met |
+| startup_code15 | at most 50 ns | 6.477 ns | ss_cold | extracted | startup | met |
+| startup_code0_mismatch, 8 fixed-seed samples | at most 50 ns | 2.520 ns | tt | extracted | startup | met |
+| startup_code15_mismatch, 8 fixed-seed samples | at most 50 ns | 4.473 ns | tt | extracted | startup | met |
+| swing: smallest differential tank swing | at least 1.0 Vpp | 1.768 Vpp | ff_hot | extracted | sweep | met |
+| power: core and buffer into the divider load | at most 16 mW | 7.303 mW | tt | extracted | power | met |
+| top_fast_stretch (stretch) | at least 2.9 GHz | 2.8949 GHz | ff_hot | extracted | sweep | missed |
+| device_voltage (project row and goal) | at most 1.98 V | 2.0182 V | ff_cold | extracted | sweep | missed, pending |
+| startup_powerup_code0: en 100 us after power-up (project row) | at most 50 ns | 2.806 ns | ss_cold | extracted | powerup | met |
+| startup_powerup_code15 (project row) | at most 50 ns | 6.491 ns | ss_cold | extracted | powerup | met |
+| pn_2g1, pn_2g8, pn_flatness, model_agreement | see the limits | | | | model | not built, pending |
 
-The phase-noise rows need the Python model, which is not built yet. `signoff/pending` lists every open item with its reason, and `doc/design_notes.rst` records the runs behind the design, the three attempts on the device voltage, and every design failure met so far.
+The same run signed off each drawn block against its own configuration (`SIGNOFF PASS` for `signoff/vco_core.toml`, `vco_varactor.toml` and `vco_bank.toml`: zero DRC errors in the KLayout and Magic decks, LVS match, C extraction and one row on the block alone), and caught the planted layout fault of the bank.
+
+The sweep and start-up benches also ran at all 24 crossings of process, supply, temperature and passives (`make crossings`). Every one met coverage, overlap, swing and start-up, with the band edges at least 1.18% beyond 2.1 and 2.8 GHz, the overlap at least 131.8%, the swing at least 1.45 Vpp and start-up at most 8.2 ns (design notes).
+
+The phase-noise rows need the Python model, which is not built yet. The fixed MIM pair was sized for the worst crossings, so the top band at ff_hot ends 0.2% short of the 2.9 GHz stretch goal. `signoff/pending` lists every open item with its reason, and `doc/design_notes.rst` records the runs behind the design, the attempts on the device voltage, and every design failure met so far.
 
 ### Bands at typical
 
-Frequency and differential tank swing per code at both tuning ends, tt, schematic. The table was generated by `python3 -m saklo.table build/signoff/saklo/spec/sweep/tt/sweep_table.csv --markdown` from the same run, and `make sweep` prints it again from a fresh typical sweep.
+Frequency and differential tank swing per code at both tuning ends, tt, drawn core extracted. The table was generated by `python3 -m saklo.table build/signoff/saklo/spec/sweep/tt/sweep_table.csv --markdown` from the same run, and `make sweep` prints it again from a fresh typical sweep.
 
 | code | f at 0.2 V (GHz) | f at 1.6 V (GHz) | swing at 0.2 V (Vpp) | swing at 1.6 V (Vpp) |
 |---:|---:|---:|---:|---:|
-| 0 | 2.9135 | 2.7390 | 3.105 | 3.095 |
-| 1 | 2.8209 | 2.6616 | 3.066 | 3.057 |
-| 2 | 2.7366 | 2.5905 | 3.030 | 3.021 |
-| 3 | 2.6595 | 2.5247 | 2.996 | 2.986 |
-| 4 | 2.5885 | 2.4638 | 2.963 | 2.954 |
-| 5 | 2.5230 | 2.4071 | 2.932 | 2.922 |
-| 6 | 2.4623 | 2.3543 | 2.902 | 2.891 |
-| 7 | 2.4058 | 2.3048 | 2.873 | 2.862 |
-| 8 | 2.3530 | 2.2582 | 2.845 | 2.833 |
-| 9 | 2.3036 | 2.2149 | 2.817 | 2.805 |
-| 10 | 2.2573 | 2.1737 | 2.791 | 2.778 |
-| 11 | 2.2137 | 2.1347 | 2.765 | 2.751 |
-| 12 | 2.1725 | 2.0978 | 2.739 | 2.725 |
-| 13 | 2.1336 | 2.0627 | 2.714 | 2.700 |
-| 14 | 2.0968 | 2.0294 | 2.690 | 2.674 |
-| 15 | 2.0618 | 1.9976 | 2.666 | 2.650 |
+| 0 | 2.8892 | 2.6404 | 2.964 | 2.866 |
+| 1 | 2.8046 | 2.5742 | 2.909 | 2.812 |
+| 2 | 2.7269 | 2.5127 | 2.856 | 2.762 |
+| 3 | 2.6551 | 2.4554 | 2.805 | 2.713 |
+| 4 | 2.5887 | 2.4018 | 2.757 | 2.667 |
+| 5 | 2.5269 | 2.3516 | 2.712 | 2.622 |
+| 6 | 2.4698 | 2.3047 | 2.668 | 2.579 |
+| 7 | 2.4159 | 2.2602 | 2.625 | 2.537 |
+| 8 | 2.3658 | 2.2185 | 2.584 | 2.496 |
+| 9 | 2.3185 | 2.1789 | 2.544 | 2.457 |
+| 10 | 2.2736 | 2.1411 | 2.505 | 2.418 |
+| 11 | 2.2315 | 2.1054 | 2.467 | 2.380 |
+| 12 | 2.1917 | 2.0714 | 2.430 | 2.343 |
+| 13 | 2.1538 | 2.0390 | 2.393 | 2.307 |
+| 14 | 2.1178 | 2.0081 | 2.358 | 2.272 |
+| 15 | 2.0835 | 1.9784 | 2.323 | 2.237 |
 
 ![Band coverage at tt](doc/bands_tt.png)
 
-The plot was made from the same sweep table by `python3 -m saklo.plot build/signoff/saklo/spec/sweep/tt/sweep_table.csv doc/bands_tt.png "Band coverage at tt, schematic (signoff run, sweep bench)"`.
+The plot was made from the same sweep table by `python3 -m saklo.plot build/signoff/saklo/spec/sweep/tt/sweep_table.csv doc/bands_tt.png "Band coverage at tt, drawn core extracted (signoff run, sweep bench)"`.
 
 ## Ports of saklo_vco
 
