@@ -640,7 +640,8 @@ on a clean clone (``HOME=$(mktemp -d) bash .ci/run``).
      - 7.65 ms
      - 1266 s
 
-Inside the full run the sweep took 1935 to 2061 CPU seconds per corner. The extraction, the
+A second clean-clone run of the same circuit gave the same figures in 1411 s. Inside the full
+run the sweep took 1935 to 2061 CPU seconds per corner. The extraction, the
 fourth corner and the longer power-up runs on the extracted netlist account for the rest of
 the growth. CI stays under 30 minutes with about 9 minutes to spare.
 
