@@ -11,6 +11,18 @@ LAYERS = {
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def spread(low, high, size, pitch):
+    """Centres of as many cuts of one size as fit between low and high, centred."""
+    count = max(1, int((high - low - size) / pitch + 1e-9) + 1)
+    first = (low + high) / 2 - (count - 1) * pitch / 2
+    return [snap(first + k * pitch) for k in range(count)]
 
 
 class Drawing:

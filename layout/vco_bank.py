@@ -1,7 +1,7 @@
 import math
 import sys
 
-from kit import Drawing
+from kit import Drawing, snap, spread
 
 # DEVICE SIZES
 MIM_SIDE = 8.9              # cap_mim_m3_1, square
@@ -22,7 +22,6 @@ DIVIDER_SEGMENTS = 2
 ORDER = [3, 3, 2, 3, 2, 1, 3, 0, 3, 1, 2, 3, 2, 3, 3]
 
 # CONTACTS AND SPACINGS
-GRID = 0.005
 LICON = 0.17
 MCON = 0.17
 VIA1 = 0.15
@@ -41,17 +40,6 @@ PLATE_SPACE = 1.3           # bottom plate to bottom plate (capm.2b asks 1.2)
 # Each bit runs twice over the series switches, at +y and -y, so the two halves see the same lines.
 BIT_PITCH = 0.56
 BIT_WIDTH = 0.32
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def spread(start, stop, size, pitch):
-    """Centres of as many cuts of size as fit between start and stop, centred."""
-    count = max(1, int((stop - start - size) / pitch + 1e-9) + 1)
-    first = (start + stop) / 2 - (count - 1) * pitch / 2
-    return [snap(first + k * pitch) for k in range(count)]
 
 
 class Bank:

@@ -2,7 +2,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import Drawing
+from kit import Drawing, snap
 
 # DEVICE SIZES
 PMOS_FINGER_WIDTH = 10.0
@@ -14,7 +14,6 @@ NMOS_LENGTH = 0.15
 DUMMIES = 1  # per row end
 
 # RULE-DRIVEN DIMENSIONS
-GRID = 0.005
 CONTACT = 0.17  # licon and mcon
 VIA = 0.15
 VIA2 = 0.2
@@ -30,10 +29,6 @@ ROW_GAP = 0.6  # between the two tap rings
 PLATE_GAP = 0.3
 TRUNK = 1.5
 EDGE = 0.5  # source straps run this far past the rings
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 4)
 
 
 def spread(low, high, size, pitch):

@@ -2,7 +2,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import Drawing
+from kit import Drawing, snap, spread
 
 # DEVICE SIZES
 VARACTOR_FINGER = 5.0       # pfet_01v8, finger width
@@ -18,7 +18,6 @@ BIAS_SECOND = 5280.0
 SEGMENT = 40.0
 
 # CONTACTS AND SPACINGS
-GRID = 0.005
 LICON = 0.17
 MCON = 0.17
 VIA1 = 0.15
@@ -60,17 +59,6 @@ RES_BOTTOM = 0.3            # ln and lp arrays face each other across the axis
 RES_TOP = RES_BOTTOM + 2 * RES_HEAD + SEGMENT
 TUNE_BAR = 0.3              # half height of the vtune bar on the axis, met1 to met3
 TUNE_STRIP = 1.0            # half height of the vtune met4 strip
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 4)
-
-
-def spread(low, high, size, pitch):
-    """Centres of as many cuts of one size as fit between low and high, centred."""
-    count = max(1, int((high - low - size) / pitch + 1e-9) + 1)
-    first = (low + high) / 2 - (count - 1) * pitch / 2
-    return [snap(first + k * pitch) for k in range(count)]
 
 
 class Varactor:
