@@ -5,7 +5,7 @@ RUN_FOLDER ?= build/signoff/saklo
 BLOCK_BENCHES = $(wildcard benches/blocks/*.sp)
 LAYOUTS = vco_core vco_bank vco_varactor
 
-.PHONY: all deps sweep startup power powerup blocks recorded crossings layout pictures datasheet model pn-records pytest signoff test clean
+.PHONY: all deps sweep startup power powerup blocks recorded crossings layout pictures datasheet model pn-records isf pytest signoff test clean
 
 all: sweep
 
@@ -14,17 +14,17 @@ deps:
 
 # MAIN JOB
 # The typical sweep with its table of frequency and swing per code.
-sweep: deps
+sweep: deps layout
 	signoff sim signoff/saklo.toml sweep --corner $(CORNER)
 	$(PYTHON) -m saklo.table $(SIM)/sweep_table.csv
 
-startup: deps
+startup: deps layout
 	signoff sim signoff/saklo.toml startup --corner $(CORNER)
 
-power: deps
+power: deps layout
 	signoff sim signoff/saklo.toml power --corner $(CORNER)
 
-powerup: deps
+powerup: deps layout
 	signoff sim signoff/saklo.toml powerup --corner $(CORNER)
 
 # RECORDED RUNS
@@ -67,7 +67,7 @@ pictures: deps $(LAYOUTS:%=build/gds/%.gds)
 # PHASE-NOISE MODEL
 # One corner of the model bench while designing, and the longer records at the four corners:
 # phase noise against offset at 2.1 and 2.8 GHz, and at 1 MHz against code (about 6 min on 8 cores).
-model: deps
+model: deps layout
 	signoff sim signoff/saklo.toml model --corner $(CORNER)
 
 pn-records: deps layout
@@ -77,6 +77,13 @@ pn-records: deps layout
 	SAKLO_JOBS=2 signoff sim signoff/saklo.toml model --corner tt,ss_cold,ff_hot,ff_cold -j 4 \
 	  --out build/model_records > build/model_records.log 2>&1 || grep "^row" build/model_records.log
 	$(PYTHON) -m saklo.pnplot build/model_records doc
+
+# Impulse sensitivity at 32 phases at codes 0 and 15, its long follow and the AM-to-PM parts
+# at tt, against the model's own four kicks (about 5 min on 8 cores)
+ISF = build/signoff/saklo.sim.isf/spec/isf/tt
+isf: deps layout
+	signoff sim signoff/saklo.toml isf --corner tt
+	cp $(ISF)/isf.png doc/isf.png
 
 # DATASHEET
 # Tables and plots of doc/datasheet.rst from the folder that signoff run signoff/saklo.toml writes
@@ -94,7 +101,16 @@ signoff: deps layout
 	for block in $(LAYOUTS); do signoff run signoff/$$block.toml || exit 1; done
 	signoff run signoff/saklo.toml
 
-test: pytest layout signoff
+# CI also runs the main job as a new user would. It shares the machine with the drawn blocks'
+# sign-off, which leaves most cores idle, and must finish before the whole VCO's.
+test: pytest layout
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+	$(MAKE) --no-print-directory sweep > build/main_job.log 2>&1 & main=$$!; \
+	for block in $(LAYOUTS); do signoff run signoff/$$block.toml || { wait $$main; exit 1; }; done; \
+	if wait $$main; then tail -n 20 build/main_job.log; \
+	else echo "main job (make sweep) failed:"; tail -n 40 build/main_job.log; exit 1; fi
+	signoff run signoff/saklo.toml
 
 clean:
 	rm -rf build

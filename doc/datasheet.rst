@@ -263,19 +263,29 @@ equation with Scherer's flicker term (Park et al., "Fully Integrated Low Phase-N
 On-Chip MEMS Inductors", section II, equation 1). At each corner the ``model`` bench takes the
 tank loss from AC analysis with the core off, the large-signal capacitance from a drive of the
 tank at the oscillation's own waveform, the excess noise factor from .noise of the biased core
-over the cycle, the flicker corner from the tail current's .noise, and the amplitude from its
+over the cycle weighted by the VCO's own impulse sensitivity (charge kicks at four phases in a
+transient of each operating point), the flicker corner from the tail current's .noise, and the amplitude from its
 own transients of the extracted VCO. It adds the FM term of the varactor bias network and the
 pushing term of the tail. Every phase-noise figure of this datasheet is an estimate.
 
 The figures count the IP's own devices. The benches drive vtune through 1 kohm, and that
-resistor's noise through the tuning gain would take the worst 2.8 GHz figure from -118.1 to
--116.0 dBc/Hz (ff_hot). A loop filter that drives vtune adds its own noise in the same way. The
-spread over the codes is 4.0019 dB at tt against 4 dB and is an open row (design notes,
+resistor's noise through the tuning gain would take the worst 2.8 GHz figure from -117.6 to
+-115.7 dBc/Hz (ff_hot). A loop filter that drives vtune adds its own noise in the same way. The
+spread over the codes is 5.254 dB at tt against 4 dB and is an open row (design notes,
 flatness). The figure of merit, -PN + 20 log(f0 / 1 MHz) - 10 log(P / 1 mW) with the core's own
-power, is 179.2 to 185.6 dB at 2.1 GHz and 179.1 to 182.8 dB at 2.8 GHz over the corners.
+power, is 179.2 to 184.4 dB at 2.1 GHz and 176.3 to 181.7 dB at 2.8 GHz over the corners.
+
+The VCO converts amplitude into frequency: df/dA is -238 MHz/V at code 0 and -95 MHz/V at
+code 15 (tt, 0.9 V, ``model_table.csv``), so its impulse sensitivity carries a sin(theta) part
+that an ideal tank lacks. ``make isf`` measures it at 32 phases and the model's four kicks follow
+it within 0.07 dB of Leeson term at codes 0 and 15:
+
+.. figure:: isf.png
+
+   Impulse sensitivity at tt, 0.9 V, in units of the ideal tank's cos(theta), from ``make isf``.
 
 Below 300 kHz the FM term leads. At 100 kHz the model gives -86 dBc/Hz at 2.8 GHz (tt) against
--101 dBc/Hz from the Leeson term, and 40% of the FM there is the noise of the varactor bias's
+-100 dBc/Hz from the Leeson term, and 40% of the FM there is the noise of the varactor bias's
 mirror leg (two thirds of it flicker), which the n-well filter only divides by the offset over
 its 14 kHz corner. A PLL around SAKLO suppresses this inside its bandwidth.
 

@@ -827,9 +827,9 @@ density S_f. Every phase-noise figure is an estimate.
 The inputs, all at the corner being judged:
 
 - **Amplitude and waveform.** A kicked transient with the coil, at every code at 0.9 V and at
-  each point the model tunes to 2.1 or 2.8 GHz. A first 6 ns pass finds the varactor gates'
-  error against their bias, as in the sweep, and 12 ns passes with corrected initial gate
-  voltages follow until the gates sit within 2 mV of it. The last 10 cycles give the
+  each point the model tunes to 2.1 or 2.8 GHz. A first 8 ns pass finds the varactor gates'
+  error against their bias over its last five whole cycles, and 24 ns passes with corrected
+  initial gate voltages follow until the gates sit within 2 mV of it. The last 10 cycles give the
   differential fundamental A, the common mode and each node's first four harmonics. The
   transient's frequency is used only for the agreement figure.
 - **Large-signal capacitance.** Each tank node is driven (without the coil) by the transient's
@@ -842,12 +842,21 @@ The inputs, all at the corner being judged:
 - **Tank loss.** AC analysis with en low (coil, bank, varactor, buffer input, CM hold, fixed MIM
   pair and the core's own devices off) at every code on a 0.2 V tuning grid, at f0.
   Q = (omega0 / 2G) dB/domega with B = omega C + Im Ycoil.
+- **Impulse sensitivity.** A twin of the last pass carries four charge kicks, 4 ns apart from
+  8 ns, at 0, 45, 135 and 90 degrees of the quiet run's own cycle. Each kick is 2% of C A, with C
+  from a 3.0 nH estimate of the coil, across the tank in an 8 ps triangle. The phase of the twin
+  against the quiet run over the 1.2 ns before the next kick, less the phase before the kick,
+  gives the sensitivity at the twin's own phase, and c1, s1, c3 and s3 are fitted to the four.
+  The sensitivity is put in units of the ideal tank's cos(theta) with q_max = C A, C being the
+  energy-storing capacitance of the Leeson term (Q G / omega0). The amplitude's recovery after
+  the last kick gives df/dA and its time constant.
 - **Excess noise factor.** ``.noise`` (no KLU) of the biased VCO with the tank held by DC sources
   at six phases of the cycle (v = A sin theta, theta from 7.5 to 82.5 degrees), reading the
   differential noise current into them at f0 through a noiseless CCVS. The noise of the core,
-  tail and footer devices at each phase is weighted by 2 cos^2 theta, the square of the tank's
-  impulse sensitivity for a voltage A sin theta, and F = 1 + S / (4 k T G). The same deck checks
-  that every res_high_po body lists a noise contribution above zero, and fails if not.
+  tail and footer devices at each phase is weighted by Gamma(theta)^2 + Gamma(pi - theta)^2, with
+  Gamma the fitted impulse sensitivity, and F = w + S / (4 k T G), where w is the weight's mean
+  (1 for an ideal tank, whose weight is 2 cos^2 theta). The same deck checks that every
+  res_high_po body lists a noise contribution above zero, and fails if not.
 - **Flicker corner.** ``.noise`` of the tail current into a node held at its operating point,
   where the tail devices' 1/f part equals the rest. It is under 1.14 kHz at every corner (under
   1 kHz, the sweep's lowest point, at three of them), so Scherer's term adds under 0.01 dB at
@@ -857,7 +866,7 @@ The inputs, all at the corner being judged:
   drives with the gates or the n-well held 20 mV off their bias, and with vtune 50 mV either
   side, so S_f is in Hz^2/Hz. Only the IP's devices count. The bench's 1 kohm vtune source is
   listed apart (``pn_tuning_source_dbc`` in the table), because its noise belongs to whatever
-  drives vtune; with it included the worst 2.8 GHz figure is -116.04 dBc/Hz (ff_hot).
+  drives vtune; with it included the worst 2.8 GHz figure is -115.70 dBc/Hz (ff_hot).
 - **Pushing.** Drives with 100 uA injected into the tail node and with the amplitude 3% up give
   dC/dI, dC/dA and the conductance G(A, I). The amplitude follows the balance G = 0, so
   dA/dI = -(dG/dI) / (dG/dA), and the pushing gain is df/dC (dC/dI + dC/dA dA/dI).
@@ -869,9 +878,9 @@ With the transient's harmonics in the drive the error is 0.52% at code 0, and th
 conductance balances the coil's loss within 0.07 mS (0.021 mS at tt) of the tank's 1.4 to
 4.0 mS, so the reproduced waveform is the one that the circuit keeps up.
 
-Figures of ``signoff sim signoff/saklo.toml model --corner tt,ss_cold,ff_hot,ff_cold -j 4``
-(SAKLO_JOBS=2, 6 min 37 s, 2290 CPU seconds), drawn core extracted. The signoff run of
-``.ci/run`` on a clean clone and ``make pn-records`` gave the same figures to every printed digit:
+Figures of ``make pn-records`` (``signoff sim signoff/saklo.toml model --corner
+tt,ss_cold,ff_hot,ff_cold -j 4`` with SAKLO_JOBS=2, 6 min 50 s, 47 CPU minutes), drawn core
+extracted, with the impulse sensitivity measured at each point:
 
 .. list-table::
    :header-rows: 1
@@ -885,51 +894,211 @@ Figures of ``signoff sim signoff/saklo.toml model --corner tt,ss_cold,ff_hot,ff_
      - Loaded Q
      - FOM at 2.1 / 2.8 GHz
    * - tt
-     - 0.52%
-     - -123.70 (code 13, 1.18 V)
-     - -120.04 (code 0, 1.10 V)
-     - 4.00 dB
-     - 4.6 to 9.8
+     - 0.54%
+     - -123.21 (code 14, 0.92 V)
+     - -118.43 (code 1, 0.71 V)
+     - 5.25 dB
+     - 5.6 to 16.8
      - 7.5 to 10.2
-     - 182.7 / 180.8 dB
+     - 182.2 / 179.0 dB
    * - ss_cold
-     - 0.50%
-     - -126.27 (code 11, 1.33 V)
-     - -122.11 (code 0, 1.21 V)
-     - 5.12 dB
-     - 5.8 to 12.9
+     - 0.49%
+     - -125.09 (code 12, 1.04 V)
+     - -120.98 (code 0, 1.21 V)
+     - 5.21 dB
+     - 8.6 to 19.6
      - 9.4 to 13.0
-     - 185.6 / 182.8 dB
+     - 184.4 / 181.7 dB
    * - ff_hot
-     - 0.44%
-     - -120.84 (code 15, 1.04 V)
-     - -118.12 (code 0, 0.98 V)
-     - 2.71 dB
-     - 3.8 to 7.1
+     - 0.48%
+     - -120.78 (code 15, 1.04 V)
+     - -117.56 (code 1, 0.70 V)
+     - 3.27 dB
+     - 3.9 to 8.7
      - 5.9 to 7.9
-     - 179.2 / 179.1 dB
+     - 179.2 / 178.5 dB
    * - ff_cold
-     - 0.59%
-     - -125.15 (code 14, 1.37 V)
-     - -120.74 (code 0, 1.08 V)
-     - 4.43 dB
-     - 8.3 to 15.0
+     - 0.61%
+     - -123.68 (code 15, 1.19 V)
+     - -117.57 (code 1, 0.70 V)
+     - 5.80 dB
+     - 14.7 to 39.1
      - 10.7 to 13.1
-     - 182.9 / 179.7 dB
+     - 181.4 / 176.3 dB
+
+Against the model with the ideal tank's weighting (same bench, 2 cos^2 theta, the last records
+before the change), the spread grew by 1.25 dB at tt, 0.09 dB at ss_cold, 0.56 dB at ff_hot and
+1.37 dB at ff_cold, and the 2.8 GHz figure lost 1.6 dB at tt, 1.1 dB at ss_cold, 0.6 dB at ff_hot
+and 3.2 dB at ff_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Spread, ideal tank / measured
+     - PN at 2.1 GHz
+     - PN at 2.8 GHz
+     - F over codes
+     - FOM at 2.8 GHz
+   * - tt
+     - 4.00 / 5.25 dB
+     - -123.70 / -123.21
+     - -120.04 / -118.43
+     - 4.6-9.8 / 5.6-16.8
+     - 180.8 / 179.0 dB
+   * - ss_cold
+     - 5.12 / 5.21 dB
+     - -126.27 / -125.09
+     - -122.11 / -120.98
+     - 5.8-12.9 / 8.6-19.6
+     - 182.8 / 181.7 dB
+   * - ff_hot
+     - 2.71 / 3.27 dB
+     - -120.84 / -120.78
+     - -118.12 / -117.56
+     - 3.8-7.1 / 3.9-8.7
+     - 179.1 / 178.5 dB
+   * - ff_cold
+     - 4.43 / 5.80 dB
+     - -125.15 / -123.68
+     - -120.74 / -117.57
+     - 8.3-15.0 / 14.7-39.1
+     - 179.7 / 176.3 dB
+
+The cold corners convert the most amplitude into frequency (df/dA at code 0 is -348 MHz/V at
+ff_cold and -254 MHz/V at ss_cold, against -238 at tt and -147 at ff_hot), so their top bands lose
+the most. Every point still settles its varactor gates in two or three passes.
 
 Phase noise is in dBc/Hz at 1 MHz, the worse of the codes that reach the frequency. The FOM uses
 the core's own power (vdd times the footer current, 5.0 to 10.3 mW). Only the spread at tt is a
 row.
 
+Impulse sensitivity
+-------------------
+
+The first model weighted the core's noise by 2 cos^2 theta, the impulse sensitivity of an ideal
+tank. The VCO's own sensitivity carries a large sin(theta) part, because the frequency moves with
+the amplitude (AM-to-PM conversion), and the core's noise density rises towards the peaks of
+the cycle, where the ideal weight is near zero. The model now measures the sensitivity of each
+operating point with four kicks (above). ``make isf`` checks it against a full injection run at
+tt, 0.9 V (``signoff sim signoff/saklo.toml isf --corner tt``, ``saklo/isfrecord.py``, 3 min 50 s
+and 16.5 CPU minutes on 8 cores). Each of 32 runs places one kick, 2% of C A, at its phase of
+the quiet run's cycle 8 ns in, and reads the phase 8 to 18 ns after the kick. A run whose kick
+carries no charge gives the numerical floor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code 0 / code 15 at 0.9 V
+     - Code 0
+     - Code 15
+   * - 32 phases, fitted to harmonics 1, 3 and 5
+     - 0.929 cos - 0.817 sin - 0.030 cos3 - 0.201 sin3
+     - 0.947 cos - 0.497 sin + 0.002 cos3 - 0.080 sin3
+   * - The same, first harmonic normalised to the rms value
+     - 1.048 cos - 0.921 sin
+     - 1.248 cos - 0.656 sin
+   * - The model's four kicks
+     - 0.935 cos - 0.797 sin - 0.045 cos3 - 0.183 sin3
+     - 0.948 cos - 0.485 sin - 0.003 cos3 - 0.098 sin3
+   * - Fit residual (rms) / floor of the null run
+     - 0.015 / 0.0034 (3.9 fs)
+     - 0.010 / 0.0016 (2.6 fs)
+   * - F with 2 cos^2 / the model's four kicks / 32 phases
+     - 9.78 / 16.81 / 17.07
+     - 4.64 / 5.60 / 5.64
+   * - Leeson term at 1 MHz, same order (dBc/Hz)
+     - -121.15 / -118.80 / -118.73
+     - -124.90 / -124.08 / -124.05
+
+Sensitivities are in units of the ideal tank's cos(theta) (q_max = C A). The largest shift read
+was 1.83 ps against a floor under 4 fs. The model's Leeson term is within 0.07 dB of the 32-phase
+run at code 0 and 0.03 dB at code 15, inside the 0.5 dB we hold it to; ``make isf`` fails if
+either code is further off. Two kicks (0 and 90 degrees) fitting c1 and s1 alone read about
+1.3 dB optimistic at code 0 in a trial at the same point, so the model takes four and fits the
+third harmonic too. Finer steps do not move the sensitivity: at 1 ps the kicks land at
+trajectory phases 4 degrees away from those at 4 ps, and the 4 ps fit evaluated at those phases
+agrees with the 1 ps readings within 0.5%.
+
+**Long follow.** At code 0 the bench follows the phase for 150 ns after a kick at 0 degrees and
+at 90 degrees, each against the quiet run, with a kick of opposite sign and a kick of no charge
+at the same time. The no-charge twin drifts by itself (0.51 fs/ns), so a drift read against the
+quiet run alone is mostly the simulator's own step sequence. Against the no-charge twin, the phase after a 90 degree kick reads -0.583 at 2 ns,
+-0.627 at 10 ns and -0.642 from 100 ns on, and after a 0 degree kick it falls from 0.880 at
+10 ns to 0.869 at 150 ns (``isf_follow.csv``). The odd part, half the difference of the two
+signs, gives the same slope. Every slow node returns within a few microvolts within 10 ns of
+the kick, as cycle means against the no-charge twin: the varactor gates within 5 uV, the n-well
+within 1 uV, the tail node, the tail gate and the CM hold within 0.6 uV. So no slow node keeps
+a frequency offset that matters. Counted at most as the residual slope of 8.6e-5 per ns over
+the 159 ns of one radian at 1 MHz, the slow part would add 0.013 to the sin(theta) part and
+0.07 dB to the Leeson term at code 0, which the model leaves out. Its kicks are read 2.8 to 4 ns
+after each kick, where the 90 degree shift has gathered about 95% of its 100 ns value.
+
+**What sets the AM-to-PM conversion.** The model table now reports df/dA per code. At 0.9 V it
+falls from -238 MHz/V at code 0 to -95 MHz/V at code 15 (tt), with the amplitude recovering in
+about 1.0 ns. A 90 degree kick, read against the drives of the model at each point
+(``isf_attribution.csv``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point (tt)
+     - s1 / c1 of the four kicks
+     - Shift after 90 degrees
+     - First two cycles
+     - Later cycles, C(A) at held CM
+     - Tank CM
+     - Varactor gates
+   * - code 0, 0.2 V
+     - -0.96
+     - -0.714
+     - -0.446
+     - -0.166
+     - -0.001
+     - -0.009
+   * - code 0, 0.9 V
+     - -0.85
+     - -0.623
+     - -0.395
+     - -0.198
+     - +0.003
+     - +0.047
+   * - code 0, 1.6 V
+     - -0.60
+     - -0.405
+     - -0.271
+     - -0.117
+     - +0.001
+     - +0.041
+   * - code 15, 0.9 V
+     - -0.51
+     - -0.407
+     - -0.299
+     - -0.106
+     - +0.007
+     - +0.021
+
+Shifts are in the sensitivity's units, 16 ns after the kick. About two thirds of the
+conversion is gathered in the two cycles after the kick, while the voltage-limited swing sheds
+most of the added amplitude. The drives see a steady waveform and do not describe those cycles.
+The later cycles are mostly the large-signal capacitance's own dependence on the amplitude at
+held common mode, with the tail node following the amplitude at 0.69 V/V. The tank common mode moves 0.34 V per volt of
+amplitude, but its pull on C is small (8 MHz/V at code 0), and the n-well adds nothing. The
+varactor's operating point scales all of it: at code 0 the conversion falls by 43% from 0.2 to
+1.6 V, where the varactor is fully inverted, and the top band, at the largest swing, converts
+most. What remains at 1.6 V belongs to the core and its swing.
+
 Phase-noise budget
 ------------------
 
-At tt, code 0 at 0.9 V, the terms at 1 MHz are -121.16 dBc/Hz (Leeson), -130.72 (FM of the bias
-network) and -129.30 (pushing), -120.14 in all. The core's noise sets F: at the zero crossing
-the pair's noise current is that of about 13 mS of conductance, about 7 times the tank's own
-loss, which follows from the start-up margin of 4.7 and a channel-noise factor near 1.5.
+At tt, code 0 at 0.9 V, the terms at 1 MHz are -118.80 dBc/Hz (Leeson), -130.75 (FM of the bias
+network) and -129.29 (pushing), -118.18 in all (``make model``). The core's noise sets F: at the
+zero crossing the pair's noise current is that of about 13 mS of conductance, about 7 times the
+tank's own loss, which follows from the start-up margin of 4.7 and a channel-noise factor near
+1.5. The measured impulse sensitivity raises F from 9.8 to 16.8 at code 0, because it weights
+the densities near the peaks of the cycle, where the core is in triode and noisiest.
 
-Three design failures came out of the first model runs:
+Design failures of the model runs:
 
 - **Varactor well noise.** The mirror leg of ``vco_varbias`` fed the n-well directly, and its
   channel noise across the 108 kohm divider moved the n-well by about 160 nV/rtHz at 1 MHz.
@@ -942,12 +1111,22 @@ Three design failures came out of the first model runs:
   tail current's noise at 1 MHz, and pushing put code 0 at -123.3 dBc/Hz. The filter is now
   518 kohm and 20.8 pF (corner near 12 kHz, 13 us), and the pushing term is -129.3 dBc/Hz.
 - **Sinusoid drive.** See above.
+- **Ideal-tank weighting.** 2 cos^2 theta left out the VCO's AM-to-PM conversion, and the
+  Leeson term at code 0 read 2.4 dB optimistic at tt (impulse sensitivity above).
+- **Mean of samples.** The gate-error mean over a time window was a plain mean of the samples,
+  which ngspice crowds around a source's breakpoints. With the kicks' breakpoints in the deck,
+  many points needed a fourth pass. Means over time are now trapezoidal between interpolated ends
+  (``measure.time_mean``), and the first pass reads whole cycles.
+- **Kick placement.** Kicks placed by extrapolating the first pass's cycle into the converged run
+  landed away from their phases and gave one odd fit at 2.1 GHz (code 13). They are placed on
+  the quiet run's own crossings, and each kick is read at the phase that the twin had.
 
 Flatness
 --------
 
-The spread of phase noise over the 16 codes at 0.9 V misses the 4 dB of the specification at tt
-by 0.002 dB. Code 0 is always the worst and code 15 the best. With a fixed coil the Leeson term
+The spread of phase noise over the 16 codes at 0.9 V misses the 4 dB of the specification at tt:
+5.25 dB with the measured impulse sensitivity, and 4.0019 dB with the ideal tank's weighting,
+against which the attempts below were made. Code 0 is always the worst and code 15 the best. With a fixed coil the Leeson term
 goes as (G + Gn) f0^4 / A^2, where Gn is the core's noise conductance: f0 moves by a factor of
 1.38 over the codes (5.6 dB in f0^4), and the top band's voltage-limited amplitude gains back
 only 2.3 dB of it, so the Leeson term alone spreads 3.74 dB. The FM and pushing terms fall with
@@ -977,8 +1156,13 @@ beyond the Leeson term is the FM of the varactor block's own 5.1 Mohm gate resis
 the FM term) and the tail devices' channel noise (a third of the pushing term). Both are inside
 blocks that are either drawn or already filtered to their resistor floor. An experiment with the
 tail cut to 50 units (2.34 mA) at every code read 3.80 dB, but only because code 15 lost 0.8 dB
-and code 0 0.6 dB, with 10% less swing margin at the hot crossings, so it was not taken. The
-row stays in ``signoff/pending`` with its best figure.
+and code 0 0.6 dB, with 10% less swing margin at the hot crossings, so it was not taken.
+
+With the measured impulse sensitivity F runs from 16.8 at code 0 to 5.6 at code 15 (4.8 dB,
+against 3.3 dB with the ideal weighting), and the Leeson term alone spreads 5.28 dB at tt. The
+top band's voltage-limited core converts the most amplitude noise into phase, so the filters
+cannot close the row. It needs the core's strength to follow the band, which is the next
+circuit change. The row stays in ``signoff/pending`` with its best figure, 5.254 dB at tt.
 
 Planted model fault
 -------------------
@@ -986,9 +1170,10 @@ Planted model fault
 ``tests/faults/vco_varbias_well_resistor.patch`` types the n-well filter resistor of
 ``vco_varbias`` at l=10.8 for l=1080, about 10 kohm in place of 1.0 Mohm. The well filter then
 corners near 1.4 MHz and the leg's noise reaches the n-well at 1 MHz. With the patch applied to a
-copy, ``signoff sim signoff/saklo.toml model --corner tt`` read a spread of 5.8904 dB (code 0
--116.62, code 15 -122.51 dBc/Hz) against 4.0019 dB without it, and pn_2g8 -115.51 against
--120.04 dBc/Hz. The ``[[fault]]`` entry aims it at ``spec:pn_flatness``, the only model row that
+copy, ``signoff sim signoff/saklo.toml model --corner tt`` read a spread of 6.3937 dB (code 0
+-115.61, code 15 -122.00 dBc/Hz) against 5.254 dB without it, and pn_2g8 -114.89 against
+-118.43 dBc/Hz, with the measured impulse sensitivity. With the ideal tank's weighting it had
+read 5.8904 against 4.0019 dB. The ``[[fault]]`` entry aims it at ``spec:pn_flatness``, the only model row that
 a slip in a schematic block moves past its limit. That row fails on the clean design as well, so
 ``signoff run signoff/saklo.toml --only faults`` scores the entry as unable to catch, and it
 stands in ``signoff/pending`` until the row is met.
@@ -1004,7 +1189,8 @@ The other slips we considered were estimated by hand from the model's terms, not
   -119 dBc/Hz.
 
 None of these reaches -108 dBc/Hz at 2.1 or 2.8 GHz, because the worst corner keeps about 10 dB
-of margin (ff_hot, -120.84 and -118.12 dBc/Hz).
+of margin (ff_hot, -120.78 and -117.56 dBc/Hz with the measured impulse sensitivity). These
+estimates were made with the ideal tank's weighting and were not repeated.
 
 Design failures
 ---------------

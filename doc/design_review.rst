@@ -268,3 +268,97 @@ previous clean-clone CI run.
      - CI wall time.
      - fixed: 101,006 points
 
+
+Review of the drawn core and the model
+--------------------------------------
+
+The landed circuit was run again from a clean clone, its impulse sensitivity was measured by
+charge injection, its benches were run at combinations of process, supply, temperature and
+passives that no project bench runs, and the plan for flat phase noise, the divider and band
+selection was read against the specification. Findings 29 to 38 follow. Where the fix is a
+circuit or block not built yet, the status says so, and the matching rows stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 22 10
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - 29
+     - The flatness margin was not real. At tt the spread read 4.0019 dB with 6 phases of the
+       cycle and 3.9914 dB with 24, so model detail moved the row across its limit. F ran from
+       4.6 (code 15) to 9.8 (code 0), 15.0 at ff_cold, because the core's noise conductance is
+       4 to 9 times the tank loss, and the three recorded attempts changed only filters.
+     - Per-band core strength switched by the band bits, or an amplitude loop; the model first
+       corrected for the impulse sensitivity (finding 38).
+     - ``pn_flatness`` in CI; ``make pn-records``; the planted model fault once the row passes.
+     - open: 5.25 dB at tt on the corrected model, circuit change next
+   * - 30
+     - The pair cannot simply be cut. The core's start-up row (4.74) is read against a fixed
+       452 ohm tank, but the bottom band's own loss at ff_hot is 248 ohm, so its real margin is
+       about 2.6. A top-band current cut costs swing at ff_hot, where code 0 is already near
+       voltage limiting.
+     - Start-up margin stated against each band's own extracted loss at the hot corners, at least
+       2 for the weakest setting; per-band strength chosen at every corner.
+     - Start-up rows at every corner and over mismatch; the crossings; the core's bench per band.
+     - open: comes with the per-band core
+   * - 31
+     - The whole circuit with its logic was planned at tt only, and its 0.5 us budget left out
+       reset release, the start edge and the read (about 0.65 us, 130,000 points at 5 ps).
+     - The count run at every locked corner, under 150,000 points each.
+     - ``afc_count`` at every corner.
+     - open: logic not built, row in ``signoff/pending``
+   * - 32
+     - The prescaler loads I but not Q: 12 fF behind a 0.6 to 1.2 kohm latch output delays I by
+       2.5 to 5 degrees at 1.47 GHz, against a 2 degree limit.
+     - An identical dummy input stage on Q inside the divider.
+     - Quadrature error over 8 mismatch samples.
+     - open: divider not built, in ``signoff/pending``
+   * - 33
+     - In power-down with the reference still sunk, the opened diode lets the filter and the
+       bench pull iref to about -16 V, and with the diode connected vdd supplies the 50 uA
+       against a 1 uA limit.
+     - In power-down the diode and the filter are opened at iref and iref is clamped to vss.
+     - Power-down current row, read from a transient with the reference on.
+     - open: power-down comes with the divider
+   * - 34
+     - With the bank switch mended, the footer (gate at en = vdd, foot ringing below vss) still
+       exceeds 1.98 V at ff_cold.
+     - Every switch whose gate sits on a rail while its channel node ripples gets its terminals
+       lifted or its gate driven from a rail under vdd.
+     - ``device_voltage`` at every corner.
+     - open: 2.0174 V at ff_cold, in ``signoff/pending``
+   * - 35
+     - CI took 1279 s with up to 36 ngspice processes on 8 cores, and the divider and the logic
+       will add work. Fewer workers did not help, so time must come from less work.
+     - CI wall time recorded per bench with each landing (design notes, simulation cost); the
+       model's correction passes stop at 2 mV.
+     - ``.ci/run`` wall time.
+     - recorded, see design notes
+   * - 36
+     - The band search ends on the highest code still above the target, up to one step plus one
+       count above it, not half a step.
+     - The search's reach stated as such; code 15 still tunes about 4% down by 1.5 V.
+     - The logic bench's reach check at every corner.
+     - open: logic not built
+   * - 37
+     - vdd_div above vdd leaks: at 1.98 V against 1.62 V the divider's clocked pfets pass
+       2.8 uA/um at ff, 105 C.
+     - vdd_div is held at the level of vdd, as every locked corner sets it, and the datasheet
+       states it.
+     - Datasheet operating conditions.
+     - open: divider not built
+   * - 38
+     - The model missed the AM-to-PM conversion. The impulse sensitivity of the extracted VCO,
+       measured by charge injection at 32 phases, is 1.05 cos(theta) - 0.92 sin(theta)
+       (rms-normalised) at code 0 and 1.25 cos - 0.66 sin at code 15, where the model assumed
+       1.41 cos(theta). The Leeson term was 2.4 dB optimistic at code 0.
+     - The model bench kicks each operating point at four phases in a twin of its own transient
+       and weights the core's densities with the fitted sensitivity.
+     - ``make isf`` (32 phases at codes 0 and 15 against the model, within 0.5 dB);
+       ``tests/test_isf.py``; ``pn_flatness``, ``pn_2g1``, ``pn_2g8``.
+     - fixed: model within 0.07 dB of 32 phases

@@ -31,6 +31,20 @@ def frequency(time, differential, cycles=10):
     return cycles / (edges[-1] - edges[0])
 
 
+def time_mean(time, values, start, stop):
+    """Mean over time between start and stop, with the ends interpolated.
+
+    A plain mean of the samples leans towards wherever ngspice crowded its steps, as it does
+    around a source's breakpoints.
+    """
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s is not inside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, values), grid) / (stop - start))
+
+
 def cycle_swings(time, differential, cycles=10):
     """Peak-to-peak of the differential signal in each of the last whole cycles."""
     edges = cycle_edges(time, differential, cycles)

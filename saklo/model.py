@@ -43,22 +43,44 @@ def loaded_q(f0, capacitance, frequencies, coil_susceptance, conductance):
     return 2 * math.pi * f0 * (capacitance + slope) / (2 * conductance)
 
 
-def noise_factor(active_noise, tank_conductance, temperature):
-    """F = 1 + S_active / (4 k T G): the active devices' noise current against the tank loss's own."""
-    if active_noise < 0 or tank_conductance <= 0:
-        raise ModelError("noise density and tank conductance must be positive")
-    return 1 + active_noise / (4 * BOLTZMANN * kelvin(temperature) * tank_conductance)
+def noise_factor(active_noise, tank_conductance, temperature, tank_weight=1.0):
+    """F = w + S_active / (4 k T G): the active devices' noise current against the tank loss's own.
+
+    S_active is the cycle average of the active devices' density and w the cycle average that
+    the tank's own stationary noise gets from the same weighting (1 for an ideal tank).
+    """
+    if active_noise < 0 or tank_conductance <= 0 or tank_weight <= 0:
+        raise ModelError("noise density, tank conductance and weight must be positive")
+    return tank_weight + active_noise / (4 * BOLTZMANN * kelvin(temperature) * tank_conductance)
 
 
-def cycle_average(densities, phases):
+def ideal_sensitivity(theta):
+    """Impulse sensitivity of an ideal tank whose voltage is A sin(theta)."""
+    return np.cos(theta)
+
+
+def cycle_weights(phases, sensitivity=ideal_sensitivity):
+    """Weight of a density read at each phase of the first quarter cycle.
+
+    The densities repeat at pi - theta and over the second half cycle, and a sensitivity with odd
+    harmonics only repeats with its sign, so each phase stands for theta and pi - theta:
+    w = Gamma(theta)^2 + Gamma(pi - theta)^2, with Gamma in units of the ideal tank's cos(theta).
+    For the ideal tank w = 2 cos^2(theta), whose mean over the quarter is 1.
+    """
+    phases = np.asarray(phases, float)
+    return np.asarray(sensitivity(phases)) ** 2 + np.asarray(sensitivity(math.pi - phases)) ** 2
+
+
+def cycle_average(densities, phases, sensitivity=ideal_sensitivity):
     """Noise density that a cyclostationary source delivers to the phase of the tank.
 
-    The tank voltage is A sin(theta) and its impulse sensitivity cos(theta), so each density read
-    at phase theta is weighted by 2 cos^2(theta); a constant density returns itself.
+    Each density read at phase theta of the tank voltage A sin(theta) is weighted by the square of
+    the impulse sensitivity there (Hajimiri and Lee, "A general theory of phase noise in electrical
+    oscillators", IEEE JSSC, 1998), normalised to an ideal tank, so that an ideal tank gives a constant
+    density back unchanged.
     """
-    densities, phases = np.asarray(densities, float), np.asarray(phases, float)
-    weights = 2 * np.cos(phases) ** 2
-    return float(np.sum(densities * weights) / len(phases))
+    densities = np.asarray(densities, float)
+    return float(np.mean(densities * cycle_weights(phases, sensitivity)))
 
 
 # PHASE NOISE

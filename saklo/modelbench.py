@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from saklo import measure, model
+from saklo import isf, measure, model
 from saklo.runner import bench_env, bits, prepare, run_ngspice
 from saklo.waveform import read_wrdata
 
@@ -24,14 +24,28 @@ RECORD_OFFSETS = "dec 4 1e4 1e7"
 AC_SPAN = (1.4e9, 4.2e9, 57)
 PHASES = (np.arange(6) + 0.5) * (math.pi / 2) / 6
 
-# Transient passes: a short first one finds the varactor gates' error, and longer ones repeat
-# with corrected gate voltages until the gates sit at their bias.
-FIRST_PASS_NS = 6.0
-PASS_NS = 12.0
+# Transient passes: a short first one finds the varactor gates' error over its last whole
+# cycles, and longer ones repeat with corrected gate voltages until the gates sit at their bias.
+# The pass that lands there is also the reference of the injection run.
+FIRST_PASS_NS = 8.0
+FIRST_CYCLES = 5
+PASS_NS = 24.0
 SAVE_FROM_NS = 4.0
 CYCLES = 10
 BIAS_TOLERANCE = 2e-3
 MAX_PASSES = 4
+
+# Charge injection: four kicks 4 ns apart in the kicked twin of the last pass, each 2% of an
+# estimate of C A, read over the 1.2 ns before the next kick. The 90 degree kick comes last, so
+# the amplitude's recovery after it can be followed to the end of the run.
+KICK_PHASES = (0.0, math.pi / 4, 3 * math.pi / 4, math.pi / 2)
+KICK_FROM_NS = 8.0
+KICK_SPACING_NS = 4.0
+KICK_WINDOW_NS = 1.2
+KICK_WIDTH = 8e-12
+KICK_SHARE = 0.02
+KICK_HARMONICS = (1, 3)
+COIL_ESTIMATE = 3.0e-9  # sizes the kick only; the sensitivity is scaled by the model's own C
 
 # Drive runs: two cycles to settle, three to measure.
 SETTLE_CYCLES = 2
@@ -61,6 +75,7 @@ HEAD = """\
 TRANSIENT = """\
 xcoil lp ln 0 coil
 ikick lp ln pulse(0 0.5m 0.1n 50p 50p 0.2n 1)
+{injection}
 {ics}
 .control
 set wr_singlescale
@@ -192,6 +207,7 @@ class Point:
     bias_errors: list = field(default_factory=list)
     ics: dict = field(default_factory=dict)
     harmonics: dict = field(default_factory=dict)
+    kicks: dict = field(default_factory=dict)
     results: dict = field(default_factory=dict)
 
 
@@ -218,28 +234,41 @@ def pool_map(env, function, items):
 
 
 # TRANSIENTS
+WAVES = ["v(lp)", "v(ln)", "v(xdut.xvar.gp)", "v(xdut.xvar.gn)", "v(xdut.vgate)", "v(xdut.vwell)", CORE_CURRENT]
+
+
+def transient_deck(env, point, stop, injection):
+    ics = "\n".join(f".ic v({node})={value:.6f}" for node, value in point.ics.items())
+    return head(env, f"transient, code {point.code}, vtune {point.vtune:.3f} V, pass {point.passes}",
+                point.code, point.vtune, True) + TRANSIENT.format(ics=ics, stop=stop, save_from=SAVE_FROM_NS,
+                                                                  core_current=CORE_CURRENT, injection=injection)
+
+
+def kick_times(time, differential):
+    """Times of the kicks, each at its phase of the reference run's own cycle."""
+    return [isf.time_at_phase(time, differential, theta, (KICK_FROM_NS + index * KICK_SPACING_NS) * 1e-9)
+            for index, theta in enumerate(KICK_PHASES)]
+
+
 def transient(env, point):
-    """Frequency, amplitude and common mode of a kicked run, with the varactor gates at their bias."""
+    """Frequency, amplitude and common mode of a kicked run, with the varactor gates at their bias,
+    and the impulse sensitivity of that state from its kicked twin."""
     name = f"tran_{point.label}_c{point.code:02d}_v{point.vtune:.3f}"
     stop = FIRST_PASS_NS
     while True:
         point.passes += 1
-        ics = "\n".join(f".ic v({node})={value:.6f}" for node, value in point.ics.items())
-        text = head(env, f"transient, code {point.code}, vtune {point.vtune:.3f} V, pass {point.passes}",
-                    point.code, point.vtune, True) + TRANSIENT.format(ics=ics, stop=stop, save_from=SAVE_FROM_NS,
-                                                                      core_current=CORE_CURRENT)
+        text = transient_deck(env, point, stop, "")
         folder = run(env, f"{name}_p{point.passes}", text, "Transient timepoints")
-        wave = read_wrdata(folder / "wave.txt", ["v(lp)", "v(ln)", "v(xdut.xvar.gp)", "v(xdut.xvar.gn)",
-                                                 "v(xdut.vgate)", "v(xdut.vwell)", CORE_CURRENT])
+        wave = read_wrdata(folder / "wave.txt", WAVES)
         time = wave["time"]
         differential = wave["v(lp)"] - wave["v(ln)"]
-        if stop == FIRST_PASS_NS:
-            window = time >= time[-1] - 1.5e-9
-        else:
-            edges = measure.cycle_edges(time, differential, CYCLES)
-            window = (time >= edges[0]) & (time <= edges[-1])
-        bias = wave["v(xdut.vgate)"][window].mean()
-        errors = {gate: wave[f"v({gate})"][window].mean() - bias for gate in ("xdut.xvar.gp", "xdut.xvar.gn")}
+        edges = measure.cycle_edges(time, differential, CYCLES if stop == PASS_NS else FIRST_CYCLES)
+
+        def mean(values):
+            return measure.time_mean(time, values, edges[0], edges[-1])
+
+        bias = mean(wave["v(xdut.vgate)"])
+        errors = {gate: mean(wave[f"v({gate})"]) - bias for gate in ("xdut.xvar.gp", "xdut.xvar.gn")}
         point.bias_errors.append(max(abs(value) for value in errors.values()))
         point.gate_bias = bias
         if stop == PASS_NS and point.bias_errors[-1] <= BIAS_TOLERANCE:
@@ -249,9 +278,10 @@ def transient(env, point):
             point.frequency = measure.frequency(time, differential, CYCLES)
             point.results["swing_vpp"] = swings.mean()
             point.amplitude, point.harmonics = harmonics(time, wave["v(lp)"], wave["v(ln)"], edges)
-            point.common_mode = ((wave["v(lp)"] + wave["v(ln)"]) / 2)[window].mean()
-            point.well_bias = wave["v(xdut.vwell)"][window].mean()
-            point.results["core_power_mw"] = 1e3 * env["vdd"] * wave[CORE_CURRENT][window].mean()
+            point.common_mode = mean((wave["v(lp)"] + wave["v(ln)"]) / 2)
+            point.well_bias = mean(wave["v(xdut.vwell)"])
+            point.results["core_power_mw"] = 1e3 * env["vdd"] * mean(wave[CORE_CURRENT])
+            point.kicks = injection_response(env, point, f"{name}_p{point.passes}_kicked", time, differential)
             return point
         if point.passes >= MAX_PASSES:
             raise BenchError(f"{name}: varactor gates still {point.bias_errors[-1] * 1e3:.1f} mV off their bias "
@@ -259,6 +289,34 @@ def transient(env, point):
         for gate, error in errors.items():
             point.ics[gate] = point.ics.get(gate, bias) - error
         stop = PASS_NS
+
+
+def injection_response(env, point, name, time, differential):
+    """Phase shift per injected charge at each kick, from a twin of the last pass with the kicks added.
+
+    Both runs take the same steps until the first kick. Each kick is read as the growth of the
+    shift since the window before it, at the twin's own phase, which earlier kicks have moved.
+    """
+    kicks = kick_times(time, differential)
+    charge = KICK_SHARE * point.amplitude / ((2 * math.pi * point.frequency) ** 2 * COIL_ESTIMATE)
+    text = transient_deck(env, point, PASS_NS, isf.pulse_source("iinj", "lp", "ln", kicks, charge, KICK_WIDTH))
+    folder = run(env, name, text, "Transient timepoints")
+    wave = read_wrdata(folder / "wave.txt", ["v(lp)", "v(ln)"])
+    twin_time, twin = wave["time"], wave["v(lp)"] - wave["v(ln)"]
+
+    ends = [kick - KICK_WIDTH for kick in kicks[1:]] + [time[-1]]
+    thetas, sensitivities, scatters = [], [], []
+    before = 0.0
+    for kick, end in zip(kicks, ends):
+        shift, scatter = isf.phase_shift(time, differential, twin_time, twin, end - KICK_WINDOW_NS * 1e-9, end)
+        thetas.append(isf.phase_at(time, differential, kick) + before)
+        sensitivities.append((shift - before) / charge)
+        scatters.append(scatter)
+        before = shift
+    last = KICK_PHASES.index(math.pi / 2)
+    recovery = isf.amplitude_response(time, differential, twin_time, twin, kicks[last] + KICK_WIDTH, time[-1])
+    return {"charge": charge, "thetas": thetas, "sensitivities": sensitivities, "scatter": max(scatters),
+            "dfda": recovery.dfda, "tau": recovery.tau}
 
 
 # DRIVES
@@ -488,8 +546,13 @@ def evaluate(env, point, tables, coil, with_tail=False):
             raise BenchError(f"{folder}: the poly resistors show no noise in .noise")
         parts = contributions(columns)
         densities.append(float(grouped(parts, ("xdut.xcore", "xdut.xtail", "xdut.xfoot"))[0]))
-    active = model.cycle_average(densities, PHASES)
-    factor = model.noise_factor(active, conductance, env["temp"])
+    ideal = model.noise_factor(model.cycle_average(densities, PHASES), conductance, env["temp"])
+
+    # The injected kicks give dphi / dq; q_max = C A with the tank's energy-storing C of the
+    # Leeson term (Q G / omega0) puts the sensitivity in units of the ideal tank's cos(theta).
+    scale = q * conductance / (2 * math.pi * f0) * point.amplitude
+    coefficients = isf.fit(point.kicks["thetas"], np.array(point.kicks["sensitivities"]) * scale, KICK_HARMONICS)
+    factor = weighted_factor(densities, conductance, env["temp"], coefficients)
 
     fm = noise_columns(folder / "fm.txt")
     fm_parts = contributions(fm)
@@ -499,10 +562,21 @@ def evaluate(env, point, tables, coil, with_tail=False):
         raise BenchError(f"{folder}: the varactor bias network shows no frequency noise")
     point.results.update(
         f0=f0, capacitance=capacitance, conductance=conductance, q=q, rp=1 / conductance, factor=factor,
+        factor_ideal=ideal, isf=coefficients, densities=densities, isf_scale=scale, dfda=point.kicks["dfda"], amplitude_tau=point.kicks["tau"],
+        kick_scatter=point.kicks["scatter"] / point.kicks["charge"] * scale,
         balance=base_g + float(np.interp(f0, coil["frequency"], coil["g_coil"])), da_di=da_di,
         k_tune=gains["tune"], k_gate=gains["gate"], k_well=gains["well"], k_push=gains["push"],
         fm_offsets=fm["frequency"], fm_density=own, tuning_source_density=source)
     return folder
+
+
+def weighted_factor(densities, conductance, temperature, coefficients):
+    """Noise factor of the core's densities at PHASES, weighted by a fitted impulse sensitivity."""
+    def sensitivity(theta):
+        return isf.gamma(coefficients, theta)
+
+    active = model.cycle_average(densities, PHASES, sensitivity)
+    return model.noise_factor(active, conductance, temperature, np.mean(model.cycle_weights(PHASES, sensitivity)))
 
 
 def tail_noise(folder):
@@ -599,7 +673,8 @@ def figures(env, centre, reached, tail):
                          "common_mode_v", "c_large_ff", "rp_ohm", "q", "noise_factor", "flicker_corner_khz",
                          "k_tune_mhz_per_v", "k_push_mhz_per_ma", "core_power_mw", "pn_leeson_dbc",
                          "pn_bias_fm_dbc", "pn_pushing_dbc", "pn_total_dbc", "pn_tuning_source_dbc", "pn_with_source_dbc",
-                         "swing_vpp", "balance_ms", "transient_passes"])
+                         "swing_vpp", "balance_ms", "transient_passes", "noise_factor_ideal_tank", "isf_c1", "isf_s1",
+                         "isf_c3", "isf_s3", "dfda_mhz_per_v", "amplitude_tau_ns", "kick_scatter"])
         for point in rows:
             r = point.results
             writer.writerow([point.label, point.code, f"{point.vtune:.3f}", f"{r['f0'] / 1e9:.5f}",
@@ -610,7 +685,9 @@ def figures(env, centre, reached, tail):
                              f"{r['k_push'] / 1e9:.3f}", f"{r['core_power_mw']:.3f}", f"{r['pn_leeson']:.2f}",
                              f"{r['pn_bias_fm']:.2f}", f"{r['pn_pushing']:.2f}", f"{r['pn_total']:.2f}",
                              f"{r['pn_tuning_source']:.2f}", f"{r['pn_with_source']:.2f}", f"{r['swing_vpp']:.4f}",
-                             f"{r['balance'] * 1e3:.3f}", point.passes])
+                             f"{r['balance'] * 1e3:.3f}", point.passes, f"{r['factor_ideal']:.3f}",
+                             *(f"{r['isf'][key]:.4f}" for key in ("c1", "s1", "c3", "s3")),
+                             f"{r['dfda'] / 1e6:.2f}", f"{r['amplitude_tau'] * 1e9:.3f}", f"{r['kick_scatter']:.2e}"])
 
     with open(folder / "pn_offsets.csv", "w", newline="") as out:
         writer = csv.writer(out)

@@ -253,3 +253,23 @@ def test_rail_to_rail_start_refuses_a_short_last_cycle():
     time, outputs, edges = buffer_outputs(full_from=1.0)
     with pytest.raises(measure.MeasurementError, match="last cycle"):
         measure.rail_to_rail_start(time, outputs, edges, 1.8)
+
+
+# TIME MEAN
+def test_time_mean_ignores_crowded_samples():
+    # A square wave sampled ten times as densely in its high half still has a mean of 0.5.
+    high = np.linspace(0.0, 0.5, 501)
+    low = np.linspace(0.5, 1.0, 51)[1:]
+    time = np.concatenate((high, low))
+    values = np.where(time < 0.5, 1.0, 0.0)
+    assert np.mean(values) > 0.8
+    assert measure.time_mean(time, values, 0.0, 1.0) == pytest.approx(0.5, abs=0.01)
+
+
+def test_time_mean_of_a_ramp_between_samples():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    assert measure.time_mean(time, 2 * time, 0.5, 2.5) == pytest.approx(3.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.time_mean(time, time, 2.0, 4.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.time_mean(time, time, 2.0, 1.0)

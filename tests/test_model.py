@@ -77,6 +77,44 @@ def test_noise_factor_and_cycle_average():
     assert model.cycle_average(near_zero, phases) > 3 * model.cycle_average(near_peak, phases)
 
 
+def test_cycle_weights_of_the_ideal_tank():
+    phases = modelbench.PHASES
+    assert model.cycle_weights(phases) == pytest.approx(2 * np.cos(phases) ** 2)
+    assert np.mean(model.cycle_weights(phases)) == pytest.approx(1.0)
+
+
+def test_sensitivity_moves_the_weight_to_the_peak():
+    phases = modelbench.PHASES
+    near_zero = [1.0 if theta < 0.5 else 0.0 for theta in phases]
+    near_peak = [1.0 if theta > 1.0 else 0.0 for theta in phases]
+    sine = np.sin
+    assert model.cycle_average(near_peak, phases, sine) > 3 * model.cycle_average(near_zero, phases, sine)
+
+
+@pytest.mark.parametrize("cos_part, sin_part", [(1.0, -0.8), (0.9, 0.3)])
+def test_noise_factor_of_a_skewed_sensitivity(cos_part, sin_part):
+    # A constant density S = 3 (4kTG) under Gamma = a cos + b sin gives F = (a^2 + b^2)(1 + 3),
+    # whatever the sign of b, because the cross term averages out over the cycle.
+    phases = modelbench.PHASES
+    tank = 4 * model.BOLTZMANN * 300 * 2e-3
+
+    def sensitivity(theta):
+        return cos_part * np.cos(theta) + sin_part * np.sin(theta)
+
+    weight = np.mean(model.cycle_weights(phases, sensitivity))
+    assert weight == pytest.approx(cos_part ** 2 + sin_part ** 2)
+    active = model.cycle_average([3 * tank] * len(phases), phases, sensitivity)
+    factor = model.noise_factor(active, 2e-3, 300 - 273.15, weight)
+    assert factor == pytest.approx(4 * (cos_part ** 2 + sin_part ** 2))
+
+
+def test_third_harmonic_keeps_the_quarter_mean():
+    phases = modelbench.PHASES
+    assert np.mean(model.cycle_weights(phases, lambda theta: np.cos(3 * theta))) == pytest.approx(1.0)
+    with pytest.raises(model.ModelError):
+        model.noise_factor(1e-22, 2e-3, 27, tank_weight=0.0)
+
+
 def test_flicker_corner_of_a_one_over_f_law():
     frequencies = np.logspace(3, 8, 51)
     thermal = np.full_like(frequencies, 1e-22)

@@ -136,9 +136,9 @@ Two commands do all the set-up and work on a fresh machine. Both install the Pyt
 | Command | What it does |
 |---|---|
 | `make sweep` | the main job: the typical sweep of 32 runs and its table of frequency and swing per code |
-| `make test` | the tests: pytest on the measurement code, the phase-noise model, the datasheet generator and the coil, the layouts, then the list of open items, `signoff run` on each drawn block's configuration and `signoff run signoff/saklo.toml` |
+| `make test` | the tests: pytest on the measurement code, the phase-noise model and its injection code, the datasheet generator and the coil, the layouts, then the list of open items, `signoff run` on each drawn block's configuration beside the main job (`make sweep`, log in `build/main_job.log`), and `signoff run signoff/saklo.toml` |
 
-Other targets run one bench at one corner (`make startup`, `make power`, `make powerup`, `make model`, each with `CORNER=ss_cold`, `CORNER=ff_hot` or `CORNER=ff_cold` if wanted), the block benches (`make blocks`), the recorded runs of the design notes (`make recorded`), and the sweep and start-up at all 24 crossings of process, supply, temperature and passives (`make crossings`, about 35 minutes, outside CI). `make layout` draws the three blocks into `build/gds`, extracts them with `signoff extract` and merges each device's fingers (`saklo/fingers.py`) into `build/merged`, which the sweep and start-up simulate. `make pictures` redraws the PNGs of the drawn blocks. `make pn-records` runs the phase-noise model at the four corners and writes `doc/pn_offset.png` and `doc/pn_code.png` (about 7 minutes), and `make datasheet` regenerates the datasheet's tables and plots from `build/signoff/saklo`, the folder that `signoff run signoff/saklo.toml` writes. `.ci/run` installs what it uses and calls `make test`. Runs land in `build/`, which is never committed, and no GDS is committed.
+Other targets run one bench at one corner (`make startup`, `make power`, `make powerup`, `make model`, each with `CORNER=ss_cold`, `CORNER=ff_hot` or `CORNER=ff_cold` if wanted), the block benches (`make blocks`), the recorded runs of the design notes (`make recorded`), and the sweep and start-up at all 24 crossings of process, supply, temperature and passives (`make crossings`, about 35 minutes, outside CI). `make layout` draws the three blocks into `build/gds`, extracts them with `signoff extract` and merges each device's fingers (`saklo/fingers.py`) into `build/merged`, which the sweep and start-up simulate. `make pictures` redraws the PNGs of the drawn blocks. `make pn-records` runs the phase-noise model at the four corners and writes `doc/pn_offset.png` and `doc/pn_code.png` (about 7 minutes). `make isf` injects charge at 32 phases of the cycle at codes 0 and 15 at tt, follows the phase for 150 ns and splits the AM-to-PM conversion into its parts, against the model's own four kicks (about 4 minutes, outside CI, `doc/isf.png`), and `make datasheet` regenerates the datasheet's tables and plots from `build/signoff/saklo`, the folder that `signoff run signoff/saklo.toml` writes. `.ci/run` installs what it uses and calls `make test`. Runs land in `build/`, which is never committed, and no GDS is committed.
 
 ## Repository
 
@@ -147,7 +147,7 @@ Other targets run one bench at one corner (`make startup`, `make power`, `make p
 | `cells/` | the IP, one subcircuit per file |
 | `layout/` | one klayout.db script per drawn block, the layer table (`kit.py`) and the picture script |
 | `benches/` | the start-up and power decks, the fixture, coil and divider load; `blocks/` holds block benches, `drawn/` the benches of the drawn blocks' own configurations, and `recorded/` the decks of the recorded runs |
-| `saklo/` | Python that writes the command benches' decks and measures frequency, swing, buffer edges, band overlap, band-step error, start-up and hop settling from `wrdata` files; the phase-noise model (`model.py`) and its bench (`modelbench.py`); the buffer loop-gain bench; the shared ngspice runner; the finger merge of extracted netlists, the wiring-capacitance table, the crossings table and the datasheet generator |
+| `saklo/` | Python that writes the command benches' decks and measures frequency, swing, buffer edges, band overlap, band-step error, start-up and hop settling from `wrdata` files; the phase-noise model (`model.py`), its bench (`modelbench.py`), the charge-injection measurement (`isf.py`) and its 32-phase record (`isfrecord.py`); the buffer loop-gain bench; the shared ngspice runner; the finger merge of extracted netlists, the wiring-capacitance table, the crossings table and the datasheet generator |
 | `signoff/` | the configuration of the VCO, one per drawn block, the crossings, the locked limits and the pending list |
 | `tests/` | pytest cases; inputs the project writes are in `tests/cases/`, the planted layout and circuit faults in `tests/faults/` |
 | `doc/` | datasheet, design notes, design review and plots |
