@@ -657,6 +657,57 @@ With that ceiling, the model bench at four corners (about 2300 CPU seconds), the
 bench and the two circuit faults, ``.ci/run`` on a clean clone took 1243 s, of which the spec
 check of ``signoff/saklo.toml`` took 1107 s and its faults 107 s.
 
+With the model's impulse sensitivity and the main job, ``.ci/run`` on a clean clone took 1282 s
+of wall time and 160 CPU minutes. pytest and the layouts took 8 s. The three drawn blocks'
+sign-offs took 25 s, and ``make sweep``, started beside them as a new user would run it, ended
+22 s after them (47 s in all), so the main job adds about 22 s. The spec check of
+``signoff/saklo.toml`` took 1108 s and its faults 116 s. Inside the spec check the benches'
+ngspice runs, summed over the processes that share the 8 cores, divide as below. The sums count
+each process's own wall time, so they add up to about 2.5 times the CPU time, but the shares
+hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ngspice runs
+     - Summed run time
+     - Share
+   * - model (four corners)
+     - 1209
+     - 13,198 s
+     - 55%
+   * - startup (four corners, eight mismatch samples)
+     - 12
+     - 3850 s
+     - 16%
+   * - powerup (four corners)
+     - 24
+     - 3814 s
+     - 16%
+   * - sweep (four corners)
+     - 128
+     - 2870 s
+     - 12%
+   * - buffer_loop, power
+     - 17
+     - 67 s
+     - under 1%
+
+The model took 23% more CPU with its kicked twins and the longer passes (47 CPU minutes for
+``make pn-records`` against 38). Cuts that keep every check as it is:
+
+- the 2.1 and 2.8 GHz points could start from the converged gate voltages of their band's centre
+  point, which may save many of their correction passes (11 of 21 points at tt take a third
+  pass);
+- each code of the power-up bench runs three decks (at tt: the 100 us settle, 243 s; the
+  start-up from the DC operating point that sets its target, 222 s; the start-up after the
+  settle, 62 s), and the target run is much like the start-up bench's own run of the same code,
+  so one of the two could serve both if the decks were made the same.
+
+None of them is made yet. The divider and the logic add work to every whole-VCO deck, so these
+are the first places to look.
+
 Varactor bias in short runs
 ---------------------------
 

@@ -335,10 +335,10 @@ circuit or block not built yet, the status says so, and the matching rows stand 
    * - 35
      - CI took 1279 s with up to 36 ngspice processes on 8 cores, and the divider and the logic
        will add work. Fewer workers did not help, so time must come from less work.
-     - CI wall time recorded per bench with each landing (design notes, simulation cost); the
-       model's correction passes stop at 2 mV.
+     - CI time recorded by bench with each landing, with the cuts that keep every check (design
+       notes, simulation cost).
      - ``.ci/run`` wall time.
-     - recorded, see design notes
+     - recorded: 1282 s, model 55% of the runs
    * - 36
      - The band search ends on the highest code still above the target, up to one step plus one
        count above it, not half a step.

@@ -45,31 +45,14 @@ ATTRIBUTION = ((0, 0.2), (0, 0.9), (0, 1.6), (15, 0.9))
 CM_STEP = 0.02
 ATTRIBUTION_STOP_NS = 24.0
 
-RUN = """\
-xcoil lp ln 0 coil
-ikick lp ln pulse(0 0.5m 0.1n 50p 50p 0.2n 1)
-{injection}
-{ics}
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
-save {nodes}
-tran 4p {stop}n {save_from}n
-wrdata wave.txt {nodes}
-rusage all
-.endc
-.end
-"""
-
 
 # RUNS
 def deck(env, point, stop, injection, nodes=()):
     """The model bench's transient of a settled point, with optional kicks and probed nodes."""
     ics = "\n".join(f".ic v({node})={value:.6f}" for node, value in point.ics.items())
     names = " ".join(["v(lp)", "v(ln)"] + [f"v({node})" for node in nodes])
-    return bench.head(env, f"injection, code {point.code}, vtune {point.vtune:.3f} V", point.code, point.vtune,
-                      True) + RUN.format(injection=injection, ics=ics, nodes=names, stop=stop,
+    text = bench.head(env, f"injection, code {point.code}, vtune {point.vtune:.3f} V", point.code, point.vtune, True)
+    return text + bench.TRANSIENT.format(injection=injection, ics=ics, nodes=names, stop=stop,
                                          save_from=bench.SAVE_FROM_NS)
 
 

@@ -81,9 +81,9 @@ ikick lp ln pulse(0 0.5m 0.1n 50p 50p 0.2n 1)
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save v(lp) v(ln) v(xdut.xvar.gp) v(xdut.xvar.gn) v(xdut.vgate) v(xdut.vwell) {core_current}
+save {nodes}
 tran 4p {stop}n {save_from}n
-wrdata wave.txt v(lp) v(ln) v(xdut.xvar.gp) v(xdut.xvar.gn) v(xdut.vgate) v(xdut.vwell) {core_current}
+wrdata wave.txt {nodes}
 rusage all
 .endc
 .end
@@ -241,7 +241,7 @@ def transient_deck(env, point, stop, injection):
     ics = "\n".join(f".ic v({node})={value:.6f}" for node, value in point.ics.items())
     return head(env, f"transient, code {point.code}, vtune {point.vtune:.3f} V, pass {point.passes}",
                 point.code, point.vtune, True) + TRANSIENT.format(ics=ics, stop=stop, save_from=SAVE_FROM_NS,
-                                                                  core_current=CORE_CURRENT, injection=injection)
+                                                                  nodes=" ".join(WAVES), injection=injection)
 
 
 def kick_times(time, differential):

@@ -47,11 +47,11 @@ Every figure below comes from the `signoff run signoff/saklo.toml` that `.ci/run
 | startup_code15_mismatch, 8 fixed-seed samples | at most 50 ns | 5.513 ns | tt | extracted | startup | met |
 | swing: smallest differential tank swing | at least 1.0 Vpp | 1.765 Vpp | ff_hot | extracted | sweep | met |
 | power: core and buffer into the divider load | at most 16 mW | 7.273 mW | tt | extracted | power | met |
-| pn_2g1: phase noise at 1 MHz, 2.1 GHz (estimate) | at most -108 dBc/Hz | -120.84 dBc/Hz | ff_hot | model | model | met |
-| pn_2g8: phase noise at 1 MHz, 2.8 GHz (estimate) | at most -108 dBc/Hz | -118.12 dBc/Hz | ff_hot | model | model | met |
-| pn_flatness: spread over the 16 codes at 0.9 V (estimate) | at most 4 dB | 4.0019 dB | tt | model | model | missed, pending |
-| model_agreement: model frequency against the transient | at most 1.5% | 0.59% | ff_cold | model | model | met |
-| pn_2g1_stretch, pn_2g8_stretch (stretch, estimate) | at most -114 dBc/Hz | -123.70, -120.04 dBc/Hz | tt | model | model | met |
+| pn_2g1: phase noise at 1 MHz, 2.1 GHz (estimate) | at most -108 dBc/Hz | -120.78 dBc/Hz | ff_hot | model | model | met |
+| pn_2g8: phase noise at 1 MHz, 2.8 GHz (estimate) | at most -108 dBc/Hz | -117.56 dBc/Hz | ff_hot | model | model | met |
+| pn_flatness: spread over the 16 codes at 0.9 V (estimate) | at most 4 dB | 5.254 dB | tt | model | model | missed, pending |
+| model_agreement: model frequency against the transient | at most 1.5% | 0.61% | ff_cold | model | model | met |
+| pn_2g1_stretch, pn_2g8_stretch (stretch, estimate) | at most -114 dBc/Hz | -123.21, -118.44 dBc/Hz | tt | model | model | met |
 | top_fast_stretch (stretch) | at least 2.9 GHz | 2.8943 GHz | ff_hot | extracted | sweep | missed |
 | device_voltage (project row and goal) | at most 1.98 V | 2.0174 V | ff_cold | extracted | sweep | missed, pending |
 | startup_powerup_code0: en 100 us after power-up (project row) | at most 50 ns | 3.173 ns | ss_cold | extracted | powerup | met |
@@ -60,9 +60,9 @@ Every figure below comes from the `signoff run signoff/saklo.toml` that `.ci/run
 | buffer_rail_powerup: en to rail-to-rail outputs (project row) | at most 50 ns | 5.608 ns | ss_cold | extracted | powerup | met |
 | buffer_loop_pm: phase margin of the buffer's self-bias loop (project row) | at least 45 deg | 56.71 deg | ss_cold | extracted | buffer_loop | met |
 
-The same run signed off each drawn block against its own configuration (`SIGNOFF PASS` for `signoff/vco_core.toml`, `vco_varactor.toml` and `vco_bank.toml`: zero DRC errors in the KLayout and Magic decks, LVS match, C extraction and one row on the block alone), and caught the planted layout fault of the bank. Of the two planted circuit faults, the buffer's output nfet typed ten times too wide is caught by `buffer_loop_pm` (38.2 deg at ss_cold). The n-well filter resistor of the varactor bias typed a hundred times too short moves `pn_flatness` from 4.0019 to 5.8904 dB, but that row fails without the fault too, so signoff scores the entry as unable to catch and it stands in `signoff/pending`.
+The same run signed off each drawn block against its own configuration (`SIGNOFF PASS` for `signoff/vco_core.toml`, `vco_varactor.toml` and `vco_bank.toml`: zero DRC errors in the KLayout and Magic decks, LVS match, C extraction and one row on the block alone), and caught the planted layout fault of the bank. Of the two planted circuit faults, the buffer's output nfet typed ten times too wide is caught by `buffer_loop_pm` (38.2 deg at ss_cold). The n-well filter resistor of the varactor bias typed a hundred times too short moves `pn_flatness` from 5.254 to 6.394 dB (`signoff sim` on a patched copy at tt), but that row fails without the fault too, so signoff scores the entry as unable to catch and it stands in `signoff/pending`.
 
-The model reads the frequency of every code within 0.6% of a transient of the same netlist, and gives the figure of merit (-PN + 20 log(f0 / 1 MHz) - 10 log(P / 1 mW), with the core's own power) as 179.2 to 185.6 dB at 2.1 GHz and 179.1 to 182.8 dB at 2.8 GHz over the corners. Its phase noise counts the IP's own devices. The bench's 1 kohm vtune source, listed apart in the model table, would take the worst 2.8 GHz figure to -116.04 dBc/Hz. The spread over the codes misses 4 dB by 0.002 dB at tt after three recorded attempts, because the Leeson term of a fixed coil alone spreads 3.74 dB (design notes). `make pn-records` runs the model at the four corners outside CI and plots phase noise against offset and against code:
+The model reads the frequency of every code within 0.7% of a transient of the same netlist, and gives the figure of merit (-PN + 20 log(f0 / 1 MHz) - 10 log(P / 1 mW), with the core's own power) as 179.2 to 184.4 dB at 2.1 GHz and 176.3 to 181.7 dB at 2.8 GHz over the corners. It weights the core's noise by the VCO's own impulse sensitivity, measured at each operating point by charge kicks at four phases of the cycle, and agrees within 0.07 dB with a 32-phase injection run at codes 0 and 15 (`make isf`). Its phase noise counts the IP's own devices. The bench's 1 kohm vtune source, listed apart in the model table, would take the worst 2.8 GHz figure to -115.70 dBc/Hz. The spread over the codes misses 4 dB at tt (5.254 dB), because the top band's voltage-limited core converts amplitude noise into phase and the Leeson term alone spreads 5.28 dB; closing it needs per-band core strength (design notes). `make pn-records` runs the model at the four corners outside CI and plots phase noise against offset and against code:
 
 ![Phase noise against offset](doc/pn_offset.png)
 
