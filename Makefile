@@ -5,7 +5,7 @@ RUN_FOLDER ?= build/signoff/saklo
 BLOCK_BENCHES = $(wildcard benches/blocks/*.sp)
 LAYOUTS = vco_core vco_bank vco_varactor
 
-.PHONY: all deps sweep startup power powerup blocks recorded crossings layout pictures datasheet model pn-records isf pytest signoff test clean
+.PHONY: all deps sweep startup power powerup blocks recorded crossings layout pictures datasheet model pn-records isf pushing pytest signoff test clean
 
 all: sweep
 
@@ -84,6 +84,15 @@ ISF = build/signoff/saklo.sim.isf/spec/isf/tt
 isf: deps layout
 	signoff sim signoff/saklo.toml isf --corner tt
 	cp $(ISF)/isf.png doc/isf.png
+
+# SUPPLY PUSHING
+# Frequency against vdd at codes 0 and 15, both tuning ends, at the four corners, into doc/pushing.csv
+# for the datasheet (about 12 min on 2 cores)
+pushing: deps layout
+	rm -rf build/pushing
+	SAKLO_JOBS=2 signoff sim signoff/saklo.toml pushing --corner tt,ss_cold,ff_hot,ff_cold -j 1 \
+	  --out build/pushing
+	$(PYTHON) -m saklo.pushing build/pushing doc/pushing.csv
 
 # DATASHEET
 # Tables and plots of doc/datasheet.rst from the folder that signoff run signoff/saklo.toml writes

@@ -227,3 +227,24 @@ def settling_time(times, values, t_step, final, tolerance):
     if outside[-1] == len(values) - 1:
         raise MeasurementError("the last sample is still outside the tolerance band")
     return times[outside[-1] + 1] - t_step
+
+
+# SUPPLY PUSHING
+
+def window_frequencies(time, differential, cycles):
+    """Mean frequency over the last `cycles` whole cycles, and over the `cycles` just before them."""
+    edges = cycle_edges(time, differential, 2 * cycles)
+    return cycles / (edges[-1] - edges[cycles]), cycles / (edges[cycles] - edges[0])
+
+
+def supply_pushing(supplies, frequencies):
+    """Least-squares slope of frequency against supply, in Hz/V."""
+    supplies, frequencies = np.asarray(supplies, float), np.asarray(frequencies, float)
+    if supplies.ndim != 1 or supplies.shape != frequencies.shape:
+        raise MeasurementError(f"{supplies.size} supplies against {frequencies.size} frequencies")
+    if not (np.all(np.isfinite(supplies)) and np.all(np.isfinite(frequencies))):
+        raise MeasurementError("a supply or frequency is not a finite number")
+    if len(np.unique(supplies)) < 2:
+        raise MeasurementError("pushing needs at least two different supplies")
+    offsets = supplies - supplies.mean()
+    return float(np.sum(offsets * (frequencies - frequencies.mean())) / np.sum(offsets**2))

@@ -27,12 +27,12 @@ BIAS_TOLERANCE = 2e-3
 MAX_PASSES = 4
 
 DECK = """\
-* SAKLO sweep, code {code}, vtune {vtune} V, pass {npass}
+* SAKLO {bench}, code {code}, vtune {vtune} V, pass {npass}
 .include {header}
 .include {netlist}
 .include {root}/cells/saklo_vco.spice
 .include {root}/benches/coil.spice
-.param bit3={bit3} bit2={bit2} bit1={bit1} bit0={bit0} vtune={vtune} en_low={{vdd}} t_en=0
+{supply}.param bit3={bit3} bit2={bit2} bit1={bit1} bit0={bit0} vtune={vtune} en_low={{vdd}} t_en=0
 .include {root}/benches/fixture.spice
 xcoil lp ln 0 coil
 
@@ -59,6 +59,9 @@ class Run:
     code: int
     vtune: float
     folder: Path
+    vdd: float = None  # the corner's own when None
+    stop_ns: float = STOP_NS
+    save_from_ns: float = SAVE_FROM_NS
     passes: int = 0
     ics: dict = field(default_factory=dict)
     oscillating: bool = False
@@ -79,14 +82,16 @@ def device_list(header_netlist, root):
     return list(transistors(subcircuits, "saklo_vco", "xdut", ports))
 
 
-def write_deck(run, env, devices):
+def write_deck(run, env, devices, bench="sweep"):
     nets = sorted({net for _, _, pins in devices for net in pins if net != "0"})
     waves = ["v(lp)", "v(ln)", "v(outp)", "v(outn)"] + [f"v({node})" for pair in COUPLED for node in pair]
     waves = list(dict.fromkeys(waves))
     ics = "\n".join(f".ic v({node})={value:.6f}" for node, value in run.ics.items())
+    # A supply of the run's own follows the header's .param vdd, and ngspice keeps the later one.
+    supply = "" if run.vdd is None else f".param vdd={run.vdd:.4f}\n"
     deck = DECK.format(
-        code=run.code, vtune=run.vtune, npass=run.passes, header=env["header"], netlist=env["netlist"],
-        root=env["root"], ics=ics, step=STEP_PS, stop=STOP_NS, save_from=SAVE_FROM_NS,
+        bench=bench, supply=supply, code=run.code, vtune=run.vtune, npass=run.passes, header=env["header"],
+        netlist=env["netlist"], root=env["root"], ics=ics, step=STEP_PS, stop=run.stop_ns, save_from=run.save_from_ns,
         saves=" ".join(dict.fromkeys(waves + [f"v({net})" for net in nets])),
         waves=" ".join(waves), device_nets=" ".join(f"v({net})" for net in nets),
         **bits(run.code))
@@ -102,7 +107,7 @@ def simulate(run):
     run.seconds += float(seconds.group(1)) if seconds else 0.0
 
 
-def evaluate(run, env, nets, devices):
+def evaluate(run, env, nets, devices, tolerance=BIAS_TOLERANCE):
     wave = read_wrdata(run.folder / "wave.txt", ["v(lp)", "v(ln)", "v(outp)", "v(outn)"])
     time = wave["time"]
     differential = wave["v(lp)"] - wave["v(ln)"]
@@ -116,7 +121,8 @@ def evaluate(run, env, nets, devices):
     run.frequency = measure.frequency(time, differential, CYCLES)
     run.swing = swings.mean()
     steady = measure.is_steady(swings)
-    rails = all(measure.rail_to_rail(time, wave[name], edges, env["vdd"]) for name in ("v(outp)", "v(outn)"))
+    vdd = env["vdd"] if run.vdd is None else run.vdd
+    rails = all(measure.rail_to_rail(time, wave[name], edges, vdd) for name in ("v(outp)", "v(outn)"))
     run.oscillating = steady and rails and run.swing > 0.1
     run.note = "" if run.oscillating else ("swing not steady" if not steady else "buffer not rail to rail")
 
@@ -125,7 +131,7 @@ def evaluate(run, env, nets, devices):
         errors[gate] = wave[f"v({gate})"][window].mean() - wave[f"v({bias})"][window].mean()
     run.bias_error = max(abs(value) for value in errors.values())
     run.bias_history.append(run.bias_error)
-    if run.bias_error > BIAS_TOLERANCE:
+    if run.bias_error > tolerance:
         for gate, bias in COUPLED:
             start = run.ics.get(gate, wave[f"v({bias})"][window].mean())
             run.ics[gate] = start - errors[gate]
@@ -144,16 +150,16 @@ def evaluate(run, env, nets, devices):
     run.device_v, run.device = worst, where
 
 
-def execute(run, env, devices):
+def execute(run, env, devices, bench="sweep", tolerance=BIAS_TOLERANCE, most_passes=MAX_PASSES):
     prepare(run.folder)
     while True:
         run.passes += 1
-        nets = write_deck(run, env, devices)
+        nets = write_deck(run, env, devices, bench)
         simulate(run)
-        evaluate(run, env, nets, devices)
-        if not run.oscillating or run.bias_error <= BIAS_TOLERANCE:
+        evaluate(run, env, nets, devices, tolerance)
+        if not run.oscillating or run.bias_error <= tolerance:
             return run
-        if run.passes >= MAX_PASSES:
+        if run.passes >= most_passes:
             run.oscillating = False
             run.note = f"varactor bias still {run.bias_error * 1e3:.1f} mV off after {run.passes} passes"
             return run

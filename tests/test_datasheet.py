@@ -77,7 +77,8 @@ def test_phase_noise_read_when_present(tmp_path):
 
 # REFUSED INPUTS
 
-def test_missing_corner_is_refused(tmp_path):
+def test_missing_corner_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "PUSHING", PUSHING)
     corners, rows = datasheet.read_limits()
     with pytest.raises(DatasheetError, match="no sweep at corner ff_cold"):
         datasheet.Run(RUN, corners, rows)
@@ -145,3 +146,83 @@ def test_bench_figures_and_netlist(tmp_path):
     assert datasheet.netlist_label(tmp_path, "power", ["tt"]) == "extracted"
     folder.joinpath("cells.spice").write_text("* vco_core\n.subckt vco_core lp ln tail foot vss\n")
     assert datasheet.netlist_label(tmp_path, "power", ["tt"]) == "schematic"
+
+
+# SUPPLY PUSHING
+# In the case file, code 0 at 0.2 V falls 20 MHz/V at tt, code 0 at 1.6 V 10 MHz/V, code 15 at
+# 0.2 V rises 5 MHz/V and code 15 at 1.6 V falls 30 MHz/V, scaled by 1.2 at ss_cold, 0.8 at ff_hot
+# and 0.9 at ff_cold. The windows before move every slope by 0.1 MHz/V, and tt's code 0 at 0.2 V by 0.5.
+PUSHING = Path(__file__).parent / "cases" / "pushing.csv"
+PUSHING_CORNERS = ["tt", "ss_cold", "ff_hot", "ff_cold"]
+
+
+def test_pushing_slopes_and_resolution():
+    table = datasheet.read_pushing(PUSHING, PUSHING_CORNERS)
+    groups = table["groups"]
+    assert table["folder"] == "build/pushing"
+    assert table["netlist"] == "extracted" and table["cycles"] == 20
+    assert groups[("tt", 0, 0.2)]["pushing"] == pytest.approx(-20.0, abs=1e-3)
+    assert groups[("tt", 15, 0.2)]["pushing"] == pytest.approx(5.0, abs=1e-3)
+    assert groups[("ss_cold", 15, 1.6)]["pushing"] == pytest.approx(-36.0, abs=1e-3)
+    assert groups[("ff_hot", 0, 1.6)]["pushing"] == pytest.approx(-8.0, abs=1e-3)
+    assert groups[("tt", 0, 0.2)]["resolution"] == pytest.approx(0.5, abs=1e-3)
+    assert groups[("ff_cold", 15, 1.6)]["resolution"] == pytest.approx(0.1, abs=1e-3)
+    assert groups[("tt", 0, 0.2)]["vdds"] == [1.785, 1.8, 1.815]
+
+
+def test_pushing_table_text():
+    table = datasheet.read_pushing(PUSHING, PUSHING_CORNERS)
+    rows = datasheet.pushing_rows(table, PUSHING_CORNERS)
+    assert len(rows) == 16
+    assert rows[0] == ["tt", "0", "0.2", "1.785, 1.800, 1.815", "2.90030, 2.90000, 2.89970", "-20.0", "0.50"]
+    assert rows[6] == ["ss_cold", "15", "0.2", "1.620, 1.650", "2.20000, 2.20018", "6.0", "0.10"]
+    text = "\n".join(datasheet.pushing_part(table, PUSHING_CORNERS))
+    assert "run folder ``build/pushing`` (extracted, pushing bench)" in text
+    assert "span 30 mV of vdd" in text
+    assert "resolution is at most 0.50 MHz/V" in text
+
+
+def test_missing_pushing_table_is_refused(tmp_path):
+    with pytest.raises(DatasheetError, match="cannot read the pushing table"):
+        datasheet.read_pushing(tmp_path / "pushing.csv", PUSHING_CORNERS)
+    path = tmp_path / "pushing.csv"
+    lines = PUSHING.read_text().splitlines()
+    path.write_text("\n".join(line for line in lines if not line.startswith("ff_cold")) + "\n")
+    with pytest.raises(DatasheetError, match="ff_cold code 0 at 0.2 V has 0 supplies"):
+        datasheet.read_pushing(path, PUSHING_CORNERS)
+
+
+def test_garbled_pushing_table_is_refused(tmp_path):
+    path = tmp_path / "pushing.csv"
+    lines = PUSHING.read_text().splitlines()
+
+    path.write_text("\n".join(lines[1:]) + "\n")
+    with pytest.raises(DatasheetError, match="generated line"):
+        datasheet.read_pushing(path, PUSHING_CORNERS)
+
+    path.write_text("\n".join(lines[:4] + [lines[4].replace("2.899700000", "2.8997OO")] + lines[5:]) + "\n")
+    with pytest.raises(DatasheetError, match=r"pushing.csv:5: '2.8997OO' is not a number"):
+        datasheet.read_pushing(path, PUSHING_CORNERS)
+
+    path.write_text("\n".join(lines[:4] + [lines[3]] + lines[5:]) + "\n")
+    with pytest.raises(DatasheetError, match="given twice at vdd 1.8 V"):
+        datasheet.read_pushing(path, PUSHING_CORNERS)
+
+    path.write_text("\n".join(lines[:4] + [lines[4].rsplit(",", 1)[0]] + lines[5:]) + "\n")
+    with pytest.raises(DatasheetError, match="wrong number of fields"):
+        datasheet.read_pushing(path, PUSHING_CORNERS)
+
+    path.write_text("\n".join(lines + ["tt,tt,1.8,27,extracted,7,0.2,1.8,2.5,2.5,20"]) + "\n")
+    with pytest.raises(DatasheetError, match="code 7 at 0.2 V is not in the table"):
+        datasheet.read_pushing(path, PUSHING_CORNERS)
+
+
+def test_datasheet_stops_on_a_garbled_pushing_table(tmp_path, monkeypatch):
+    path = tmp_path / "pushing.csv"
+    path.write_text(PUSHING.read_text().replace("2.620000000", "nan"))
+    output = tmp_path / "doc"
+    output.mkdir()
+    monkeypatch.setattr(datasheet, "PUSHING", path)
+    with pytest.raises(SystemExit, match="pushing.csv:7: 'nan' is not a finite number"):
+        datasheet.main([str(RUN), str(output)])
+    assert not list(output.iterdir())

@@ -273,3 +273,58 @@ def test_time_mean_of_a_ramp_between_samples():
         measure.time_mean(time, time, 2.0, 4.0)
     with pytest.raises(measure.MeasurementError):
         measure.time_mean(time, time, 2.0, 1.0)
+
+
+# SUPPLY PUSHING
+
+def stepped_sine(first, second, cycles_second, stop=20e-9):
+    """A sine at `first` that ends with `cycles_second` whole cycles at `second`, phase continuous."""
+    time = np.arange(0, stop, STEP / 4)
+    switch = stop - (cycles_second + 0.5) / second
+    phase = np.where(time < switch, first * time, first * switch + second * (time - switch))
+    return time, np.sin(2 * np.pi * phase + 0.3)
+
+
+def test_window_frequencies_are_late_then_early():
+    time, wave = stepped_sine(2.4e9, 2.5e9, 10.5)
+    late, early = measure.window_frequencies(time, wave, 10)
+    assert late == pytest.approx(2.5e9, rel=1e-6)
+    assert early == pytest.approx(2.4e9, rel=5e-3)
+
+
+def test_window_frequencies_need_both_windows():
+    time, wave = sine(2.0e9, 1.0, stop=8e-9)
+    with pytest.raises(measure.MeasurementError, match="whole cycles"):
+        measure.window_frequencies(time, wave, 10)
+
+
+def test_pushing_of_a_known_slope():
+    supplies = [1.785, 1.8, 1.815]
+    slope = -25e6
+    frequencies = []
+    for vdd in supplies:
+        time, wave = sine(2.5e9 + slope * (vdd - 1.8), 0.8, stop=10e-9)
+        frequencies.append(measure.window_frequencies(time, wave, 10)[0])
+    assert measure.supply_pushing(supplies, frequencies) == pytest.approx(slope, rel=0.02)
+
+
+def test_pushing_of_two_points_in_either_order():
+    assert measure.supply_pushing([1.62, 1.65], [2.000e9, 2.0003e9]) == pytest.approx(10e6)
+    assert measure.supply_pushing([1.65, 1.62], [2.0003e9, 2.000e9]) == pytest.approx(10e6)
+    assert measure.supply_pushing([1.95, 1.98], [2.0003e9, 2.000e9]) == pytest.approx(-10e6)
+
+
+def test_pushing_fits_a_line_through_three_points():
+    # The middle point lies 30 kHz off the line, which moves the intercept but not the slope.
+    assert measure.supply_pushing([1.785, 1.8, 1.815], [2.0e9, 2.00033e9, 2.0006e9]) == pytest.approx(20e6)
+
+
+def test_pushing_refuses_bad_inputs():
+    with pytest.raises(measure.MeasurementError, match="two different supplies"):
+        measure.supply_pushing([1.8, 1.8], [2.0e9, 2.1e9])
+    with pytest.raises(measure.MeasurementError, match="two different supplies"):
+        measure.supply_pushing([1.8], [2.0e9])
+    with pytest.raises(measure.MeasurementError, match="not a finite number"):
+        measure.supply_pushing([1.785, 1.815], [2.0e9, float("nan")])
+    with pytest.raises(measure.MeasurementError, match="2 supplies against 3 frequencies"):
+        measure.supply_pushing([1.785, 1.815], [2.0e9, 2.1e9, 2.2e9])
