@@ -6,28 +6,36 @@
 xrtop vdd mid vss sky130_fd_pr__res_high_po w=4 l=28
 xrbot mid vss vss sky130_fd_pr__res_high_po w=4 l=28
 
+* GATE LEVEL
+* Every bit reaches its switch gates through a divider that holds them about 60 mV under vdd.
+* At ff the supply is 1.98 V, so a gate on the pin plus its ripple would exceed the device limit.
+xg3 b3 g3 vss vco_bank_gate
+xg2 b2 g2 vss vco_bank_gate
+xg1 b1 g1 vss vco_bank_gate
+xg0 b0 g0 vss vco_bank_gate
+
 * BIT 0
-xu0 lp ln b0 mid vss vco_bank_unit
+xu0 lp ln g0 mid vss vco_bank_unit
 
 * BIT 1
-xu1 lp ln b1 mid vss vco_bank_unit
-xu2 lp ln b1 mid vss vco_bank_unit
+xu1 lp ln g1 mid vss vco_bank_unit
+xu2 lp ln g1 mid vss vco_bank_unit
 
 * BIT 2
-xu3 lp ln b2 mid vss vco_bank_unit
-xu4 lp ln b2 mid vss vco_bank_unit
-xu5 lp ln b2 mid vss vco_bank_unit
-xu6 lp ln b2 mid vss vco_bank_unit
+xu3 lp ln g2 mid vss vco_bank_unit
+xu4 lp ln g2 mid vss vco_bank_unit
+xu5 lp ln g2 mid vss vco_bank_unit
+xu6 lp ln g2 mid vss vco_bank_unit
 
 * BIT 3
-xu7 lp ln b3 mid vss vco_bank_unit
-xu8 lp ln b3 mid vss vco_bank_unit
-xu9 lp ln b3 mid vss vco_bank_unit
-xu10 lp ln b3 mid vss vco_bank_unit
-xu11 lp ln b3 mid vss vco_bank_unit
-xu12 lp ln b3 mid vss vco_bank_unit
-xu13 lp ln b3 mid vss vco_bank_unit
-xu14 lp ln b3 mid vss vco_bank_unit
+xu7 lp ln g3 mid vss vco_bank_unit
+xu8 lp ln g3 mid vss vco_bank_unit
+xu9 lp ln g3 mid vss vco_bank_unit
+xu10 lp ln g3 mid vss vco_bank_unit
+xu11 lp ln g3 mid vss vco_bank_unit
+xu12 lp ln g3 mid vss vco_bank_unit
+xu13 lp ln g3 mid vss vco_bank_unit
+xu14 lp ln g3 mid vss vco_bank_unit
 
 .ends vco_bank
 
@@ -41,7 +49,8 @@ xcp lp a sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
 xcn ln b sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
 
 * SERIES SWITCH
-* 46 um gives an on-unit Q of 61 at 1.9 GHz. Each extra micron costs 3.4 fF of off-state bank capacitance.
+* 46 um gives an on-unit Q of 59 at 1.9 GHz with the gate 60 mV under vdd.
+* Each extra micron costs 3.4 fF of off-state bank capacitance.
 xsw a bit b vss sky130_fd_pr__nfet_01v8 w=46 l=0.15 nf=10
 + ad=13.34 as=13.34 pd=15.58 ps=15.58
 
@@ -58,3 +67,17 @@ xra a mid vss sky130_fd_pr__res_high_po w=0.35 l=75
 xrb b mid vss sky130_fd_pr__res_high_po w=0.35 l=75
 
 .ends vco_bank_unit
+
+.subckt vco_bank_gate bit gate vss
+
+* DIVIDER
+* 4.1k over 151k sets the gates 3.4% under a bit driven through 1k, for about 12 uA per set bit
+xrseries bit gate vss sky130_fd_pr__res_high_po w=0.35 l=3.4
+xrdown gate vss vss sky130_fd_pr__res_high_po w=0.35 l=150
+
+* RIPPLE
+* The on channels couple the tank's common-mode ripple onto the gate line, which the divider
+* alone cannot hold. A MIM of the units' own size is enough even with eight units on the line.
+xcgate gate vss sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
+
+.ends vco_bank_gate

@@ -16,6 +16,10 @@ BIAS_SEGMENTS = 5
 DIVIDER_W = 4.0             # res_high_po mid-supply divider, each leg
 DIVIDER_L = 28.0
 DIVIDER_SEGMENTS = 2
+GATE_W = 0.35               # res_high_po gate divider of each bit
+GATE_SERIES_L = 3.4
+GATE_DOWN_L = 150.0
+GATE_DOWN_SEGMENTS = 10
 
 # BIT OF EACH UNIT, LEFT TO RIGHT
 # Symmetric about the middle unit, so every bit has its centroid at the centre of the bank.
@@ -239,6 +243,61 @@ class Bank:
                 self.cut(cell, "mcon", x, y, MCON)
         return cell
 
+    # GATE DIVIDER OF ONE BIT
+    def draw_gate(self):
+        """Series resistor, pull-down and ripple MIM of one bit, on the lp side of the axis."""
+        cell = self.d.cell("vco_bank_gate")
+        xs = [snap(RES_IMPLANT + GATE_W / 2 + k * self.res_pitch) for k in range(GATE_DOWN_SEGMENTS + 1)]
+        self.gate_width = xs[-1] + GATE_W / 2 + RES_IMPLANT
+
+        # series resistor first, then the pull-down segments
+        self.resistor(cell, xs[0], self.res_bottom, GATE_W, GATE_SERIES_L)
+        segment = GATE_DOWN_L / GATE_DOWN_SEGMENTS
+        for x in xs[1:]:
+            self.resistor(cell, x, self.res_bottom, GATE_W, segment)
+        self.resistor_implant(cell, xs[0] - GATE_W / 2, xs[-1] + GATE_W / 2, self.res_bottom, self.res_top)
+        low = self.res_bottom + RES_HEAD / 2
+        high = self.res_top - RES_HEAD / 2
+        for k in range(len(xs) - 1):
+            y = low if k % 2 == 0 else high
+            self.box(cell, "li", xs[k] - GATE_W / 2, y - RES_HEAD / 2, xs[k + 1] + GATE_W / 2, y + RES_HEAD / 2)
+
+        # bit pad on the series resistor, gate pad where it meets the pull-down
+        self.bit_pad = (xs[0], self.res_bottom + 2 * RES_HEAD + GATE_SERIES_L - RES_HEAD / 2)
+        self.head_pad(cell, xs[0], self.bit_pad[1], GATE_W)
+        self.gate_pad = (xs[1], low)
+        self.head_pad(cell, xs[1], low, GATE_W)
+        self.via1(cell, xs[1], low)
+
+        # pull-down foot to the tap rail
+        self.head_pad(cell, xs[-1], low, GATE_W)
+        self.via1(cell, xs[-1], low)
+        self.box(cell, "met2", xs[-1] - 0.25, self.tap_bottom, xs[-1] + 0.25, low + 0.3)
+        self.via1(cell, xs[-1], self.tap_bottom + 0.2)
+
+        # MIM, top plate on the gate, bottom plate to the tap rail
+        centre = snap(self.gate_width / 2)
+        m = MIM_SIDE / 2
+        self.box(cell, "met3", centre - m - MIM_MARGIN, self.plate_bottom, centre + m + MIM_MARGIN,
+                 self.capm_top + MIM_MARGIN)
+        self.box(cell, "capm", centre - m, self.capm_bottom, centre + m, self.capm_top)
+        for x in spread(centre - m + 0.14, centre + m - 0.14, VIA3, 0.4):
+            for y in spread(self.capm_bottom + 0.14, self.capm_top - 0.14, VIA3, 0.4):
+                self.cut(cell, "via3", x, y, VIA3)
+        # The top plate drops to met2 on a met3 landing 1.34 um clear of the capm (capm.11).
+        landing = self.capm_top + 1.6
+        self.box(cell, "met4", centre - m, self.capm_bottom, centre + m, landing + 1.0)
+        self.box(cell, "met4", xs[1] - 0.25, landing, centre - m + 0.1, landing + 1.0)
+        self.box(cell, "met3", xs[1] - 0.25, landing, xs[1] + 1.2, landing + 1.0)
+        self.cut(cell, "via3", xs[1] + 0.8, landing + 0.5, VIA3)
+        self.cut(cell, "via2", xs[1], landing + 0.5, VIA2)
+        self.box(cell, "met2", centre - 0.8, self.tap_bottom, centre + 0.8, self.plate_bottom + 0.6)
+        for x in spread(centre - 0.7, centre + 0.7, VIA2, 0.6):
+            self.cut(cell, "via2", x, self.plate_bottom + 0.3, VIA2)
+        for x in spread(centre - 0.7, centre + 0.7, VIA1, 0.5):
+            self.via1(cell, x, self.tap_bottom + 0.2)
+        return cell
+
     def bit_y(self, bit):
         return snap(BIT_PITCH / 2 + bit * BIT_PITCH)
 
@@ -266,8 +325,22 @@ class Bank:
                 self.via1(top, jumper[bit], side)
             self.box(top, "met1", jumper[bit] - 0.16, -y - 0.16, jumper[bit] + 0.16, y + 0.16)
 
+        # gate dividers left of the jumpers, bits 3 and 2 on the lp side and 1 and 0 mirrored
+        gate = self.draw_gate()
+        near = snap(min(jumper) - 1.2 - self.gate_width)
+        far = snap(near - 1.5 - self.gate_width)
+        for bit, x, sign in ((3, near, 1), (2, far, 1), (1, near, -1), (0, far, -1)):
+            self.d.place(top, gate, x, 0.0, mirror_x=sign < 0)
+            wire = x + self.gate_pad[0]
+            line = self.bit_y(bit)
+            self.box(top, "met2", wire - 0.25, sign * (line - BIT_WIDTH / 2),
+                     wire + 0.25, sign * (self.gate_pad[1] + 0.3))
+            self.box(top, "met2", wire - 0.25, sign * (line - BIT_WIDTH / 2), jumper[bit] + 0.16,
+                     sign * (line + BIT_WIDTH / 2))
+            self.d.port(top, "met1", "b%d" % bit, x + self.bit_pad[0], sign * self.bit_pad[1])
+
         # rails across the bank
-        rail_left = -span - 0.8
+        rail_left = far - 0.8
         column = span + 0.5
         for sign in (1, -1):
             def rect(layer, x1, y1, x2, y2):
@@ -313,8 +386,6 @@ class Bank:
         rail_y = (self.rail_bottom + self.rail_top) / 2
         self.d.port(top, "met4", "lp", -span + 1.0, rail_y)
         self.d.port(top, "met4", "ln", -span + 1.0, -rail_y)
-        for bit in (3, 2, 1, 0):
-            self.d.port(top, "met2", "b%d" % bit, jumper[bit], self.bit_y(bit))
         self.d.port(top, "met1", "vdd", x_b, supply_y)
         self.d.port(top, "met1", "vss", rail_left + 0.2, self.tap_bottom + 0.2)
         return top

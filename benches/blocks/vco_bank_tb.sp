@@ -155,9 +155,26 @@ xbank15 lp15 ln15 b15_3 b15_2 b15_1 b15_0 vdd15 0 vco_bank
 vmid_on mid_on 0 dc {supply/2}
 vbit_on bit_on_src 0 dc {supply}
 rbit_on bit_on_src bit_on 1k
+xgate_on bit_on gate_on 0 vco_bank_gate
 vp_on lp_on 0 dc {cm} ac 0.5
 vn_on ln_on 0 dc {cm} ac 0.5 180
-xunit_on lp_on ln_on bit_on mid_on 0 vco_bank_unit
+xunit_on lp_on ln_on gate_on mid_on 0 vco_bank_unit
+
+* The same unit with its gates on an unloaded pin, as before the gate divider, for its cost
+vbit_pin bit_pin_src 0 dc {supply}
+rbit_pin bit_pin_src bit_pin 1k
+vp_pin lp_pin 0 dc {cm} ac 0.5
+vn_pin ln_pin 0 dc {cm} ac 0.5 180
+xunit_pin lp_pin ln_pin bit_pin mid_on 0 vco_bank_unit
+
+* SERIES SWITCH DROP
+* A copy of the series switch carries 1 mA from ground, gate through the divider and on the pin
+xswitch_gate drop_gate gate_on 0 0 sky130_fd_pr__nfet_01v8 w=46 l=0.15 nf=10
++ ad=13.34 as=13.34 pd=15.58 ps=15.58
+idrop_gate 0 drop_gate 1m
+xswitch_pin drop_pin bit_pin 0 0 sky130_fd_pr__nfet_01v8 w=46 l=0.15 nf=10
++ ad=13.34 as=13.34 pd=15.58 ps=15.58
+idrop_pin 0 drop_pin 1m
 
 vmid_off mid_off 0 dc {supply/2}
 vbit_off bit_off_src 0 dc 0
@@ -175,6 +192,11 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let vmid = v(xbank{$k}.mid)
   echo "$k  $&vmid  $&power"
 end
+let gate_level = v(gate_on)
+let drop_gate = v(drop_gate)*1e3
+let drop_pin = v(drop_pin)*1e3
+echo "gate level V: $&gate_level  bit pin V: $&v(bit_on)"
+echo "series switch drop at 1 mA, gate through divider mV: $&drop_gate  gate on pin mV: $&drop_pin"
 
 * 1.9, 2.4 and 2.9 GHz
 ac lin 3 1.9g 2.9g
@@ -198,9 +220,15 @@ let con = imag(yon)/omega*1e15
 let coff = imag(yoff)/omega*1e15
 let qon = imag(yon)/real(yon)
 let qoff = imag(yoff)/real(yoff)
+let ypin = -(i(vp_pin) - i(vn_pin))/2
+let qpin = imag(ypin)/real(ypin)
+let ron = real(1/yon)
+let rpin = real(1/ypin)
 echo "step code 1 minus 0 fF: $&step   Q of the step: $&qstep"
 echo "average step (15 minus 0)/15 fF: $&stepavg"
 echo "single unit on fF: $&con  off fF: $&coff  Q on: $&qon  Q off: $&qoff"
+echo "single unit on, series ohm: $&ron  Q: $&qon"
+echo "same unit, gates on the pin, series ohm: $&rpin  Q: $&qpin"
 .endc
 
 .end

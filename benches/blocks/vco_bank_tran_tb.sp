@@ -52,20 +52,20 @@ vbits bits_src 0 dc {supply} pulse({supply} 0 1n 100p 100p 1 2)
 rbits bits_src bits 1k
 xbanks lps lns 0 0 0 bits vdds 0 vco_bank
 
-.save lps xbanks.xu0.a xbanks.mid bits lp0 ln0 b0_0 b0_3 vdd0 xbank0.mid xbank0.xu0.a xbank0.xu0.b xbank0.xu14.a xbank0.xu14.b lp1 ln1 b1_0 b1_3 vdd1 xbank1.mid xbank1.xu0.a xbank1.xu0.b xbank1.xu14.a xbank1.xu14.b lp14 ln14 b14_0 b14_3 vdd14 xbank14.mid xbank14.xu0.a xbank14.xu0.b xbank14.xu14.a xbank14.xu14.b lp15 ln15 b15_0 b15_3 vdd15 xbank15.mid xbank15.xu0.a xbank15.xu0.b xbank15.xu14.a xbank15.xu14.b
+.save lps xbanks.xu0.a xbanks.mid bits lp0 ln0 b0_0 b0_3 vdd0 xbank0.mid xbank0.xu0.a xbank0.xu0.b xbank0.xu14.a xbank0.xu14.b lp1 ln1 b1_0 b1_3 vdd1 xbank1.mid xbank1.xu0.a xbank1.xu0.b xbank1.xu14.a xbank1.xu14.b lp14 ln14 b14_0 b14_3 vdd14 xbank14.mid xbank14.xu0.a xbank14.xu0.b xbank14.xu14.a xbank14.xu14.b lp15 ln15 b15_0 b15_3 vdd15 xbank15.mid xbank15.xu0.a xbank15.xu0.b xbank15.xu14.a xbank15.xu14.b xbank0.g0 xbank0.g3 xbank1.g0 xbank1.g3 xbank14.g0 xbank14.g3 xbank15.g0 xbank15.g3
 
 .control
 set num_threads=1
 tran 2p 60n 0 4p
 
 * WORST TERMINAL PAIRS
-* Unit 0 hangs on b0 and unit 14 on b3, so each bank shows one unit in each state where the code has both
+* Unit 0 hangs on g0 and unit 14 on g3, the gate lines behind b0 and b3, so each bank shows one unit in each state where the code has both
 let worst = 0
 let lowest = 10
 let peak = vecmax(abs(v(xbank0.xu0.a)-v(xbank0.xu0.b)))
-let peak = max(peak, vecmax(abs(v(b0_0)-v(xbank0.xu0.a))))
-let peak = max(peak, vecmax(abs(v(b0_0)-v(xbank0.xu0.b))))
-let peak = max(peak, vecmax(abs(v(b0_0))))
+let peak = max(peak, vecmax(abs(v(xbank0.g0)-v(xbank0.xu0.a))))
+let peak = max(peak, vecmax(abs(v(xbank0.g0)-v(xbank0.xu0.b))))
+let peak = max(peak, vecmax(abs(v(xbank0.g0))))
 let peak = max(peak, vecmax(abs(v(xbank0.xu0.a))))
 let peak = max(peak, vecmax(abs(v(xbank0.xu0.b))))
 let peak = max(peak, vecmax(abs(v(lp0)-v(xbank0.xu0.a))))
@@ -73,7 +73,7 @@ let peak = max(peak, vecmax(abs(v(xbank0.xu0.b)-v(ln0))))
 let peak = max(peak, vecmax(abs(v(xbank0.xu0.a)-v(xbank0.mid))))
 let peak = max(peak, vecmax(abs(v(xbank0.xu0.b)-v(xbank0.mid))))
 let low = min(vecmin(v(xbank0.xu0.a)), vecmin(v(xbank0.xu0.b)))
-let gate = vecmax(abs(v(b0_0)-v(xbank0.xu0.a)))
+let gate = vecmax(abs(v(xbank0.g0)-v(xbank0.xu0.a)))
 let across = vecmax(abs(v(xbank0.xu0.a)-v(xbank0.xu0.b)))
 let mean_mid = mean(v(xbank0.mid))
 let mid_low = vecmin(v(xbank0.mid))
@@ -81,9 +81,9 @@ echo "code 0 unit 0: peak $&peak V  gate to a $&gate V  a to b $&across V  lowes
 let worst = max(worst, peak)
 let lowest = min(lowest, low)
 let peak = vecmax(abs(v(xbank0.xu14.a)-v(xbank0.xu14.b)))
-let peak = max(peak, vecmax(abs(v(b0_3)-v(xbank0.xu14.a))))
-let peak = max(peak, vecmax(abs(v(b0_3)-v(xbank0.xu14.b))))
-let peak = max(peak, vecmax(abs(v(b0_3))))
+let peak = max(peak, vecmax(abs(v(xbank0.g3)-v(xbank0.xu14.a))))
+let peak = max(peak, vecmax(abs(v(xbank0.g3)-v(xbank0.xu14.b))))
+let peak = max(peak, vecmax(abs(v(xbank0.g3))))
 let peak = max(peak, vecmax(abs(v(xbank0.xu14.a))))
 let peak = max(peak, vecmax(abs(v(xbank0.xu14.b))))
 let peak = max(peak, vecmax(abs(v(lp0)-v(xbank0.xu14.a))))
@@ -91,7 +91,7 @@ let peak = max(peak, vecmax(abs(v(xbank0.xu14.b)-v(ln0))))
 let peak = max(peak, vecmax(abs(v(xbank0.xu14.a)-v(xbank0.mid))))
 let peak = max(peak, vecmax(abs(v(xbank0.xu14.b)-v(xbank0.mid))))
 let low = min(vecmin(v(xbank0.xu14.a)), vecmin(v(xbank0.xu14.b)))
-let gate = vecmax(abs(v(b0_3)-v(xbank0.xu14.a)))
+let gate = vecmax(abs(v(xbank0.g3)-v(xbank0.xu14.a)))
 let across = vecmax(abs(v(xbank0.xu14.a)-v(xbank0.xu14.b)))
 let mean_mid = mean(v(xbank0.mid))
 let mid_low = vecmin(v(xbank0.mid))
@@ -99,9 +99,9 @@ echo "code 0 unit 14: peak $&peak V  gate to a $&gate V  a to b $&across V  lowe
 let worst = max(worst, peak)
 let lowest = min(lowest, low)
 let peak = vecmax(abs(v(xbank1.xu0.a)-v(xbank1.xu0.b)))
-let peak = max(peak, vecmax(abs(v(b1_0)-v(xbank1.xu0.a))))
-let peak = max(peak, vecmax(abs(v(b1_0)-v(xbank1.xu0.b))))
-let peak = max(peak, vecmax(abs(v(b1_0))))
+let peak = max(peak, vecmax(abs(v(xbank1.g0)-v(xbank1.xu0.a))))
+let peak = max(peak, vecmax(abs(v(xbank1.g0)-v(xbank1.xu0.b))))
+let peak = max(peak, vecmax(abs(v(xbank1.g0))))
 let peak = max(peak, vecmax(abs(v(xbank1.xu0.a))))
 let peak = max(peak, vecmax(abs(v(xbank1.xu0.b))))
 let peak = max(peak, vecmax(abs(v(lp1)-v(xbank1.xu0.a))))
@@ -109,7 +109,7 @@ let peak = max(peak, vecmax(abs(v(xbank1.xu0.b)-v(ln1))))
 let peak = max(peak, vecmax(abs(v(xbank1.xu0.a)-v(xbank1.mid))))
 let peak = max(peak, vecmax(abs(v(xbank1.xu0.b)-v(xbank1.mid))))
 let low = min(vecmin(v(xbank1.xu0.a)), vecmin(v(xbank1.xu0.b)))
-let gate = vecmax(abs(v(b1_0)-v(xbank1.xu0.a)))
+let gate = vecmax(abs(v(xbank1.g0)-v(xbank1.xu0.a)))
 let across = vecmax(abs(v(xbank1.xu0.a)-v(xbank1.xu0.b)))
 let mean_mid = mean(v(xbank1.mid))
 let mid_low = vecmin(v(xbank1.mid))
@@ -117,9 +117,9 @@ echo "code 1 unit 0: peak $&peak V  gate to a $&gate V  a to b $&across V  lowes
 let worst = max(worst, peak)
 let lowest = min(lowest, low)
 let peak = vecmax(abs(v(xbank1.xu14.a)-v(xbank1.xu14.b)))
-let peak = max(peak, vecmax(abs(v(b1_3)-v(xbank1.xu14.a))))
-let peak = max(peak, vecmax(abs(v(b1_3)-v(xbank1.xu14.b))))
-let peak = max(peak, vecmax(abs(v(b1_3))))
+let peak = max(peak, vecmax(abs(v(xbank1.g3)-v(xbank1.xu14.a))))
+let peak = max(peak, vecmax(abs(v(xbank1.g3)-v(xbank1.xu14.b))))
+let peak = max(peak, vecmax(abs(v(xbank1.g3))))
 let peak = max(peak, vecmax(abs(v(xbank1.xu14.a))))
 let peak = max(peak, vecmax(abs(v(xbank1.xu14.b))))
 let peak = max(peak, vecmax(abs(v(lp1)-v(xbank1.xu14.a))))
@@ -127,7 +127,7 @@ let peak = max(peak, vecmax(abs(v(xbank1.xu14.b)-v(ln1))))
 let peak = max(peak, vecmax(abs(v(xbank1.xu14.a)-v(xbank1.mid))))
 let peak = max(peak, vecmax(abs(v(xbank1.xu14.b)-v(xbank1.mid))))
 let low = min(vecmin(v(xbank1.xu14.a)), vecmin(v(xbank1.xu14.b)))
-let gate = vecmax(abs(v(b1_3)-v(xbank1.xu14.a)))
+let gate = vecmax(abs(v(xbank1.g3)-v(xbank1.xu14.a)))
 let across = vecmax(abs(v(xbank1.xu14.a)-v(xbank1.xu14.b)))
 let mean_mid = mean(v(xbank1.mid))
 let mid_low = vecmin(v(xbank1.mid))
@@ -135,9 +135,9 @@ echo "code 1 unit 14: peak $&peak V  gate to a $&gate V  a to b $&across V  lowe
 let worst = max(worst, peak)
 let lowest = min(lowest, low)
 let peak = vecmax(abs(v(xbank14.xu0.a)-v(xbank14.xu0.b)))
-let peak = max(peak, vecmax(abs(v(b14_0)-v(xbank14.xu0.a))))
-let peak = max(peak, vecmax(abs(v(b14_0)-v(xbank14.xu0.b))))
-let peak = max(peak, vecmax(abs(v(b14_0))))
+let peak = max(peak, vecmax(abs(v(xbank14.g0)-v(xbank14.xu0.a))))
+let peak = max(peak, vecmax(abs(v(xbank14.g0)-v(xbank14.xu0.b))))
+let peak = max(peak, vecmax(abs(v(xbank14.g0))))
 let peak = max(peak, vecmax(abs(v(xbank14.xu0.a))))
 let peak = max(peak, vecmax(abs(v(xbank14.xu0.b))))
 let peak = max(peak, vecmax(abs(v(lp14)-v(xbank14.xu0.a))))
@@ -145,7 +145,7 @@ let peak = max(peak, vecmax(abs(v(xbank14.xu0.b)-v(ln14))))
 let peak = max(peak, vecmax(abs(v(xbank14.xu0.a)-v(xbank14.mid))))
 let peak = max(peak, vecmax(abs(v(xbank14.xu0.b)-v(xbank14.mid))))
 let low = min(vecmin(v(xbank14.xu0.a)), vecmin(v(xbank14.xu0.b)))
-let gate = vecmax(abs(v(b14_0)-v(xbank14.xu0.a)))
+let gate = vecmax(abs(v(xbank14.g0)-v(xbank14.xu0.a)))
 let across = vecmax(abs(v(xbank14.xu0.a)-v(xbank14.xu0.b)))
 let mean_mid = mean(v(xbank14.mid))
 let mid_low = vecmin(v(xbank14.mid))
@@ -153,9 +153,9 @@ echo "code 14 unit 0: peak $&peak V  gate to a $&gate V  a to b $&across V  lowe
 let worst = max(worst, peak)
 let lowest = min(lowest, low)
 let peak = vecmax(abs(v(xbank14.xu14.a)-v(xbank14.xu14.b)))
-let peak = max(peak, vecmax(abs(v(b14_3)-v(xbank14.xu14.a))))
-let peak = max(peak, vecmax(abs(v(b14_3)-v(xbank14.xu14.b))))
-let peak = max(peak, vecmax(abs(v(b14_3))))
+let peak = max(peak, vecmax(abs(v(xbank14.g3)-v(xbank14.xu14.a))))
+let peak = max(peak, vecmax(abs(v(xbank14.g3)-v(xbank14.xu14.b))))
+let peak = max(peak, vecmax(abs(v(xbank14.g3))))
 let peak = max(peak, vecmax(abs(v(xbank14.xu14.a))))
 let peak = max(peak, vecmax(abs(v(xbank14.xu14.b))))
 let peak = max(peak, vecmax(abs(v(lp14)-v(xbank14.xu14.a))))
@@ -163,7 +163,7 @@ let peak = max(peak, vecmax(abs(v(xbank14.xu14.b)-v(ln14))))
 let peak = max(peak, vecmax(abs(v(xbank14.xu14.a)-v(xbank14.mid))))
 let peak = max(peak, vecmax(abs(v(xbank14.xu14.b)-v(xbank14.mid))))
 let low = min(vecmin(v(xbank14.xu14.a)), vecmin(v(xbank14.xu14.b)))
-let gate = vecmax(abs(v(b14_3)-v(xbank14.xu14.a)))
+let gate = vecmax(abs(v(xbank14.g3)-v(xbank14.xu14.a)))
 let across = vecmax(abs(v(xbank14.xu14.a)-v(xbank14.xu14.b)))
 let mean_mid = mean(v(xbank14.mid))
 let mid_low = vecmin(v(xbank14.mid))
@@ -171,9 +171,9 @@ echo "code 14 unit 14: peak $&peak V  gate to a $&gate V  a to b $&across V  low
 let worst = max(worst, peak)
 let lowest = min(lowest, low)
 let peak = vecmax(abs(v(xbank15.xu0.a)-v(xbank15.xu0.b)))
-let peak = max(peak, vecmax(abs(v(b15_0)-v(xbank15.xu0.a))))
-let peak = max(peak, vecmax(abs(v(b15_0)-v(xbank15.xu0.b))))
-let peak = max(peak, vecmax(abs(v(b15_0))))
+let peak = max(peak, vecmax(abs(v(xbank15.g0)-v(xbank15.xu0.a))))
+let peak = max(peak, vecmax(abs(v(xbank15.g0)-v(xbank15.xu0.b))))
+let peak = max(peak, vecmax(abs(v(xbank15.g0))))
 let peak = max(peak, vecmax(abs(v(xbank15.xu0.a))))
 let peak = max(peak, vecmax(abs(v(xbank15.xu0.b))))
 let peak = max(peak, vecmax(abs(v(lp15)-v(xbank15.xu0.a))))
@@ -181,7 +181,7 @@ let peak = max(peak, vecmax(abs(v(xbank15.xu0.b)-v(ln15))))
 let peak = max(peak, vecmax(abs(v(xbank15.xu0.a)-v(xbank15.mid))))
 let peak = max(peak, vecmax(abs(v(xbank15.xu0.b)-v(xbank15.mid))))
 let low = min(vecmin(v(xbank15.xu0.a)), vecmin(v(xbank15.xu0.b)))
-let gate = vecmax(abs(v(b15_0)-v(xbank15.xu0.a)))
+let gate = vecmax(abs(v(xbank15.g0)-v(xbank15.xu0.a)))
 let across = vecmax(abs(v(xbank15.xu0.a)-v(xbank15.xu0.b)))
 let mean_mid = mean(v(xbank15.mid))
 let mid_low = vecmin(v(xbank15.mid))
@@ -189,9 +189,9 @@ echo "code 15 unit 0: peak $&peak V  gate to a $&gate V  a to b $&across V  lowe
 let worst = max(worst, peak)
 let lowest = min(lowest, low)
 let peak = vecmax(abs(v(xbank15.xu14.a)-v(xbank15.xu14.b)))
-let peak = max(peak, vecmax(abs(v(b15_3)-v(xbank15.xu14.a))))
-let peak = max(peak, vecmax(abs(v(b15_3)-v(xbank15.xu14.b))))
-let peak = max(peak, vecmax(abs(v(b15_3))))
+let peak = max(peak, vecmax(abs(v(xbank15.g3)-v(xbank15.xu14.a))))
+let peak = max(peak, vecmax(abs(v(xbank15.g3)-v(xbank15.xu14.b))))
+let peak = max(peak, vecmax(abs(v(xbank15.g3))))
 let peak = max(peak, vecmax(abs(v(xbank15.xu14.a))))
 let peak = max(peak, vecmax(abs(v(xbank15.xu14.b))))
 let peak = max(peak, vecmax(abs(v(lp15)-v(xbank15.xu14.a))))
@@ -199,7 +199,7 @@ let peak = max(peak, vecmax(abs(v(xbank15.xu14.b)-v(ln15))))
 let peak = max(peak, vecmax(abs(v(xbank15.xu14.a)-v(xbank15.mid))))
 let peak = max(peak, vecmax(abs(v(xbank15.xu14.b)-v(xbank15.mid))))
 let low = min(vecmin(v(xbank15.xu14.a)), vecmin(v(xbank15.xu14.b)))
-let gate = vecmax(abs(v(b15_3)-v(xbank15.xu14.a)))
+let gate = vecmax(abs(v(xbank15.g3)-v(xbank15.xu14.a)))
 let across = vecmax(abs(v(xbank15.xu14.a)-v(xbank15.xu14.b)))
 let mean_mid = mean(v(xbank15.mid))
 let mid_low = vecmin(v(xbank15.mid))
