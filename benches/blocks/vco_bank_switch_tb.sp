@@ -48,8 +48,10 @@ let gate_level = v(gate)
 let drop_gate = v(drop_gate)*1e3
 let drop_pin = v(drop_pin)*1e3
 let power = -v(vdd)*i(vdd)*1e6
-echo "gate level V: $&gate_level  bit pin V: $&v(bit)"
-echo "series switch drop at 1 mA, gate through divider mV: $&drop_gate  gate on pin mV: $&drop_pin"
+echo "RESULT gate_v $&gate_level"
+echo "RESULT bit_pin_v $&v(bit)"
+echo "RESULT switch_drop_1ma_mv $&drop_gate"
+echo "RESULT switch_drop_1ma_pin_mv $&drop_pin"
 
 ac lin 1 1.9g 1.9g
 let omega = 2*pi*frequency
@@ -61,9 +63,11 @@ let qon = imag(yon)/real(yon)
 let qpin = imag(ypin)/real(ypin)
 let ron = real(1/yon)
 let rpin = real(1/ypin)
-echo "code 15 at 1.9 GHz, Q: $&q15"
-echo "single unit on, series ohm: $&ron  Q: $&qon"
-echo "same unit, gates on the pin, series ohm: $&rpin  Q: $&qpin"
+echo "RESULT q_code15 $&q15"
+echo "RESULT unit_on_series_ohm $&ron"
+echo "RESULT unit_on_q $&qon"
+echo "RESULT unit_pin_series_ohm $&rpin"
+echo "RESULT unit_pin_q $&qpin"
 .endc
 
 .end

@@ -195,8 +195,10 @@ end
 let gate_level = v(gate_on)
 let drop_gate = v(drop_gate)*1e3
 let drop_pin = v(drop_pin)*1e3
-echo "gate level V: $&gate_level  bit pin V: $&v(bit_on)"
-echo "series switch drop at 1 mA, gate through divider mV: $&drop_gate  gate on pin mV: $&drop_pin"
+echo "RESULT gate_v $&gate_level"
+echo "RESULT bit_pin_v $&v(bit_on)"
+echo "RESULT switch_drop_1ma_mv $&drop_gate"
+echo "RESULT switch_drop_1ma_pin_mv $&drop_pin"
 
 * 1.9, 2.4 and 2.9 GHz
 ac lin 3 1.9g 2.9g
@@ -227,8 +229,10 @@ let rpin = real(1/ypin)
 echo "step code 1 minus 0 fF: $&step   Q of the step: $&qstep"
 echo "average step (15 minus 0)/15 fF: $&stepavg"
 echo "single unit on fF: $&con  off fF: $&coff  Q on: $&qon  Q off: $&qoff"
-echo "single unit on, series ohm: $&ron  Q: $&qon"
-echo "same unit, gates on the pin, series ohm: $&rpin  Q: $&qpin"
+echo "RESULT unit_on_series_ohm $&ron"
+echo "RESULT unit_on_q $&qon"
+echo "RESULT unit_pin_series_ohm $&rpin"
+echo "RESULT unit_pin_q $&qpin"
 .endc
 
 .end
