@@ -13,6 +13,7 @@ xrseries en gate vss sky130_fd_pr__res_high_po w=0.35 l=4
 * PULL-DOWN
 * 150 kohm holds an open en low, so the core stays off. It also sets the gate's time constant,
 * about 3 ns at ss_cold, against 12 uA from en at 1.8 V.
-xrpull gate vss vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrpull1 gate pull vss sky130_fd_pr__res_high_po w=0.35 l=75
+xrpull2 pull vss vss sky130_fd_pr__res_high_po w=0.35 l=75
 
 .ends vco_footer
