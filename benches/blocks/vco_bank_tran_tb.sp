@@ -59,7 +59,8 @@ set num_threads=1
 tran 2p 60n 0 4p
 
 * WORST TERMINAL PAIRS
-* Unit 0 hangs on g0 and unit 14 on g3, the gate lines behind b0 and b3, so each bank shows one unit in each state where the code has both
+* Unit 0 hangs on g0 and unit 14 on g3, the gate lines behind b0 and b3, so each bank shows
+* one unit in each state where the code has both
 let worst = 0
 let lowest = 10
 let peak = vecmax(abs(v(xbank0.xu0.a)-v(xbank0.xu0.b)))
@@ -207,6 +208,12 @@ echo "code 15 unit 14: peak $&peak V  gate to a $&gate V  a to b $&across V  low
 let worst = max(worst, peak)
 let lowest = min(lowest, low)
 echo "largest terminal pair $&worst V, lowest switch terminal $&lowest V"
+
+* GATE LINE UNDER SWING
+let gate_mean = mean(v(xbank15.g3))
+let gate_peak = vecmax(v(xbank15.g3))
+echo "RESULT gate_line_code15_mean_v $&gate_mean"
+echo "RESULT gate_line_code15_peak_v $&gate_peak"
 
 * SETTLE TIME CONSTANT
 let start = v(xbanks.xu0.a)[0]
