@@ -5,11 +5,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from kit import Drawing, snap
 
 # DEVICE SIZES
-PMOS_FINGER_WIDTH = 10.0
-PMOS_FINGERS = 16  # per device
+# Finger widths and counts per device; counts must be multiples of 4 for ABBA
+FIXED_PMOS_FINGER_WIDTH = 8.0
+FIXED_PMOS_FINGERS = 12
+FIXED_NMOS_FINGER_WIDTH = 4.0
+FIXED_NMOS_FINGERS = 12
+SECTION_PMOS_FINGER_WIDTH = 8.0
+SECTION_PMOS_FINGERS = 8
+SECTION_NMOS_FINGER_WIDTH = 4.0
+SECTION_NMOS_FINGERS = 8
 PMOS_LENGTH = 0.35
-NMOS_FINGER_WIDTH = 5.0
-NMOS_FINGERS = 16  # per device
 NMOS_LENGTH = 0.15
 DUMMIES = 1  # per row end
 
@@ -25,7 +30,8 @@ BUS_END = 1.25  # diffusion edge to the far side of the gate bus
 RING_GAP_X = 0.6
 RING_GAP_Y = 0.45
 TAP = 0.41
-ROW_GAP = 0.6  # between the two tap rings
+ROW_GAP = 0.6  # between two tap rings
+WELL_GAP = 1.7  # between two n-well rings on different nets
 PLATE_GAP = 0.3
 TRUNK = 1.5
 EDGE = 0.5  # source straps run this far past the rings
@@ -42,10 +48,11 @@ def spread(low, high, size, pitch):
 class Row:
     """One cross-coupled pair drawn as a single row of fingers."""
 
-    def __init__(self, drawing, cell, kind, finger_width, length, fingers, x0, y0):
+    def __init__(self, drawing, cell, kind, finger_width, length, fingers, x0, y0, source_net):
         self.drawing = drawing
         self.cell = cell
         self.kind = kind
+        self.source_net = source_net
         self.width = finger_width
         self.length = length
         self.pitch = length + SOURCE_DRAIN
@@ -258,28 +265,52 @@ def main(path):
     top = drawing.cell("vco_core")
 
     # ROWS
-    # NMOS row below, PMOS row above, both centred on x = 0
-    nmos_length = SOURCE_DRAIN + (2 * DUMMIES + 2 * NMOS_FINGERS) * (NMOS_LENGTH + SOURCE_DRAIN)
-    pmos_length = SOURCE_DRAIN + (2 * DUMMIES + 2 * PMOS_FINGERS) * (PMOS_LENGTH + SOURCE_DRAIN)
-    nmos_y = BUS_END + RING_GAP_Y + TAP
-    nmos = Row(drawing, top, "n", NMOS_FINGER_WIDTH, NMOS_LENGTH, NMOS_FINGERS, snap(-nmos_length / 2), nmos_y)
-    pmos_y = nmos.ring_outer[3] + ROW_GAP + TAP + RING_GAP_Y + BUS_END
-    pmos = Row(drawing, top, "p", PMOS_FINGER_WIDTH, PMOS_LENGTH, PMOS_FINGERS, snap(-pmos_length / 2), pmos_y)
-    nmos.draw()
-    pmos.draw()
+    # Bottom to top, each centred on x = 0, with its source net
+    plan = [
+        ("n", FIXED_NMOS_FINGER_WIDTH, NMOS_LENGTH, FIXED_NMOS_FINGERS, "foot"),
+        ("n", SECTION_NMOS_FINGER_WIDTH, NMOS_LENGTH, SECTION_NMOS_FINGERS, "foot_s"),
+        ("p", SECTION_PMOS_FINGER_WIDTH, PMOS_LENGTH, SECTION_PMOS_FINGERS, "tail_s"),
+        ("p", FIXED_PMOS_FINGER_WIDTH, PMOS_LENGTH, FIXED_PMOS_FINGERS, "tail"),
+    ]
+    rows = []
+    below = None
+    for kind, width, length, fingers, source in plan:
+        row_length = SOURCE_DRAIN + (2 * DUMMIES + 2 * fingers) * (length + SOURCE_DRAIN)
+        if below is None:
+            y0 = BUS_END + RING_GAP_Y + TAP
+        else:
+            gap = WELL_GAP if kind == below.kind == "p" else ROW_GAP
+            y0 = below.ring_outer[3] + gap + TAP + RING_GAP_Y + BUS_END
+        row = Row(drawing, top, kind, width, length, fingers, snap(-row_length / 2), y0, source)
+        row.draw()
+        rows.append(row)
+        below = row
+
+    # SUBSTRATE TIES
+    # Both NMOS rings are vss, joined by met1 at the narrower ring's sides. The gap between
+    # them is filled with psdm, because the two rings' implants would sit closer than psdm.1.
+    nmos_rows = [row for row in rows if row.kind == "n"]
+    for lower, upper in zip(nmos_rows, nmos_rows[1:]):
+        narrow = min(lower, upper, key=lambda row: row.ring_outer[2] - row.ring_outer[0])
+        for x1, x2 in ((narrow.ring_outer[0], narrow.ring_inner[0]), (narrow.ring_inner[2], narrow.ring_outer[2])):
+            drawing.box(top, "met1", x1, lower.ring_inner[3], x2, upper.ring_inner[1])
+        drawing.box(top, "psdm", narrow.ring_outer[0] - 0.125, lower.ring_outer[3],
+                    narrow.ring_outer[2] + 0.125, upper.ring_outer[1])
 
     # TANK TRUNKS
     # Four met3 trunks, lp ln lp ln, so a mirror about x = 0 swaps the two nets and
-    # both see the same length, layers and crossings.
-    span = nmos.column_x(nmos.gates) - nmos.column_x(0)
+    # both see the same length, layers and crossings. They span the narrowest row's
+    # drain plates, so they land on every row.
+    span = min(row.column_x(row.gates) - row.column_x(0) for row in rows)
     trunk_pitch = snap((span - TRUNK) / 3)
-    bottom = nmos.bands["ln"][0]
-    ceiling = pmos.bands["lp"][1]
+    assert trunk_pitch >= TRUNK + 0.3, "the narrowest row is too short for four trunks"
+    bottom = rows[0].bands["ln"][0]
+    ceiling = rows[-1].bands["lp"][1]
     trunks = {}
     for index, net in enumerate(("lp", "ln", "lp", "ln")):
         left = snap(-span / 2 + index * trunk_pitch)
         drawing.box(top, "met3", left, bottom, left + TRUNK, ceiling)
-        for row in (nmos, pmos):
+        for row in rows:
             low, high = row.bands[net]
             via2_array(drawing, top, left, low, left + TRUNK, high)
         trunks.setdefault(net, left + TRUNK / 2)
@@ -288,11 +319,10 @@ def main(path):
     middle = (bottom + ceiling) / 2
     drawing.port(top, "met3", "lp", trunks["lp"], middle)
     drawing.port(top, "met3", "ln", trunks["ln"], middle)
-    low, high = pmos.bands["source"]
-    drawing.port(top, "met2", "tail", pmos.ring_outer[0] - EDGE / 2, (low + high) / 2)
-    low, high = nmos.bands["source"]
-    drawing.port(top, "met2", "foot", nmos.ring_outer[0] - EDGE / 2, (low + high) / 2)
-    drawing.port(top, "met1", "vss", 0.0, nmos.ring_outer[1] + TAP / 2)
+    for row in rows:
+        low, high = row.bands["source"]
+        drawing.port(top, "met2", row.source_net, row.ring_outer[0] - EDGE / 2, (low + high) / 2)
+    drawing.port(top, "met1", "vss", 0.0, rows[0].ring_outer[1] + TAP / 2)
 
     drawing.write(path)
 

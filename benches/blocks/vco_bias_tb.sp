@@ -23,7 +23,7 @@ ren en_drive en 100
 * BLOCKS
 xtail iref en tail_out pgate vdd 0 vco_tail
 vtail tail_out tail 0
-xcore lp ln tail foot 0 vco_core
+xcore lp ln tail foot tail foot 0 vco_core
 xcoil lp ln 0 coil
 xfooter foot en 0 vco_footer
 xhold lp ln pgate vdd 0 vco_cmhold

@@ -16,16 +16,24 @@ VCO core stack headroom at ss_cold, lvt and standard-threshold pairs
 .include $ROOT/benches/coil.spice
 
 * STANDARD-THRESHOLD CORE
-* same sizes as vco_core with nfet_01v8 and pfet_01v8
+* same sizes as vco_core with nfet_01v8 and pfet_01v8, the section's sources tied to tail and foot
 .subckt vco_core_standard lp ln tail foot vss
-xmp1 lp ln tail tail sky130_fd_pr__pfet_01v8 w=160 l=0.35 nf=16
-+ ad=46.4 as=46.4 pd=29.86 ps=29.86
-xmp2 ln lp tail tail sky130_fd_pr__pfet_01v8 w=160 l=0.35 nf=16
-+ ad=46.4 as=46.4 pd=29.86 ps=29.86
-xmn1 lp ln foot vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
-+ ad=23.2 as=23.2 pd=19.86 ps=19.86
-xmn2 ln lp foot vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
-+ ad=23.2 as=23.2 pd=19.86 ps=19.86
+xmp1 lp ln tail tail sky130_fd_pr__pfet_01v8 w=96 l=0.35 nf=12
++ ad=27.84 as=27.84 pd=23.4 ps=23.4
+xmp2 ln lp tail tail sky130_fd_pr__pfet_01v8 w=96 l=0.35 nf=12
++ ad=27.84 as=27.84 pd=23.4 ps=23.4
+xmn1 lp ln foot vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12
++ ad=13.92 as=13.92 pd=15.4 ps=15.4
+xmn2 ln lp foot vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12
++ ad=13.92 as=13.92 pd=15.4 ps=15.4
+xmp3 lp ln tail tail sky130_fd_pr__pfet_01v8 w=64 l=0.35 nf=8
++ ad=18.56 as=18.56 pd=20.9 ps=20.9
+xmp4 ln lp tail tail sky130_fd_pr__pfet_01v8 w=64 l=0.35 nf=8
++ ad=18.56 as=18.56 pd=20.9 ps=20.9
+xmn3 lp ln foot vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8
++ ad=9.28 as=9.28 pd=12.9 ps=12.9
+xmn4 ln lp foot vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8
++ ad=9.28 as=9.28 pd=12.9 ps=12.9
 .ends vco_core_standard
 
 * SUPPLY
@@ -39,7 +47,7 @@ ibias1 iref1 0 50u
 rbias1 iref1 0 1meg
 xtail1 iref1 en tail_out1 pgate1 vdd 0 vco_tail
 vtail1 tail_out1 tail1 0
-xcore1 lp1 ln1 tail1 foot1 0 vco_core
+xcore1 lp1 ln1 tail1 foot1 tail1 foot1 0 vco_core
 xcoil1 lp1 ln1 0 coil
 xfooter1 foot1 en 0 vco_footer
 xhold1 lp1 ln1 pgate1 vdd 0 vco_cmhold
@@ -57,7 +65,7 @@ xhold2 lp2 ln2 pgate2 vdd 0 vco_cmhold
 * BOTH CORES ON AN IDEAL 2.5 MA
 * The stack voltage each core needs at full current, against the 1.62 V supply.
 itail3 vdd tail3 2.5m
-xcore3 lp3 ln3 tail3 0 0 vco_core
+xcore3 lp3 ln3 tail3 0 tail3 0 0 vco_core
 xcoil3 lp3 ln3 0 coil
 itail4 vdd tail4 2.5m
 xcore4 lp4 ln4 tail4 0 0 vco_core_standard
