@@ -5,7 +5,7 @@ RUN_FOLDER ?= build/signoff/saklo
 BLOCK_BENCHES = $(wildcard benches/blocks/*.sp)
 LAYOUTS = vco_core vco_bank vco_varactor
 
-.PHONY: all deps sweep startup power powerup blocks recorded crossings layout pictures datasheet model pn-records isf pushing pytest signoff test clean
+.PHONY: all deps sweep startup power powerup blocks recorded crossings layout pictures datasheet model pn-records isf pushing startup-margin pytest signoff test clean
 
 all: sweep
 
@@ -34,10 +34,10 @@ blocks: deps
 	  grep -E "RESULT|pass|fF|mW|V " build/decks/$$(basename $$bench .sp)/$$(basename $$bench .sp).log; done
 
 recorded: deps
-	for run in en_open iref_at_en hop; do \
+	for run in en_open iref_at_en hop hop_3_4; do \
 	  bash benches/run_deck.sh benches/recorded/$$run.sp || exit 1; \
 	  grep -E "^(v\(|supply_ua|vpp_|pgate_)" build/decks/$$run/$$run.log || true; done
-	$(PYTHON) -m saklo.hop build/decks/hop/hop.txt
+	$(PYTHON) -m saklo.hop build/decks/hop/hop.txt build/decks/hop_3_4/hop_3_4.txt
 	bash benches/recorded/powerup_slow_filter.sh
 
 # CROSSINGS
@@ -84,6 +84,13 @@ ISF = build/signoff/saklo.sim.isf/spec/isf/tt
 isf: deps layout
 	signoff sim signoff/saklo.toml isf --corner tt
 	cp $(ISF)/isf.png doc/isf.png
+
+# Start-up margin of each code's core setting against its own band's loss, on the corners of
+# the model records (make pn-records first)
+MODEL_RUNS ?= build/model_records/spec/model
+startup-margin: deps layout
+	for corner in ff_hot ff_cold tt ss_cold; do \
+	  echo "== $$corner"; $(PYTHON) -m saklo.startmargin $(MODEL_RUNS)/$$corner build/startup_margin/$$corner || exit 1; done
 
 # SUPPLY PUSHING
 # Frequency against vdd at codes 0 and 15, both tuning ends, at the four corners, into doc/pushing.csv

@@ -1,17 +1,17 @@
 .subckt saklo_vco vdd vss iref en vtune b3 b2 b1 b0 lp ln outp outn
 
 * BIAS AND ENABLE
-xtail iref en tail pgate vdd vss vco_tail
-xfoot foot en vss vco_footer
+xtail iref en b3 tail tail_s pgate vdd vss vco_tail
+xfoot foot foot_s en b3 vss vco_footer
 xhold lp ln pgate vdd vss vco_cmhold
 xvbias pgate vgate vwell vdd vss vco_varbias
 
 * TANK AND CORE
-xcore lp ln tail foot vss vco_core
+xcore lp ln tail foot tail_s foot_s vss vco_core
 xbank lp ln b3 b2 b1 b0 vdd vss vco_bank
 xvar lp ln vtune vgate vwell vss vco_varactor
-xcfix1 lp ln sky130_fd_pr__cap_mim_m3_1 w=2.91 l=2.91   ; 18 fF: with xcfix2 36 fF puts code 0 at 0.2 V on 2.89 GHz at tt, extracted
-xcfix2 ln lp sky130_fd_pr__cap_mim_m3_1 w=2.91 l=2.91   ; crossed so each node sees one bottom plate
+xcfix1 lp ln sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75   ; 16 fF: with xcfix2 puts code 0 at 0.2 V on 2.86 GHz at tt, extracted
+xcfix2 ln lp sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75   ; crossed so each node sees one bottom plate
 
 * OUTPUT
 xbuf lp ln outp outn vdd vss vco_buffer
@@ -24,5 +24,7 @@ cwire_lp lp vss 40f
 cwire_ln ln vss 40f
 cwire_tail tail vss 10f
 cwire_foot foot vss 10f
+cwire_tail_s tail_s vss 10f
+cwire_foot_s foot_s vss 10f
 
 .ends saklo_vco

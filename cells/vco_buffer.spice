@@ -9,7 +9,7 @@ xn1p midp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2
 + ad=0.58 as=0.58 pd=3.74 ps=3.74                          ; lvt for gain at ss_cold
 xp1p midp inp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2
 + ad=1.16 as=1.16 pd=5.74 ps=5.74
-xn2p outp midp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
+xn2p outp midp vlow vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
 + ad=1.16 as=1.16 pd=5.74 ps=5.74                          ; 2x the divider input
 xp2p outp midp vout vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
 + ad=2.32 as=2.32 pd=9.74 ps=9.74
@@ -21,16 +21,19 @@ xn1n midn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2
 + ad=0.58 as=0.58 pd=3.74 ps=3.74
 xp1n midn inn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2
 + ad=1.16 as=1.16 pd=5.74 ps=5.74
-xn2n outn midn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
+xn2n outn midn vlow vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
 + ad=1.16 as=1.16 pd=5.74 ps=5.74
 xp2n outn midn vout vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
 + ad=2.32 as=2.32 pd=9.74 ps=9.74
 
-* OUTPUT RAIL
-* Each output edge starts with a Miller bump of about 50 mV beyond the rail it leaves, which
-* breaks the 1.98 V device limit at ff_hot when that rail is vdd. The output stages run from a
-* local rail that sits about 0.1 V below vdd at ff_hot and still clears 90% of vdd at ss_cold.
-xrout vdd vout vss sky130_fd_pr__res_high_po w=2.85 l=1.5   ; 314 ohm
-xcout vout vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20         ; 0.8 pF holds the ripple near 40 mV
+* OUTPUT RAILS
+* Each output edge starts with a Miller bump of up to 80 mV beyond the rail it leaves (ff_cold),
+* which breaks the 1.98 V device limit when that rail is vdd or vss. The output stages run
+* between two local rails inside the supply, about 0.1 V under vdd and 0.08 V over vss at ff,
+* and the outputs still clear 10% and 90% of vdd at ss_cold.
+xrout vdd vout vss sky130_fd_pr__res_high_po w=2.85 l=3.9   ; about 600 ohm
+xcout vout vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32         ; 2 pF holds the ripple near 20 mV
+xrlow vlow vss vss sky130_fd_pr__res_high_po w=2.85 l=3.2   ; about 500 ohm
+xclow vlow vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32         ; 2 pF
 
 .ends vco_buffer

@@ -1,4 +1,4 @@
-.subckt vco_tail iref en tail pgate vdd vss
+.subckt vco_tail iref en b3 tail tail_s pgate vdd vss
 
 * REFERENCE
 * 32/0.5 in four 8 um fingers is the mirror unit, about 0.11 V overdrive at 50 uA at every corner
@@ -61,19 +61,55 @@ xtail13 mirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.5 nf=16
 * the held tank common mode through the 1 Mohm ties. 1200 um drops about 10 mV at ss_cold.
 * Turning the header on pulls the tail drains down, and their Cgd kicks pgate 20 to 30 mV
 * low, so the current starts up to 30% high and settles with the filter time constant.
-xheader1 tail header_gate mirror vdd sky130_fd_pr__pfet_01v8 w=600 l=0.2 nf=60
+* The n-well sits on the source, because with it on vdd the gate's ripple below vss put more
+* than 1.98 V from gate to well at ff.
+xheader1 tail header_gate mirror mirror sky130_fd_pr__pfet_01v8 w=600 l=0.2 nf=60
 + ad=174 as=174 pd=55.38 ps=55.38
-xheader2 tail header_gate mirror vdd sky130_fd_pr__pfet_01v8 w=600 l=0.2 nf=60
+xheader2 tail header_gate mirror mirror sky130_fd_pr__pfet_01v8 w=600 l=0.2 nf=60
 + ad=174 as=174 pd=55.38 ps=55.38
 
 * ENABLE INVERTER
 * The running core ripples the tail by about 80 mVpp, and the header's gate capacitance carries
-* it onto header_gate. A strong pull-down and 2 pF of MIM keep that ripple near 16 mV, because
-* every mV below vss adds to the voltage across the inverter and the header at ff_hot.
-xinvp header_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
+* it onto header_gate. A strong pull-down and 2 pF of MIM keep that ripple near 25 mV. The
+* pull-down returns to a rail about 60 mV above vss and its input sits 3% under en, so
+* header_gate never dips below vss and no junction or oxide of the inverter sees more than vdd.
+xrenable en en_low vss sky130_fd_pr__res_high_po w=0.35 l=4
+xrenpull1 en_low en_pull vss sky130_fd_pr__res_high_po w=0.35 l=75
+xrenpull2 en_pull vss vss sky130_fd_pr__res_high_po w=0.35 l=75
+xinvp header_gate en_low vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
 + ad=2.32 as=2.32 pd=9.74 ps=9.74
-xinvn header_gate en vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
+xinvn header_gate en_low gate_low vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
 + ad=4.64 as=4.64 pd=18.32 ps=18.32
 xcgate header_gate vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32   ; 2 pF
+
+* SECTION SWITCH
+* Joins the core's switched section to the tail for codes 8 to 15. 400 um drops about 10 mV
+* at 1.2 mA at ss_cold. Its n-well is on the tail, for the same reason as the header's.
+xsection tail section_gate tail_s tail sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=40
++ ad=116 as=116 pd=45.8 ps=45.8
+
+* SECTION INVERTER
+* b3 reaches the inverter 3% low, through the same divider as en, and 2 pF holds the switch
+* gate against the tail ripple. The inverter runs between the two rails below, with its pull-up
+* in a well of its own on gate_high.
+xrbit b3 b3_low vss sky130_fd_pr__res_high_po w=0.35 l=4
+xrbitpull1 b3_low b3_pull vss sky130_fd_pr__res_high_po w=0.35 l=75
+xrbitpull2 b3_pull vss vss sky130_fd_pr__res_high_po w=0.35 l=75
+xsinvp section_gate b3_low gate_high gate_high sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
++ ad=2.32 as=2.32 pd=9.74 ps=9.74
+xsinvn section_gate b3_low gate_low vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
++ ad=4.64 as=4.64 pd=18.32 ps=18.32
+xcsection section_gate vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32   ; 2 pF
+
+* INVERTER RAILS
+* About 55 uA through a divider puts gate_low 60 mV above vss and gate_high 60 mV under vdd. The
+* switch gates ripple with the tail by up to 25 mV, and on a full rail that ripple took the
+* inverters' junctions past 1.98 V at ff. Each 4 pF takes a switch gate's charge when it moves.
+xrrail0 vdd gate_high vss sky130_fd_pr__res_high_po w=1 l=2.4
+xrrail1 gate_high rail_mid vss sky130_fd_pr__res_high_po w=1 l=47
+xrrail2 rail_mid gate_low vss sky130_fd_pr__res_high_po w=1 l=47
+xrrail3 gate_low vss vss sky130_fd_pr__res_high_po w=1 l=2.4
+xchigh gate_high vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45   ; 4 pF
+xclow gate_low vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45    ; 4 pF
 
 .ends vco_tail

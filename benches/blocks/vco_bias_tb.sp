@@ -21,17 +21,22 @@ ven en_drive 0 {supply}
 ren en_drive en 100
 
 * BLOCKS
-xtail iref en tail_out pgate vdd 0 vco_tail
+* The core's section is tied straight to tail and foot, so the bench reads the whole core at
+* full current without the section switches; the footer bench reads the section switch drop.
+xtail iref en 0 tail_out spare_s pgate vdd 0 vco_tail
+rspare_s spare_s 0 1g
 vtail tail_out tail 0
 xcore lp ln tail foot tail foot 0 vco_core
 xcoil lp ln 0 coil
-xfooter foot en 0 vco_footer
+xfooter foot foot_s en 0 0 vco_footer
+rfoot_s foot_s 0 1g
 xhold lp ln pgate vdd 0 vco_cmhold
 
 * FOOTER AT FULL CURRENT
 * A spare footer carries exactly 2.5 mA from ground, so the drop is checked even where
 * the triode tail delivers less. It shares en but not the supply.
-xfootcheck footcheck en 0 vco_footer
+xfootcheck footcheck footcheck_s en 0 0 vco_footer
+rfootcheck_s footcheck_s 0 1g
 ifootcheck 0 footcheck 2.5m
 
 .control

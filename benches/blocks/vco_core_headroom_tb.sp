@@ -45,21 +45,25 @@ ren en_drive en 100
 * LVT CORE ON THE BIAS BLOCKS
 ibias1 iref1 0 50u
 rbias1 iref1 0 1meg
-xtail1 iref1 en tail_out1 pgate1 vdd 0 vco_tail
+xtail1 iref1 en 0 tail_out1 spare_s1 pgate1 vdd 0 vco_tail
+rspare_s1 spare_s1 0 1g
 vtail1 tail_out1 tail1 0
 xcore1 lp1 ln1 tail1 foot1 tail1 foot1 0 vco_core
 xcoil1 lp1 ln1 0 coil
-xfooter1 foot1 en 0 vco_footer
+xfooter1 foot1 foot1_s en 0 0 vco_footer
+rfoot1_s foot1_s 0 1g
 xhold1 lp1 ln1 pgate1 vdd 0 vco_cmhold
 
 * STANDARD CORE ON THE BIAS BLOCKS
 ibias2 iref2 0 50u
 rbias2 iref2 0 1meg
-xtail2 iref2 en tail_out2 pgate2 vdd 0 vco_tail
+xtail2 iref2 en 0 tail_out2 spare_s2 pgate2 vdd 0 vco_tail
+rspare_s2 spare_s2 0 1g
 vtail2 tail_out2 tail2 0
 xcore2 lp2 ln2 tail2 foot2 0 vco_core_standard
 xcoil2 lp2 ln2 0 coil
-xfooter2 foot2 en 0 vco_footer
+xfooter2 foot2 foot2_s en 0 0 vco_footer
+rfoot2_s foot2_s 0 1g
 xhold2 lp2 ln2 pgate2 vdd 0 vco_cmhold
 
 * BOTH CORES ON AN IDEAL 2.5 MA

@@ -1,4 +1,4 @@
-VCO footer on-state drop and gate level at ss_cold
+VCO footer and section switch on-state drop and gate level at ss_cold
 
 * CORNER
 * ss FETs with high res and cap, 1.62 V, -40 C
@@ -10,14 +10,18 @@ VCO footer on-state drop and gate level at ss_cold
 
 .include $ROOT/cells/vco_footer.spice
 
-* FOOTERS AT 2.5 AND 3.0 MA
-* en comes through 100 ohm, as in the VCO benches
+* FOOTERS AT 2.5 AND 3.0 MA, SECTION AT 1.2 MA
+* en and b3 come through 100 ohm and 1 kohm, as in the VCO benches
 ven en_drive 0 {supply}
 ren en_drive en 100
-xfoot25 foot25 en 0 vco_footer
+vbit bit_drive 0 {supply}
+rbit bit_drive bit 1k
+xfoot25 foot25 section25 en 0 0 vco_footer
 ifoot25 0 foot25 2.5m
-xfoot30 foot30 en 0 vco_footer
+rsection25 section25 0 1g
+xfoot30 foot30 section30 en bit 0 vco_footer
 ifoot30 0 foot30 3.0m
+isection30 0 section30 1.2m
 
 * EN STEP
 * About 3 mA through 540 ohm once the gate is up
@@ -25,7 +29,8 @@ vstep step_drive 0 pulse(0 {supply} 1n 100p 100p 1 2)
 rstep step_drive step 100
 vload load 0 {supply}
 rload load footstep 540
-xfootstep footstep step 0 vco_footer
+xfootstep footstep section_step step 0 0 vco_footer
+rsection_step section_step 0 1g
 
 .control
 set num_threads=1
@@ -41,6 +46,10 @@ echo "RESULT gate_under_en_mv $&under"
 echo "RESULT drop_2m5_mv $&drop25"
 echo "RESULT drop_3m0_mv $&drop30"
 echo "RESULT on_resistance_ohm $&ron"
+let section_gate = v(xfoot30.section_gate)
+let section_drop = v(section30)*1e3
+echo "RESULT section_gate_v $&section_gate"
+echo "RESULT section_drop_1m2_mv $&section_drop"
 
 * SETTLING
 tran 10p 30n

@@ -51,9 +51,9 @@ ikick lp ln pulse(0 0.5m 0.1n 50p 50p 0.2n 1)
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save v(lp) v(ln)
+save v(lp) v(ln) v(xdut.pgate)
 tran 4p 400n
-wrdata hop.txt v(lp) v(ln)
+wrdata hop.txt v(lp) v(ln) v(xdut.pgate)
 rusage all
 .endc
 .end
