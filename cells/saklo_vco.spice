@@ -10,8 +10,6 @@ xvbias pgate vgate vwell vdd vss vco_varbias
 xcore lp ln tail foot tail_s foot_s vss vco_core
 xbank lp ln b3 b2 b1 b0 vdd vss vco_bank
 xvar lp ln vtune vgate vwell vss vco_varactor
-xcfix1 lp ln sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75   ; 16 fF: with xcfix2 puts code 0 at 0.2 V on 2.86 GHz at tt, extracted
-xcfix2 ln lp sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75   ; crossed so each node sees one bottom plate
 
 * OUTPUT
 xbuf lp ln outp outn vdd vss vco_buffer

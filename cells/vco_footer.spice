@@ -17,9 +17,10 @@ xrpull1 gate pull vss sky130_fd_pr__res_high_po w=0.35 l=75
 xrpull2 pull vss vss sky130_fd_pr__res_high_po w=0.35 l=75
 
 * SECTION SWITCH
-* Joins the core's switched section to vss for codes 8 to 15, about 5 mV at 1.2 mA at ss_cold.
-* Its gate sits 3% under b3, as the footer's sits under en.
-xsection foot_s section_gate vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16
+* Joins the core's switched section to the foot for codes 8 to 15, about 5 mV at 1.2 mA at
+* ss_cold. It returns through the footer, so en low opens the section as well. Its gate sits 3%
+* under b3, as the footer's sits under en.
+xsection foot_s section_gate foot vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16
 + ad=46.4 as=46.4 pd=29.86 ps=29.86
 xrbit b3 section_gate vss sky130_fd_pr__res_high_po w=0.35 l=4
 xrbitpull1 section_gate bit_pull vss sky130_fd_pr__res_high_po w=0.35 l=75

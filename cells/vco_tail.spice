@@ -56,6 +56,18 @@ xtail12 mirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=20
 xtail13 mirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.5 nf=16
 + ad=37.12 as=37.12 pd=25.86 ps=25.86
 
+* TOP-BAND GROUP
+* 12 more units for codes 0 to 7, 3.56 mA at tt. The top bands carry only the fixed pair and
+* their phase noise still falls with current, while the bottom bands keep 3.0 mA and stay
+* inside the power budget. The switch's well is on the group node, so with its gate on b3_low
+* it never sees the full supply.
+xtailtop1 group_top pgate vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.5 nf=24
++ ad=55.68 as=55.68 pd=30.5 ps=30.5
+xtailtop2 group_top pgate vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.5 nf=24
++ ad=55.68 as=55.68 pd=30.5 ps=30.5
+xswitchtop mirror b3_low group_top group_top sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=24
++ ad=69.6 as=69.6 pd=31.6 ps=31.6
+
 * HEADER
 * L 0.2 because shorter headers leak 0.1 to 11 nA/um at ff_hot, and that current lifts
 * the held tank common mode through the 1 Mohm ties. 1200 um drops about 10 mV at ss_cold.

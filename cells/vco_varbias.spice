@@ -7,10 +7,11 @@ xleg divider pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1
 
 * LEVELS
 * The divider top near 1.35 V keeps the n-well above most of the tuning range with little back
-* bias, and vgate near 0.25 V puts the large-signal C-V knee near 1.1 V of vtune. A lower gate
-* would centre the knee but put more than 1.98 V from vtune to the gate in the negative peak.
-xrtop divider vgate vss sky130_fd_pr__res_high_po w=0.35 l=95  ; 88k
-xrbot vgate vss vss sky130_fd_pr__res_high_po w=0.35 l=21.5  ; 20k
+* bias, and vgate near 0.27 V puts the large-signal C-V knee near 1.1 V of vtune. A lower gate
+* would centre the knee but put more than 1.98 V from vtune to the gate in the negative peak of
+* the top band's swing at ff_cold.
+xrtop divider vgate vss sky130_fd_pr__res_high_po w=0.35 l=92.5  ; 86k
+xrbot vgate vss vss sky130_fd_pr__res_high_po w=0.35 l=24  ; 22k
 
 * WELL FILTER
 * The leg's channel noise across the divider moves the n-well, and through the varactor's body

@@ -10,7 +10,7 @@ VCO footer and section switch on-state drop and gate level at ss_cold
 
 .include $ROOT/cells/vco_footer.spice
 
-* FOOTERS AT 2.5 AND 3.0 MA, SECTION AT 1.2 MA
+* FOOTERS AT 2.5 AND 3.0 MA, SECTION AT 1.2 MA OF THE 3.0
 * en and b3 come through 100 ohm and 1 kohm, as in the VCO benches
 ven en_drive 0 {supply}
 ren en_drive en 100
@@ -20,7 +20,7 @@ xfoot25 foot25 section25 en 0 0 vco_footer
 ifoot25 0 foot25 2.5m
 rsection25 section25 0 1g
 xfoot30 foot30 section30 en bit 0 vco_footer
-ifoot30 0 foot30 3.0m
+ifoot30 0 foot30 1.8m
 isection30 0 section30 1.2m
 
 * EN STEP
@@ -47,7 +47,7 @@ echo "RESULT drop_2m5_mv $&drop25"
 echo "RESULT drop_3m0_mv $&drop30"
 echo "RESULT on_resistance_ohm $&ron"
 let section_gate = v(xfoot30.section_gate)
-let section_drop = v(section30)*1e3
+let section_drop = (v(section30) - v(foot30))*1e3
 echo "RESULT section_gate_v $&section_gate"
 echo "RESULT section_drop_1m2_mv $&section_drop"
 
