@@ -13,8 +13,9 @@ vb3 b3 0 0
 * CORE ON ITS OWN TAIL AND FOOTER
 * A 1 H choke shorts lp to ln at DC, as the coil does, so the core sets its own
 * common mode. At the band frequencies only the core loads the probe.
-xtail iref en b3 tail_out tail_s pgate vdd 0 vco_tail
+xtail iref en b3 tail_out section_out pgate vdd 0 vco_tail
 vtail tail_out tail 0
+vsection section_out tail_s 0
 xcore lp ln tail foot tail_s foot_s 0 vco_core
 xfoot foot foot_s en b3 0 vco_footer
 xhold lp ln pgate vdd 0 vco_cmhold
@@ -38,7 +39,7 @@ foreach bit3 0 1
   let level3 = $bit3 * $supply
   alter vb3 dc = $&level3
   op
-  let tail_ma = i(vtail) * 1e3
+  let tail_ma = (i(vtail) + i(vsection)) * 1e3
   echo "tail b3 $bit3 ma $&tail_ma"
   ac lin 25 1.9e9 3.1e9
   let f_hz = real(frequency)
