@@ -6,8 +6,10 @@ oscillator of a frequency-hopped 2.4 GHz receiver. A complementary cross-coupled
 tank made of an external coil, a 4-bit switched MIM bank and a small AC-coupled varactor pair.
 The bank selects one of 16 coarse bands and the varactor tunes within a band, so the varactor
 stays small and the coil sets the tank Q. A PMOS tail mirror with an RC noise filter sets the
-core current (3.0 mA at tt) from a 50 uA reference, and a differential inverter buffer drives
-the divider input.
+core current from a 50 uA reference, and a differential inverter buffer drives the divider
+input. The core's strength follows the band so that the phase noise stays flat: codes 0 to 7
+run a fixed 60% of the cross-coupled pair on about 3.4 mA, and b3 switches in the rest of the
+pair for codes 8 to 15 on 3.0 mA (tt).
 
 ::
 
@@ -35,7 +37,8 @@ on the sky130A PDK.
 
 .. figure:: vco_core.png
 
-   Drawn core (``vco_core``, 610 um2), from ``make pictures``.
+   Drawn core (``vco_core``, 880 um2: fixed NMOS pair, NMOS section, PMOS section and fixed
+   PMOS pair from the bottom), from ``make pictures``.
 
 Pins of saklo_vco
 -----------------
@@ -64,7 +67,8 @@ Pins of saklo_vco
    * - en
      - static input
      - CMOS level
-     - High turns the core on. An open en is held low by 300 kohm inside the IP.
+     - High turns the core on. An open en is held low inside the IP by two dividers of
+       154 kohm, which draw 24 uA at 1.8 V.
    * - vtune
      - analog input
      - 0.2 to 1.6 V
@@ -74,6 +78,8 @@ Pins of saklo_vco
      - static inputs
      - CMOS level
      - Band code, b3 is the MSB. Code 0 is the top band. There is no logic behind the pins.
+       Each set bit draws about 11.5 uA into the bank's gate divider, and b3 24 uA more into
+       the tail and footer dividers that switch the core's section.
    * - lp, ln
      - tank
      - see the swing rows
@@ -132,8 +138,8 @@ ramps vdd, iref, vtune and the code pins from zero in 1 us and raises en 100 us 
 Two recorded runs on the schematic at tt (``make recorded``) cover the cases outside this order:
 
 - With iref stepped at en (deck ``iref_at_en.sp``) the core does not start within the run. The
-  differential swing is 0.32 mV at 118 to 120 ns, which is the coil's own noise.
-- With en left open (deck ``en_open.sp``) the core is off and the IP draws 884 uA from vdd,
+  differential swing is 0.36 mV at 118 to 120 ns, which is the coil's own noise.
+- With en left open (deck ``en_open.sp``) the core is off and the IP draws 871 uA from vdd,
   most of it in the self-biased buffer, which has no enable.
 
 Band selection
@@ -228,11 +234,12 @@ enough to follow the gates back to their bias after en was made.
 Band hop
 --------
 
-A hop changes the band code while the core runs. The recorded hop run (``make recorded``, deck
-``benches/recorded/hop.sp``, measured by ``python3 -m saklo.hop build/decks/hop/hop.txt``) holds
-code 7 until 100 ns, code 8 until 250 ns and code 7 again until 400 ns, at tt with 0.9 V of
-tuning. Every bit flips at each hop and is driven through 1 kohm. The frequency is averaged over
-each 8 cycles.
+A hop changes the band code while the core runs. The recorded hop runs (``make recorded``, decks
+``benches/recorded/hop.sp`` and ``hop_3_4.sp``, measured by ``python3 -m saklo.hop``) hold code 7
+until 100 ns, code 8 until 250 ns and code 7 again until 400 ns, and the same for codes 3 and 4,
+at tt with 0.9 V of tuning. Every bit that differs flips at each hop and is driven through
+1 kohm. The 7 to 8 hop also switches the core's section in and the top-band tail group out. The
+frequency is averaged over each 8 cycles.
 
 .. list-table::
    :header-rows: 1
@@ -242,18 +249,27 @@ each 8 cycles.
      - Settled within 0.1%
      - Settled within 0.01%
    * - 7 to 8
-     - 2.469 GHz
+     - 2.498 GHz
      - 33 ns
      - 64 ns
    * - 8 to 7
-     - 2.529 GHz
-     - 36 ns
-     - 68 ns
+     - 2.538 GHz
+     - 35 ns
+     - 64 ns
+   * - 3 to 4
+     - 2.755 GHz
+     - 20 ns
+     - 48 ns
+   * - 4 to 3
+     - 2.839 GHz
+     - 28 ns
+     - 56 ns
 
 The slow part of the settling, with a time constant of about 20 ns, is the bank's terminal bias
-releasing the units that turn off. This run simulates the schematic, which has no extracted
-wiring, so its bands sit above those of the tables above. It is not part of signoff, so
-``make datasheet`` does not regenerate these figures.
+releasing the units that turn off. The filtered tail gate moves by under 3 mV at a hop. This
+run simulates the schematic, which has no extracted wiring, so its bands sit above those of the
+tables above. It is not part of signoff, so ``make datasheet`` does not regenerate these
+figures.
 
 Phase noise
 -----------
@@ -269,16 +285,17 @@ own transients of the extracted VCO. It adds the FM term of the varactor bias ne
 pushing term of the tail. Every phase-noise figure of this datasheet is an estimate.
 
 The figures count the IP's own devices. The benches drive vtune through 1 kohm, and that
-resistor's noise through the tuning gain would take the worst 2.8 GHz figure from -117.6 to
--115.7 dBc/Hz (ff_hot). A loop filter that drives vtune adds its own noise in the same way. The
-spread over the codes is 5.254 dB at tt against 4 dB and is an open row (design notes,
-flatness). The figure of merit, -PN + 20 log(f0 / 1 MHz) - 10 log(P / 1 mW) with the core's own
-power, is 179.2 to 184.4 dB at 2.1 GHz and 176.3 to 181.7 dB at 2.8 GHz over the corners.
+resistor's noise through the tuning gain would take the worst 2.8 GHz figure from -118.5 to
+-116.7 dBc/Hz (ff_hot, code 0). A loop filter that drives vtune adds its own noise in the same
+way. The spread over the codes is 2.98 dB at tt against 4 dB, and at most 3.93 dB at the other
+corners (ss_cold). The figure of merit, -PN + 20 log(f0 / 1 MHz) - 10 log(P / 1 mW) with the
+core's own power, is 179.0 to 184.7 dB at 2.1 GHz and 178.8 to 184.6 dB at 2.8 GHz over the
+corners.
 
-The VCO converts amplitude into frequency: df/dA is -238 MHz/V at code 0 and -95 MHz/V at
+The VCO converts amplitude into frequency: df/dA is -196 MHz/V at code 0 and -101 MHz/V at
 code 15 (tt, 0.9 V, ``model_table.csv``), so its impulse sensitivity carries a sin(theta) part
 that an ideal tank lacks. ``make isf`` measures it at 32 phases and the model's four kicks follow
-it within 0.07 dB of Leeson term at codes 0 and 15:
+it within 0.17 dB of Leeson term at codes 0 and 15:
 
 .. figure:: isf.png
 

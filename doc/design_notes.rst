@@ -210,7 +210,8 @@ run deck with 64 tail units in place of 53 read 1.448 Vpp in place of 1.204 Vpp.
 64 units now, 3.0 mA at tt, and the CM hold's replica narrowed from 2.0 to 1.6 um so that the
 held common mode stays within 6 mV of the running one at tt (``make blocks``, bias bench:
 0.7129 V held against 0.7192 V running). The larger swing lowered the top band by 1.1% at tt, which the
-fixed pair took back (see band centring below).
+fixed pair took back (see band centring below). Codes 0 to 7 now add a group of 12 units behind
+its own switch (per-band core strength below), and the bias bench reads 3.008 mA with it off.
 
 Layout
 ------
@@ -226,12 +227,15 @@ kit's layers. ``make layout`` writes ``build/gds``, and ``make pictures`` the PN
      - Area
      - Floorplan and matching
    * - ``vco_core``
-     - 610 um2
-     - The NMOS pair is one row of 32 fingers of 5 um and the PMOS pair one row of 32 fingers of
-       10 um, each in units of two fingers on a shared drain ordered ABBA ABBA, so both devices
-       of a pair have their centroid at the row centre, with one dummy finger at each end. Four
-       met3 trunks, lp ln lp ln, join the drains of both rows, so lp and ln see the same length,
-       layers and crossings. Each row sits in its own tap ring, and the PMOS ring is the tail.
+     - 880 um2
+     - Four rows, from the bottom: the fixed NMOS pair (24 fingers of 4 um), the switched NMOS
+       section (16 of 4 um), the switched PMOS section (16 of 8 um) and the fixed PMOS pair (24 of
+       8 um). Each row is in units of two fingers on a shared drain ordered ABBA, so both devices
+       of each pair have their centroid at the row centre, with one dummy finger at each end on
+       the row's source net. Four met3 trunks, lp ln lp ln, span the narrowest row and join the
+       drains of all four rows, so lp and ln see the same length, layers and crossings. Each row
+       sits in its own tap ring. The fixed PMOS ring is the tail and the section's ring is
+       tail_s, 1.7 um apart for the n-well spacing.
    * - ``vco_varactor``
      - 12754 um2
      - The two varactors share one n-well on the tank axis, with an n-tap on the axis and a ring
@@ -240,11 +244,13 @@ kit's layers. ``make layout`` writes ``build/gds``, and ``make pictures`` the PN
        across the axis. The three decoupling MIMs sit over the resistor arrays, centred on the
        axis. A p-tap ring closes the block.
    * - ``vco_bank``
-     - 13720 um2
+     - 16100 um2
      - Fifteen units in a row, ordered by bit 3 3 2 3 2 1 3 0 3 1 2 3 2 3 3, so every bit has its
        centroid at the centre. The lp half (MIMs above the switches) and the ln half (below) are
        mirror images about the tank axis, and every MIM has its top plate on the tank. The bit
        lines run twice, once on each side of the switches, so both halves see the same lines.
+       The four gate dividers sit left of the bit jumpers, bits 3 and 2 above the axis and 1 and
+       0 mirrored below.
 
 Each block has its own configuration of kind analog with the four corners of the locked limits
 and one bench on the block alone. ``signoff run`` on each showed zero errors in the KLayout and
@@ -261,11 +267,11 @@ Magic decks, an LVS match and C extraction on a clean clone (``HOME=$(mktemp -d)
      - ``startup_margin``: negative conductance of the core at 2.4 GHz, 3.0 mA, over the loss
        of the Q = 10 tank
      - at least 3
-     - 4.74 at ff_hot (6.59 at best)
+     - 4.69 at ff_hot (6.63 at best)
    * - ``signoff/vco_bank.toml``
      - ``unit_step`` at 2.0 GHz; ``bank_q`` at code 15
      - 50 to 90 fF; at least 40
-     - 56.8 fF at ff_hot to 76.4 fF; Q 49.4 at ss_cold
+     - 56.8 fF at ff_hot to 76.4 fF; Q 47.3 at ss_cold
    * - ``signoff/vco_varactor.toml``
      - ``tuning_range`` and ``tuning_ratio``, vtune 0.2 to 1.6 V, 0.45 V peak per side
      - at least 150 fF; at least 2.6
@@ -289,10 +295,10 @@ net. To every other net, including the inner nets of the block:
      - tail
      - largest pairs
    * - ``vco_core``
-     - 96.1 fF
-     - 96.2 fF
-     - 127.0 fF
-     - tail to vss 43.3, lp to tail 41.9, ln to tail 41.8, lp to ln 29.6 fF
+     - 114.4 fF
+     - 114.8 fF
+     - 82.9 fF (tail_s 60.5, foot 25.7, foot_s 18.5 fF)
+     - lp to ln 41.6, tail to vss 29.6, lp to tail 26.4, ln to tail 26.3 fF
    * - ``vco_bank``
      - 140.4 fF
      - 140.4 fF
@@ -304,7 +310,7 @@ net. To every other net, including the inner nets of the block:
      -
      - 137.8 fF from each tank node to its gate over the coupling MIM, 4.1 fF to vss
 
-lp and ln match within 0.1 fF in every block. The schematic carried 160 fF from each tank node
+lp and ln match within 0.4 fF in every block. The schematic carried 160 fF from each tank node
 and 30 fF from the tail to vss as estimates. The drawn blocks replace them, and the top cell
 keeps 40 fF per tank node and 10 fF on tail and foot for the undrawn links between blocks.
 
@@ -786,22 +792,26 @@ settle with the filter. The varactor's gate and n-well levels now come from a mi
 same filter too. The table above is from the current circuit (schematic, Q = 10 coil). Together with the ss_cold result above, this sets the 100 us rule of the port table.
 
 Starting with iref stepped at en (``make recorded``, deck ``iref_at_en.sp``, tt, code 0 at
-0.2 V) the core does not start within the run: the differential swing is 0.42 mV at 53 to 55 ns
-and 0.32 mV at 118 to 120 ns, which is the coil's own noise, and the filtered tail gate is at
-0.936 V at 55 ns, so the tail is still nearly off (figures of the 518 kohm, 20.8 pF filter; the
-259 kohm, 10.4 pF filter read 0.43 mV, 0.41 mV and 0.927 V). The first cut on the Q = 19 coil read
+0.2 V) the core does not start within the run: the differential swing is 0.38 mV at 53 to 55 ns
+and 0.36 mV at 118 to 120 ns, which is the coil's own noise, and the filtered tail gate is at
+0.934 V at 55 ns, so the tail is still nearly off (figures of the per-band core; the last core
+read 0.42 mV, 0.32 mV and 0.936 V, and the 259 kohm, 10.4 pF filter 0.43 mV, 0.41 mV and
+0.927 V). The first cut on the Q = 19 coil read
 0.928 V, with the tail gate at 0.693 V when settled.
 
 With en left open (``en_open.sp``, tt, code 0, 0.2 V) the operating point has en at 0 V through
 the internal pull-down, the header gate at 1.8 V, the tank held at 0.713 V by the CM hold, and
-884 uA from vdd, most of it in the self-biased buffer, which has no enable.
+871 uA from vdd (884 uA on the last core), most of it in the self-biased buffer, which has no
+enable.
 
 Band hop
 --------
 
 ``hop.sp`` (tt, 0.9 V tuning) runs code 7 to 100 ns, code 8 to 250 ns and code 7 again to
-400 ns, with every bit flipping through 1 kohm. ``python3 -m saklo.hop`` reads the frequency
-over each 8 cycles:
+400 ns, with every bit flipping through 1 kohm. ``hop_3_4.sp`` does the same between codes 3
+and 4. The 7 to 8 hop switches the core's section in and the top-band tail group out, and 3 to 4
+moves b2 only. ``python3 -m saklo.hop`` reads the frequency over each 8 cycles and the step of
+the filtered tail gate:
 
 .. list-table::
    :header-rows: 1
@@ -810,21 +820,35 @@ over each 8 cycles:
      - Final
      - Within 0.1%
      - Within 0.01%
+     - pgate step
    * - 7 to 8
-     - 2.469 GHz
+     - 2.498 GHz
      - 33 ns
      - 64 ns
+     - 1.4 mV
    * - 8 to 7
-     - 2.529 GHz
-     - 36 ns
-     - 68 ns
+     - 2.538 GHz
+     - 35 ns
+     - 64 ns
+     - -2.9 mV
+   * - 3 to 4
+     - 2.755 GHz
+     - 20 ns
+     - 48 ns
+     - -1.8 mV
+   * - 4 to 3
+     - 2.839 GHz
+     - 28 ns
+     - 56 ns
+     - -1.5 mV
 
 The slow tail, about 20 ns in time constant, is the bank's terminal bias releasing the units
-that turn off. The figures are from ``make recorded`` with the enlarged tail and n-well filters;
-with the earlier filters they read 65 and 66 ns to 0.01%.
+that turn off. The figures are from ``make recorded`` on the per-band core. Before it, with one
+3.0 mA tail and the full pair at every code, 7 to 8 and 8 to 7 read 33 and 36 ns to 0.1%. The
+switched tail group and section move the shared tail gate by under 3 mV.
 
-Device voltage at ff_hot
-------------------------
+Device voltage
+--------------
 
 The project goal holds every thin-oxide device under 1.98 V in steady oscillation at ff_hot.
 At ff_hot the supply itself is 1.98 V, so any switch whose gate sits on one rail while its
@@ -848,12 +872,56 @@ each with ``signoff sim signoff/saklo.toml sweep --corner ff_hot`` unless named 
    channel follows the tank ripple below vss. The footer reads 1.993 V for the same reason.
 
 With the drawn core on the Q = 10 coil, the 3.0 mA tail and the fourth corner, the same figure
-reads 2.0182 V at ff_cold and 2.0049 V at ff_hot, both on a bank series switch (code 1 and 15
-at 0.2 V), in the ``signoff run`` of ``.ci/run``. The cold tank swings up to 2.9 Vpp and carries
-the switch channel further below vss. At tt and ss_cold the worst device is a varactor, at up to
-1.9435 V. The row stays unmet at 2.0182 V and is listed in ``signoff/pending``. Meeting it needs every
-rail-driven switch gate offset inward from the rail by more than the ripple, with a DC current
-to hold the offset.
+read 2.0182 V at ff_cold and 2.0049 V at ff_hot, both on a bank series switch (code 1 and 15
+at 0.2 V). The cold tank swings up to 3.4 Vpp and carries the switch channel below vss.
+
+Every gate that sat on a rail while its channel rippled past the other rail now sits inside
+the supply, each with a DC path that holds the offset:
+
+- **Bank switches.** Each bit reaches its gate line through 4.1 kohm over 151 kohm of
+  res_high_po (``vco_bank_gate``), with an 8.9 um MIM that holds the line against the ripple of
+  the on channels. At tt the lines sit at 1.738 V, 62 mV under a 1.8 V bit through 1 kohm.
+  Lifting the channel terminals instead could not work, because the gate line itself rippled
+  above vdd, so the gate-to-body voltage stayed above the supply.
+- **Footer.** Its gate sits 3% under en, through 4 kohm over the 150 kohm pull-down.
+- **Header and the tail's inverters.** The header's n-well moved from vdd to its source, and the
+  enable and section inverters run between two rails 60 mV inside the supply (``gate_low`` and
+  ``gate_high``, a 33 kohm divider with 4 pF on each). Their inputs sit 3% under en and b3.
+  The section inverter's pull-up has its own well on ``gate_high``.
+- **Buffer output stage.** Its pull-down returns to a local rail about 0.08 V above vss, as the
+  pull-up already ran from one under vdd, and the upper rail's resistor grew to about 600 ohm.
+  The Miller bump on each edge reached 80 mV beyond the rail at ff_cold.
+- **Varactor.** The larger top-band swing took the varactor's vtune-to-gate voltage to 1.989 V
+  at ff_cold (code 0, 1.6 V). The gate level moved from 0.25 to 0.27 V with the divider's total
+  kept, so the n-well did not move.
+
+The bank's drop and Q, from ``make blocks`` (on-unit at 1.9 GHz) and the bank's own
+configuration (whole bank at 2.0 GHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Gates on the bit
+     - Gates 60 mV under
+   * - On-unit Q, tt / ss_cold
+     - 61.2 / 53.5
+     - 59.3 / 51.1
+   * - On-unit series resistance, tt / ss_cold
+     - 16.7 / 16.8 ohm
+     - 17.3 / 17.6 ohm
+   * - bank_q, tt / ss_cold / ff_hot / ff_cold
+     - 56.1 / 49.4 / 54.9 / 112.6
+     - 54.6 / 47.3 / 53.9 / 110.3
+   * - Footer drop at 3.0 mA, ss_cold
+     - 7.0 mV
+     - 7.2 mV
+
+Each set bit now draws about 11.5 uA from its pin into the bank and 24 uA more for b3 into the
+tail and footer dividers. en draws 24 uA. The sweep at the four corners
+(``signoff sim signoff/saklo.toml sweep --corner C``) reads the worst device at 1.9685 V at
+ff_cold (the buffer's output pull-down, code 7 at 1.6 V), 1.9368 V at ff_hot (the section
+inverter's pull-up), and 1.9047 V at tt and 1.9048 V at ss_cold (a varactor).
 
 Phase-noise model
 -----------------
@@ -890,8 +958,8 @@ The inputs, all at the corner being judged:
   core-off capacitance and the next ones at the frequency that it predicts.
 - **Frequency.** f0 solves Im Ycoil(f0) + 2 pi f0 C = 0, with Ycoil the coil's own differential
   admittance from AC analysis at the corner's temperature.
-- **Tank loss.** AC analysis with en low (coil, bank, varactor, buffer input, CM hold, fixed MIM
-  pair and the core's own devices off) at every code on a 0.2 V tuning grid, at f0.
+- **Tank loss.** AC analysis with en low (coil, bank, varactor, buffer input, CM hold and the
+  core's own devices off, the section's too) at every code on a 0.2 V tuning grid, at f0.
   Q = (omega0 / 2G) dB/domega with B = omega C + Im Ycoil.
 - **Impulse sensitivity.** A twin of the last pass carries four charge kicks, 4 ns apart from
   8 ns, at 0, 45, 135 and 90 degrees of the quiet run's own cycle. Each kick is 2% of C A, with C
@@ -1071,6 +1139,39 @@ third harmonic too. Finer steps do not move the sensitivity: at 1 ps the kicks l
 trajectory phases 4 degrees away from those at 4 ps, and the 4 ps fit evaluated at those phases
 agrees with the 1 ps readings within 0.5%.
 
+**On the per-band core.** ``make isf`` on the per-band core (fixed pair and 3.43 mA at code 0,
+whole core and 3.0 mA at code 15, 8 ngspice at a time, run folder
+``build/signoff/saklo.sim.isf``) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code 0 / code 15 at 0.9 V
+     - Code 0
+     - Code 15
+   * - 32 phases, harmonics 1 and 3
+     - 0.945 cos - 0.726 sin - 0.024 cos3 - 0.191 sin3
+     - 0.944 cos - 0.525 sin + 0.003 cos3 - 0.081 sin3
+   * - The same, first harmonic normalised to the rms value
+     - 1.107 cos - 0.850 sin
+     - 1.232 cos - 0.686 sin
+   * - The model's four kicks
+     - 0.940 cos - 0.699 sin - 0.040 cos3 - 0.161 sin3
+     - 0.943 cos - 0.518 sin - 0.000 cos3 - 0.091 sin3
+   * - Fit residual (rms) / floor of the null run
+     - 0.012 / 0.0055 (6.3 fs)
+     - 0.010 / 0.0016 (2.6 fs)
+   * - F with 2 cos^2 / the model's four kicks / 32 phases
+     - 8.30 / 12.24 / 12.72
+     - 4.70 / 5.78 / 5.83
+   * - Leeson term at 1 MHz, same order (dBc/Hz)
+     - -122.75 / -121.07 / -120.90
+     - -124.82 / -123.92 / -123.89
+
+The model is within 0.17 dB of the 32-phase run at code 0 and 0.03 dB at code 15. The sin(theta)
+part at code 0 fell from -0.817 to -0.726, and the largest shift read is 1.84 ps against floors
+of 6.3 and 2.6 fs. The 150 ns follow on this core behaves differently from the last one (below).
+
 **Long follow.** At code 0 the bench follows the phase for 150 ns after a kick at 0 degrees and
 at 90 degrees, each against the quiet run, with a kick of opposite sign and a kick of no charge
 at the same time. The no-charge twin drifts by itself (0.51 fs/ns), so a drift read against the
@@ -1084,6 +1185,17 @@ a frequency offset that matters. Counted at most as the residual slope of 8.6e-5
 the 159 ns of one radian at 1 MHz, the slow part would add 0.013 to the sin(theta) part and
 0.07 dB to the Leeson term at code 0, which the model leaves out. Its kicks are read 2.8 to 4 ns
 after each kick, where the 90 degree shift has gathered about 95% of its 100 ns value.
+
+On the per-band core the follow is less quiet. The no-charge twin stays within 0.003 rad of the
+quiet run to 50 ns and then drifts to -0.29 rad at 148 ns, and the twins kicked with either sign
+drift with it, so their even part (second order in the charge) grows after 60 ns. The odd part,
+which is the linear response that small noise sees, moves only from -0.578 at 50 ns to -0.602
+at 148 ns (-2.9e-4 rad/ns). The varactor gates sit 0.11 to 0.22 mV off the no-charge twin late
+in the run, against under 5 uV on the last core. The bench's bound, from the 90 degree kick's
+slope against the no-charge twin, reads 0.227 on the sin(theta) part, 1.10 dB at code 0. Taken
+from the odd part it would be 0.047, about 0.2 dB. Neither is counted in the model, and we have
+not found why the quiet runs of this core part after 50 ns. We list it as an open item of the
+model.
 
 **What sets the AM-to-PM conversion.** The model table now reports df/dA per code. At 0.9 V it
 falls from -238 MHz/V at code 0 to -95 MHz/V at code 15 (tt), with the amplitude recovering in
@@ -1209,11 +1321,169 @@ blocks that are either drawn or already filtered to their resistor floor. An exp
 tail cut to 50 units (2.34 mA) at every code read 3.80 dB, but only because code 15 lost 0.8 dB
 and code 0 0.6 dB, with 10% less swing margin at the hot crossings, so it was not taken.
 
-With the measured impulse sensitivity F runs from 16.8 at code 0 to 5.6 at code 15 (4.8 dB,
-against 3.3 dB with the ideal weighting), and the Leeson term alone spreads 5.28 dB at tt. The
-top band's voltage-limited core converts the most amplitude noise into phase, so the filters
-cannot close the row. It needs the core's strength to follow the band, which is the next
-circuit change. The row stays in ``signoff/pending`` with its best figure, 5.254 dB at tt.
+With the measured impulse sensitivity F ran from 16.8 at code 0 to 5.6 at code 15, and the
+Leeson term alone spread 5.28 dB at tt (5.254 dB in all). The filters could not close the row,
+so the core's strength now follows the band.
+
+Per-band core strength
+----------------------
+
+The core is a fixed pair that runs at every code and a section of the same devices that b3
+switches in for codes 8 to 15:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Codes
+     - Pair
+     - Tail at tt
+     - Why
+   * - 0 to 7 (b3 low)
+     - fixed pair: PMOS 96/0.35, NMOS 48/0.15 per device
+     - 76 units, 3.43 mA
+     - The tank loss is lowest here, and the full pair's noise conductance set F
+   * - 8 to 15 (b3 high)
+     - fixed pair and section (PMOS 64/0.35, NMOS 32/0.15): the old 160/80 pair
+     - 64 units, 3.0 mA
+     - The band's own loss needs the whole pair for a start-up margin of 2 at ff_hot
+
+The section's sources reach the tail and the foot through a PMOS switch in ``vco_tail`` and an
+NMOS switch in ``vco_footer``. The NMOS switch returns through the footer, so en low opens the
+section too. The top-band tail group sits behind its own drain switch, whose gate is the
+divided b3, and one inverter on b3 drives the PMOS section switch. The filtered tail gate
+is shared, and a hop between codes 7 and 8 moves it by under 3 mV (band hop above).
+
+We chose the pattern with the model at tt (``signoff sim signoff/saklo.toml model --corner
+tt``). The first attempt ran on eight codes (0, 3, 4, 7, 8, 11, 12, 15) with the bench's code
+list cut in a scratch copy. Every other run covers all 16 codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Spread
+     - Code 0 / code 15 (dBc/Hz)
+     - What it showed
+   * - Full pair. Tail of 46, 52, 58 and 64 units on b3 and b2, more for the lower bands
+     - 6.37 dB
+     - -117.29 / -123.66
+     - Code 0 is not voltage limited at tt. Its amplitude goes 1.317, 1.516, 1.689 V at 2.19, 3.0
+       and 3.9 mA while F only goes 14.7, 16.5, 17.6, so its noise falls with current.
+   * - Pair at 60% at every code, 3.0 mA (scratch, not drawn)
+     - 4.65 dB
+     - -119.98 / -124.63
+     - At code 0 F fell from 16.5 to 10.6 and df/dA from -232 to -124 MHz/V. The bands moved up
+       to 3.08 to 2.14 GHz with the pair's capacitance, and code 15 at ff_hot would lose its
+       start-up margin.
+   * - Fixed 60% pair and switched section, drawn, 3.0 mA at every code
+     - 4.24 dB
+     - -119.18 / -123.42
+     - The section's devices stay on the tank with floating sources. At code 0 the noise
+       conductance reads 21.9 mS against 14.9 mS for the 60% pair alone.
+   * - The same with 12 tail units more for codes 0 to 7
+     - 2.82 dB
+     - -120.52 / -123.35
+     - The design, before the fixed MIM pair was dropped (band centring below)
+
+The top-band group lowered code 0 by 1.3 dB and moved code 15 by 0.07 dB. The final circuit, at the four
+locked corners with ``make pn-records`` (``build/model_records``), against the same record of
+the last circuit (one 3.0 mA tail and the full pair):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Spread before / after
+     - pn_2g1 before / after
+     - pn_2g8 before / after
+     - F over codes before / after
+     - FOM 2.1 / 2.8 GHz before / after
+   * - tt
+     - 5.25 / 2.98 dB
+     - -123.21 / -123.09
+     - -118.43 / -120.44
+     - 5.6-16.8 / 5.8-12.2
+     - 182.2, 179.0 / 182.1, 181.3
+   * - ss_cold
+     - 5.21 / 3.93 dB
+     - -125.09 / -125.29
+     - -120.98 / -122.09
+     - 8.6-19.6 / 8.1-13.7
+     - 184.4, 181.7 / 184.7, 184.6
+   * - ff_hot
+     - 3.27 / 2.09 dB
+     - -120.78 / -120.63
+     - -117.56 / -118.52
+     - 3.9-8.7 / 4.1-8.3
+     - 179.2, 178.5 / 179.0, 178.8
+   * - ff_cold
+     - 5.80 / 3.30 dB
+     - -123.68 / -123.55
+     - -117.57 / -119.74
+     - 14.7-39.1 / 15.6-28.5
+     - 181.4, 176.3 / 181.3, 178.9
+
+Phase noise is in dBc/Hz at 1 MHz, F is the model's excess noise factor with the measured
+impulse sensitivity, and the FOM uses the core's power. The spread meets the 4 dB of the
+specification at every corner, with 1.0 dB of margin at tt. df/dA at 0.9 V falls from -238 to
+-196 MHz/V at code 0 and stays near -100 MHz/V at code 15 (tt).
+
+**Start-up margin per band.** ``make startup-margin`` runs the core on its own tail, footer and
+CM hold at each corner of the model records, with b3 low and high, and reads the core's negative
+conductance at each band's frequency against that band's own Rp from the model table. The
+weakest code at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Weakest code
+     - Core current
+     - Rp
+     - Margin
+   * - ff_hot
+     - 15 (whole core)
+     - 3.21 mA
+     - 250 ohm
+     - 2.70
+   * - ff_hot, fixed pair only
+     - 7
+     - 3.72 mA
+     - 317 ohm
+     - 2.94
+   * - tt
+     - 15
+     - 3.00 mA
+     - 303 ohm
+     - 3.80
+   * - ss_cold
+     - 7
+     - 1.50 mA
+     - 484 ohm
+     - 3.84
+   * - ff_cold
+     - 15
+     - 3.05 mA
+     - 440 ohm
+     - 6.33
+
+The core current is read from the operating point of the margin bench, where the core does not
+oscillate. At ss_cold the fixed pair alone leaves the tail less stack voltage, so the top bands
+draw 1.5 mA there against 2.0 mA with the section in. The core's own row, ``startup_margin`` of
+``signoff/vco_core.toml`` (whole core, ideal 3.0 mA, 452 ohm), reads 4.69 at ff_hot, and the
+fixed pair alone 3.76 (``gm_ratio_fixed``, printed only).
+
+**Power.** ``signoff sim signoff/saklo.toml power --corner tt`` reads 7.77 mW at code 0 and
+7.33 mW at code 15, core, bias and buffer together.
+
+**Band centring.** The new core's trunks cross four rows and add about 18 fF per tank node, but
+the fixed pair carries 40% less device capacitance at the top bands. With the 36 fF fixed MIM
+pair cut to 2.75 um (about 32 fF) the top edge read 2.812 GHz at ff_cold, so the pair was
+dropped. The sweep at the four
+corners now reads the top edge at 2.8476 GHz (ff_cold) and the bottom at 2.0485 GHz (ff_cold),
+1.7% and 2.5% beyond the range, with an overlap of at least 140% (ss_cold). The step from code 7
+to 8 carries the section's capacitance, so the band-step error reads up to 50% at ff_cold
+(reported only).
 
 Planted model fault
 -------------------
@@ -1221,13 +1491,11 @@ Planted model fault
 ``tests/faults/vco_varbias_well_resistor.patch`` types the n-well filter resistor of
 ``vco_varbias`` at l=10.8 for l=1080, about 10 kohm in place of 1.0 Mohm. The well filter then
 corners near 1.4 MHz and the leg's noise reaches the n-well at 1 MHz. With the patch applied to a
-copy, ``signoff sim signoff/saklo.toml model --corner tt`` read a spread of 6.3937 dB (code 0
--115.61, code 15 -122.00 dBc/Hz) against 5.254 dB without it, and pn_2g8 -114.89 against
--118.43 dBc/Hz, with the measured impulse sensitivity. With the ideal tank's weighting it had
-read 5.8904 against 4.0019 dB. The ``[[fault]]`` entry aims it at ``spec:pn_flatness``, the only model row that
-a slip in a schematic block moves past its limit. That row fails on the clean design as well, so
-``signoff run signoff/saklo.toml --only faults`` scores the entry as unable to catch, and it
-stands in ``signoff/pending`` until the row is met.
+copy of the per-band core, ``signoff sim signoff/saklo.toml model --corner tt`` read a spread of
+5.2567 dB against 2.9807 dB without it, and pn_2g8 -115.76 against -120.44 dBc/Hz. The
+``[[fault]]`` entry aims it at ``spec:pn_flatness``, which now passes on the clean design, so
+``signoff run`` must see the row fail with the patch in. On the last circuit the row failed
+without the patch as well, and the entry could not catch.
 
 The other slips we considered were estimated by hand from the model's terms, not simulated:
 
@@ -1241,7 +1509,7 @@ The other slips we considered were estimated by hand from the model's terms, not
 
 None of these reaches -108 dBc/Hz at 2.1 or 2.8 GHz, because the worst corner keeps about 10 dB
 of margin (ff_hot, -120.78 and -117.56 dBc/Hz with the measured impulse sensitivity). These
-estimates were made with the ideal tank's weighting and were not repeated.
+estimates were made on the last circuit with the ideal tank's weighting and were not repeated.
 
 Design failures
 ---------------
@@ -1333,6 +1601,35 @@ Design failures
 - **Noise plots.** After a one-point ``noise`` analysis ngspice makes no integrated-noise plot,
   so ``setplot previous`` wrote the constants plot. Every analysis now sweeps two points or
   more and names its density plot.
+- **Tail current for the lower bands.** A tail of 46 to 64 units on b3 and b2, more for the
+  lower bands, raised the spread from 5.24 to 6.37 dB, because code 0 is current limited at tt.
+  The top bands now get more current and a smaller pair.
+- **Cut code list.** Cutting the model bench's code list to save time made it stop with an
+  IndexError, because the centre points are indexed by list position. The eight-code runs of the
+  first attempt used a scratch fix of that indexing, and every later run covers all 16 codes.
+- **Section returned to vss.** With the NMOS section switch to vss, en low left the section on
+  when b3 was high, and the model's core-off tank loss read 188 ohm in place of 376 ohm at codes
+  8 to 15, so its spread (3.56 dB) meant nothing. The section returns through the footer now.
+- **Gate rails of the tail.** With the inverters on vdd and vss, the enable inverter's pull-up
+  read 2.0055 V (header gate 25 mV below vss), the section inverter's pull-down 1.989 V (its
+  output 9 mV above vdd) and its pull-up 1.981 V from gate to well. The inverters now run
+  between ``gate_low`` and ``gate_high``, and the section inverter's pull-up has its own well.
+- **Header well.** The header's gate rippled below vss while its n-well sat on vdd, 2.0013 V at
+  ff_cold. The well is on the header's source.
+- **Buffer pull-down.** With the bank and footer mended, the buffer's output stage led at
+  2.0103 V at ff_cold (output below vss against a pull-up well on vdd). A local low rail, 2 pF on
+  each rail and 600 ohm in the upper one took it to 1.9685 V in three steps (2.0067, 1.9848 and
+  1.9779 V).
+- **Varactor at the larger swing.** The top-band group took code 0's swing at ff_cold to 3.36 Vpp
+  at 1.6 V and the varactor's vtune-to-gate voltage to 1.9892 V. The gate level rose 20 mV.
+- **Bank gate MIM.** The first redraw of the bank failed DRC (capm.2b_a in KLayout, capm.11 in
+  Magic), because the met3 landing of a divider MIM's top plate sat 0.46 um from its bottom plate.
+  It moved 1.6 um above the plate.
+- **Footer divider.** 9 kohm over 300 kohm took 11.3 ns to bring the footer gate up at ss_cold.
+  4 kohm over 150 kohm takes 6.0 ns. A single 150 kohm pull-down lost the node that
+  ``en_open.sp`` probes, so it is two halves.
+- **Core implants.** The redrawn core's two NMOS rings left their p-tap implants 0.35 um apart,
+  under the 0.38 um of psdm.1. The gap is filled with psdm.
 
 Buffer self-bias loop
 ---------------------
@@ -1453,7 +1750,8 @@ and the ``[[fault]]`` entry of ``signoff/saklo.toml`` expects ``spec:buffer_loop
 With the patch applied in a clone, ``signoff sim signoff/saklo.toml buffer_loop --corner
 CORNER`` read 45.11 deg at tt, 38.23 deg at ss_cold, 54.61 deg at ff_hot and 50.21 deg at
 ff_cold, so the row fails at ss_cold by 6.8 degrees. The row takes four AC decks per corner,
-about 8 s of wall time.
+about 8 s of wall time. With the output stage's pull-down on its own low rail (device voltage
+above), the same run at ss_cold reads 38.94 deg with the patch.
 
 We tried these candidates first, each on a patched clone:
 

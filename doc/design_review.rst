@@ -293,19 +293,24 @@ circuit or block not built yet, the status says so, and the matching rows stand 
        cycle and 3.9914 dB with 24, so model detail moved the row across its limit. F ran from
        4.6 (code 15) to 9.8 (code 0), 15.0 at ff_cold, because the core's noise conductance is
        4 to 9 times the tank loss, and the three recorded attempts changed only filters.
-     - Per-band core strength switched by the band bits, or an amplitude loop; the model first
-       corrected for the impulse sensitivity (finding 38).
-     - ``pn_flatness`` in CI; ``make pn-records``; the planted model fault once the row passes.
-     - open: 5.25 dB at tt on the corrected model, circuit change next
+     - Per-band core strength: a fixed 60% pair with 3.43 mA for codes 0 to 7, and b3 switching
+       in the rest of the pair on 3.0 mA for codes 8 to 15 (design notes, per-band core
+       strength, with the four attempts that chose it).
+     - ``pn_flatness`` in CI; ``make pn-records``; ``make isf`` on the new core; the planted
+       model fault, now caught by ``signoff run``.
+     - met: 2.98 dB at tt, at most 3.93 dB at the four corners
    * - 30
      - The pair cannot simply be cut. The core's start-up row (4.74) is read against a fixed
        452 ohm tank, but the bottom band's own loss at ff_hot is 248 ohm, so its real margin is
        about 2.6. A top-band current cut costs swing at ff_hot, where code 0 is already near
        voltage limiting.
-     - Start-up margin stated against each band's own extracted loss at the hot corners, at least
-       2 for the weakest setting; per-band strength chosen at every corner.
-     - Start-up rows at every corner and over mismatch; the crossings; the core's bench per band.
-     - open: comes with the per-band core
+     - Start-up margin stated against each band's own extracted loss at every locked corner, at
+       least 2 for the weakest setting; the pair is cut only for the top eight codes, which also
+       get more current.
+     - ``make startup-margin`` (core on its tail, footer and CM hold, each code against its own
+       Rp from the model records); start-up rows at every corner and over mismatch; the
+       crossings.
+     - met: 2.70 at ff_hot (code 15), 2.94 for the fixed pair (code 7)
    * - 31
      - The whole circuit with its logic was planned at tt only, and its 0.5 us budget left out
        reset release, the start edge and the read (about 0.65 us, 130,000 points at 5 ps).
@@ -328,10 +333,12 @@ circuit or block not built yet, the status says so, and the matching rows stand 
    * - 34
      - With the bank switch mended, the footer (gate at en = vdd, foot ringing below vss) still
        exceeds 1.98 V at ff_cold.
-     - Every switch whose gate sits on a rail while its channel node ripples gets its terminals
-       lifted or its gate driven from a rail under vdd.
-     - ``device_voltage`` at every corner.
-     - open: 2.0174 V at ff_cold, in ``signoff/pending``
+     - Bank and footer gates 3% under their pins through dividers; the tail's inverters between
+       rails 60 mV inside the supply, the header's well on its source; the buffer's output
+       stage between two local rails; the varactor gate level 20 mV higher.
+     - ``device_voltage`` at every corner; the bank's Q and the footer's drop on their block
+       benches.
+     - met: 1.9685 V at ff_cold
    * - 35
      - CI took 1279 s with up to 36 ngspice processes on 8 cores, and the divider and the logic
        will add work. Fewer workers did not help, so time must come from less work.

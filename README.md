@@ -1,6 +1,6 @@
 # SAKLO
 
-SAKLO is a differential LC VCO for 2.1 to 2.8 GHz, hard IP on SKY130 for the local oscillator of a frequency-hopped 2.4 GHz receiver. A complementary cross-coupled pair drives a tank made of an off-core coil, a 4-bit switched MIM bank and a small AC-coupled varactor pair. The bank picks one of 16 coarse bands and the varactor tunes inside a band, so the varactor stays small and the coil sets the tank Q. A PMOS tail mirror with an RC noise filter sets the core current from a bench reference, and a differential inverter buffer drives the divider input. Every block is a hand-written SPICE subcircuit on the sky130A kit, in `cells/`. The core (cross-coupled pair, varactor block and bank) is drawn with short klayout.db scripts in `layout/` and simulated from its extraction.
+SAKLO is a differential LC VCO for 2.1 to 2.8 GHz, hard IP on SKY130 for the local oscillator of a frequency-hopped 2.4 GHz receiver. A complementary cross-coupled pair drives a tank made of an off-core coil, a 4-bit switched MIM bank and a small AC-coupled varactor pair. The bank picks one of 16 coarse bands and the varactor tunes inside a band, so the varactor stays small and the coil sets the tank Q. The core's strength follows the band, so the phase noise stays flat: the top eight codes run a fixed 60% of the pair on a larger current, and b3 switches in the rest of the pair for the lower eight, where the tank loss is higher. A PMOS tail mirror with an RC noise filter sets the core current from a bench reference, and a differential inverter buffer drives the divider input. Every block is a hand-written SPICE subcircuit on the sky130A kit, in `cells/`. The core (cross-coupled pair, varactor block and bank) is drawn with short klayout.db scripts in `layout/` and simulated from its extraction.
 
 ```
           vdd                                        vdd
@@ -23,9 +23,9 @@ SAKLO is a differential LC VCO for 2.1 to 2.8 GHz, hard IP on SKY130 for the loc
 
 | Drawn block | Area | Picture |
 |---|---|---|
-| `vco_core` | 610 um2 | [doc/vco_core.png](doc/vco_core.png) |
+| `vco_core` | 880 um2 | [doc/vco_core.png](doc/vco_core.png) |
 | `vco_varactor` | 12754 um2 | [doc/vco_varactor.png](doc/vco_varactor.png) |
-| `vco_bank` | 13720 um2 | [doc/vco_bank.png](doc/vco_bank.png) |
+| `vco_bank` | 16100 um2 | [doc/vco_bank.png](doc/vco_bank.png) |
 
 The pictures are made by `make pictures` (`layout/png.py`) from the GDS that `make layout` writes. The tail, footer, CM hold, varactor bias and buffer stay schematic, and the top cell carries an estimate of the wiring between blocks.
 
@@ -105,9 +105,9 @@ The plot was made from the same sweep table by `python3 -m saklo.plot build/sign
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | one supply domain |
 | iref | bias | 50 uA sunk by the bench | benches put 1 Mohm beside the source |
-| en | static input | CMOS level | high turns the core on; held low inside the IP by 300 kohm |
+| en | static input | CMOS level | high turns the core on; held low inside the IP by two 154 kohm dividers, which draw 24 uA at 1.8 V |
 | vtune | analog input | 0.2 to 1.6 V | benches drive it through 1 kohm; never above 1.8 V, so the varactor's p+ to n-well junctions (n-well at 1.35 to 1.51 V) stay off |
-| b3 b2 b1 b0 | static inputs | CMOS level | b3 is the MSB; code 0 is the top band |
+| b3 b2 b1 b0 | static inputs | CMOS level | b3 is the MSB; code 0 is the top band; a set bit draws about 11.5 uA into the bank's divider, b3 24 uA more into the tail and footer |
 | lp, ln | tank | | coil terminals |
 | outp, outn | outputs | rail to rail | each into one divider input |
 
@@ -117,15 +117,15 @@ vdd, iref and vtune must be settled at least 100 us before en rises. The varacto
 
 | Cell | Contents |
 |---|---|
-| `saklo_vco` | the top cell: block wiring, a 36 fF fixed MIM pair that centres the bands after extraction, and estimated wiring between blocks |
-| `vco_core` | cross-coupled nfet_01v8_lvt and pfet_01v8_lvt pairs |
-| `vco_bank` | 15 equal switched MIM units, bit k has 2^k units |
+| `saklo_vco` | the top cell: block wiring and estimated wiring between blocks |
+| `vco_core` | cross-coupled nfet_01v8_lvt and pfet_01v8_lvt pairs: a fixed pair (60%) and a section (40%) whose sources are tail_s and foot_s |
+| `vco_bank` | 15 equal switched MIM units, bit k has 2^k units, with each bit's gate line held 3% under the pin by a divider |
 | `vco_varactor` | two AC-coupled pfet_01v8 varactors in an n-well at a fixed level, their gate resistors, and decoupling of vtune, gate and well levels |
-| `vco_varbias` | gate (about 0.25 V) and n-well (about 1.35 V) levels of the varactors from one mirror leg of the filtered reference, so neither follows vdd; the n-well level is filtered by 1.0 Mohm and 10.4 pF |
-| `vco_tail` | reference, RC noise filter (518 kohm, 20.8 pF, near 12 kHz), 64-unit tail mirror (3.0 mA), header switch and its en inverter |
-| `vco_footer` | footer switch and the en pull-down |
+| `vco_varbias` | gate (about 0.27 V) and n-well (about 1.35 V) levels of the varactors from one mirror leg of the filtered reference, so neither follows vdd; the n-well level is filtered by 1.0 Mohm and 10.4 pF |
+| `vco_tail` | reference, RC noise filter (518 kohm, 20.8 pF, near 12 kHz), 64-unit tail mirror (3.0 mA) and a 12-unit group for codes 0 to 7, header switch, the section's PMOS switch, and the en and b3 inverters on rails 60 mV inside the supply |
+| `vco_footer` | footer switch, the section's NMOS switch, and their gate dividers 3% under en and b3 |
 | `vco_cmhold` | replica that holds the tank at its running common mode while the core is off |
-| `vco_buffer` | per side an AC-coupled lvt inverter with resistor self-bias, then an output inverter on a local rail |
+| `vco_buffer` | per side an AC-coupled lvt inverter with resistor self-bias, then an output inverter between two local rails inside the supply |
 
 ## Use
 
