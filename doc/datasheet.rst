@@ -271,6 +271,19 @@ run simulates the schematic, which has no extracted wiring, so its bands sit abo
 tables above. It is not part of signoff, so ``make datasheet`` does not regenerate these
 figures.
 
+Supply pushing
+--------------
+
+The frequency moves with vdd through the swing and the device capacitances. The pushing bench
+(``make pushing``) runs codes 0 and 15 at both tuning ends at each corner's own vdd and 30 mV
+away, each from its own operating point. It is largest on code 0, whose fixed pair swings
+furthest into the supply, and most at ss_cold. Through -104 MHz/V (code 0, 0.2 V, tt), supply
+noise above about 12 nV/rtHz at 1 MHz adds more phase noise than the Leeson term.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin pushing
+   :end-before: .. end pushing
+
 Phase noise
 -----------
 
@@ -327,6 +340,7 @@ What was run
 - The hop, iref-at-en and en-open figures come from ``make recorded`` on the schematic at tt and
   are quoted from the design notes.
 - Power was run at tt only, and the mismatch samples at tt only.
+- The supply pushing table comes from ``make pushing`` on the same netlist, outside signoff.
 - The sweep and start-up benches also ran at the 24 crossings of process, supply, temperature
   and passives (``make crossings``, outside CI). Their worst figures are in the design notes and
   not in this datasheet.

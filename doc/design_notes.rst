@@ -767,21 +767,21 @@ results in ``build/recorded/powerup_slow_filter``):
      - Frequency at en + 50 ns against settled
      - t90 (code 0, code 15)
    * - 20 us
-     - 0.004%, 0.003%
-     - +14.7%, +11.5%
+     - 0.005%, 0.010%
+     - -3.07%, +0.19%
      - refused, the core has not started
    * - 50 us
-     - 72.6%, 66.3%
-     - +2.69%, +1.68%
+     - 72.9%, 63.7%
+     - +1.57%, +1.82%
      - refused, the frequency is more than 0.5% off
    * - 100 us
-     - 98.3%, 97.8%
-     - +0.10%, +0.01%
-     - 2.532 ns, 5.800 ns
+     - 99.1%, 97.3%
+     - -0.17%, -0.001%
+     - 3.643 ns, 6.080 ns
 
-These are the figures of the 518 kohm, 20.8 pF tail filter and the 1.0 Mohm, 10.4 pF n-well
-filter (``make recorded``; the 100 us case was run by hand with the same script's settings
-before the script took it). With the earlier 259 kohm, 10.4 pF filter the same runs read 92.1%
+These are the figures of the per-band core with the 518 kohm, 20.8 pF tail filter and the
+1.0 Mohm, 10.4 pF n-well filter (``make recorded``). On the last core the same runs read 0.004%
+and 0.003%, 72.6% and 66.3%, and 98.3% and 97.8% with t90 of 2.532 and 5.800 ns. With the earlier 259 kohm, 10.4 pF filter the same runs read 92.1%
 and 90.3% at 20 us and 99.9% and 100.3% with t90 of 2.266 and 5.260 ns at 50 us. The larger
 filter has a time constant near 17 us when 15% high, and at 50 us the tail current is still
 short. A 50 us wait no longer serves with the slow filter, and the 100 us of the port table does.
@@ -1484,6 +1484,52 @@ corners now reads the top edge at 2.8476 GHz (ff_cold) and the bottom at 2.0485 
 1.7% and 2.5% beyond the range, with an overlap of at least 140% (ss_cold). The step from code 7
 to 8 carries the section's capacitance, so the band-step error reads up to 50% at ff_cold
 (reported only).
+
+Supply pushing
+--------------
+
+The pushing bench (``make pushing``, run folder ``build/pushing``) repeats the sweep's runs at
+codes 0 and 15 at each corner's vdd and 30 mV away (up from 1.62 V, down from 1.98 V, centred at
+tt), each from its own operating point, with the varactor gates settled to 20 uV. The slope is
+fitted over the last 20 cycles of a 32 ns run, and it moves by at most 0.86 MHz/V against the 20
+cycles before. On the last core a 2 ps step moved the tt slope of code 0 at 0.2 V by 0.15 MHz/V.
+In MHz/V, last core and per-band core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0, 0.2 V
+     - Code 0, 1.6 V
+     - Code 15, 0.2 V
+     - Code 15, 1.6 V
+   * - tt
+     - -21.3 / -103.6
+     - -0.6 / -34.4
+     - -13.1 / -14.5
+     - -6.3 / -6.2
+   * - ss_cold
+     - -223.4 / -301.5
+     - -103.2 / -160.9
+     - -12.0 / -20.0
+     - +3.9 / +0.0
+   * - ff_hot
+     - -8.4 / -13.1
+     - -3.9 / -6.3
+     - -8.0 / -8.9
+     - -5.8 / -6.2
+   * - ff_cold
+     - -30.0 / -38.0
+     - -12.1 / -13.9
+     - -17.4 / -18.0
+     - -10.6 / -10.2
+
+The top band pays for its flatter phase noise with pushing. Its fixed pair on 3.4 mA swings
+further into the supply, so the swing and, through the AM-to-PM conversion, the frequency follow
+vdd, and at ss_cold the fixed pair's tail current is limited by the stack (start-up margin
+above). For the supply's noise through -104 MHz/V to stay under the -121 dBc/Hz of the Leeson
+term at 1 MHz at tt, vdd must be quieter than about 12 nV/rtHz there, against about 60 nV/rtHz
+on the last core. The code 15 figures barely moved.
 
 Planted model fault
 -------------------

@@ -12,6 +12,7 @@ FIGURES = [
     ("overlap_min_pct", "sweep", 30, 40, +1),
     ("swing_min_vpp", "sweep", 1.0, 1.3, +1),
     ("runs_oscillating", "sweep", 32, 32, +1),
+    ("device_v_max", "sweep", 1.98, 1.98, -1),
     ("t90_code0_ns", "startup", 50, 35, -1),
     ("t90_code15_ns", "startup", 50, 35, -1),
 ]
