@@ -333,10 +333,25 @@ Crossings
 ``make crossings`` runs the sweep and the start-up bench with the drawn core at every
 combination of process (tt, ss, ff), supply (1.62, 1.98 V), temperature (-40, 105 C) and
 passives (res and cap both low or both high), 24 in all, from ``signoff/crossings.toml``, and
-``python3 -m saklo.crossings`` tabulates them. It is not part of CI. The run of the final
-circuit took 31 min 36 s of wall time and 225 CPU minutes on the 8 cores.
+``python3 -m saklo.crossings`` tabulates them. It is not part of CI. The run of the per-band core
+(the same ``signoff sim`` with six workers, beside other runs) took 44 min 51 s of wall time.
+The table now carries the largest device voltage of each sweep as well.
 
-Every figure holds its limit and the margin aimed for at every crossing. The worst of each:
+Coverage, overlap, swing, oscillation and start-up hold their limits at every crossing. Two
+figures miss what we aim for:
+
+- The bottom edge reads 2.0814 GHz at ss, 1.62 V, -40 C with the passives low, under 2.1 GHz but
+  0.1% short of the 1% margin. The per-band core's bands span 2.0485 to 2.8476 GHz at the locked
+  corners (ff_cold), so the top edge at the crossings (2.8304 GHz) leaves no room to move them
+  down.
+- The device voltage exceeds 1.98 V at 8 of the 12 crossings at 1.98 V, up to 2.0352 V at ss,
+  1.98 V, -40 C with the passives low, always on a varactor at code 0. The top band's fixed pair
+  on its larger current swings up to 3.73 Vpp at these crossings, and the varactor gate's negative peak
+  pulls it more than 1.98 V below the n-well (at 0.2 V of tuning) or below vtune (at 1.6 V). At
+  the four locked corners it holds (1.9685 V at ff_cold). The last circuit reached 2.035 V at one
+  of the review's held-out combinations as well. It stands in ``signoff/pending``.
+
+The worst of each:
 
 .. list-table::
    :header-rows: 1
@@ -349,28 +364,28 @@ Every figure holds its limit and the margin aimed for at every crossing. The wor
      - limit met
      - aim met
    * - f_low_ghz
-     - 2.0681
+     - 2.0814
      - ss_1v62_m40_low
      - 2.1
      - 2.079
      - yes
-     - yes
+     - no
    * - f_high_ghz
-     - 2.8329
+     - 2.8304
      - ff_1v98_m40_high
      - 2.8
      - 2.828
      - yes
      - yes
    * - overlap_min_pct
-     - 131.81
-     - ss_1v98_m40_high
+     - 118.42
+     - ff_1v98_m40_high
      - 30
      - 40
      - yes
      - yes
    * - swing_min_vpp
-     - 1.45
+     - 1.4496
      - ff_1v62_105_high
      - 1
      - 1.3
@@ -383,15 +398,22 @@ Every figure holds its limit and the margin aimed for at every crossing. The wor
      - 32
      - yes
      - yes
+   * - device_v_max
+     - 2.0352
+     - ss_1v98_m40_low
+     - 1.98
+     - 1.98
+     - NO
+     - no
    * - t90_code0_ns
-     - 3.325
-     - ff_1v62_105_high
+     - 8.409
+     - ss_1v62_m40_high
      - 50
      - 35
      - yes
      - yes
    * - t90_code15_ns
-     - 8.229
+     - 10.19
      - ss_1v62_105_high
      - 50
      - 35
@@ -409,200 +431,225 @@ All 24, from ``build/crossings/table.md``:
      - overlap (%)
      - swing (Vpp)
      - runs oscillating
+     - device voltage (V)
      - t90 code 0 (ns)
      - t90 code 15 (ns)
    * - ff_1v62_105_high
-     - 1.8815
-     - 2.8565
-     - 198.8
-     - 1.45
+     - 1.894
+     - 2.8665
+     - 191.93
+     - 1.4496
      - 32
-     - 3.325
-     - 7.492
+     - 1.7843
+     - 4.663
+     - 9.02
    * - ff_1v62_105_low
-     - 2.038
-     - 2.8983
-     - 287.13
-     - 1.6949
+     - 2.0467
+     - 2.8908
+     - 279.72
+     - 1.6884
      - 32
-     - 3.042
-     - 5.818
+     - 1.8069
+     - 4.403
+     - 7.165
    * - ff_1v62_m40_high
-     - 1.9003
-     - 2.8455
-     - 149.76
-     - 2.4247
+     - 1.9142
+     - 2.8709
+     - 136.69
+     - 2.4293
      - 32
-     - 2.435
-     - 4.999
+     - 1.8938
+     - 6.213
+     - 7.612
    * - ff_1v62_m40_low
-     - 2.0445
-     - 2.883
-     - 258.09
-     - 2.5684
+     - 2.0533
+     - 2.8913
+     - 240.71
+     - 2.5712
      - 32
-     - 2.274
-     - 4.12
+     - 1.9335
+     - 5.188
+     - 6.377
    * - ff_1v98_105_high
-     - 1.8823
-     - 2.8565
-     - 185.93
-     - 1.5312
+     - 1.8952
+     - 2.8593
+     - 176.15
+     - 1.5373
      - 32
-     - 3.04
-     - 6.89
+     - 1.9897
+     - 3.904
+     - 8.298
    * - ff_1v98_105_low
-     - 2.0355
-     - 2.8949
-     - 283.48
-     - 1.7679
+     - 2.044
+     - 2.8795
+     - 275.61
+     - 1.7669
      - 32
-     - 2.79
-     - 5.371
+     - 1.9368
+     - 3.717
+     - 6.504
    * - ff_1v98_m40_high
-     - 1.9007
-     - 2.8329
-     - 132.34
-     - 2.505
+     - 1.9144
+     - 2.8304
+     - 118.42
+     - 2.5142
      - 32
-     - 2.302
-     - 4.729
+     - 2.0228
+     - 3.73
+     - 6.138
    * - ff_1v98_m40_low
-     - 2.04
-     - 2.8684
-     - 248.5
-     - 2.6436
+     - 2.0485
+     - 2.8476
+     - 229.17
+     - 2.6501
      - 32
-     - 2.187
-     - 3.884
+     - 1.9685
+     - 3.542
+     - 5.038
    * - ss_1v62_105_high
-     - 1.8968
-     - 2.8822
-     - 196.62
-     - 1.6554
+     - 1.9108
+     - 2.9189
+     - 190.41
+     - 1.6514
      - 32
-     - 3.268
-     - 8.229
+     - 1.8021
+     - 5.893
+     - 10.19
    * - ss_1v62_105_low
-     - 2.0585
-     - 2.9269
-     - 286.04
-     - 1.9286
+     - 2.0687
+     - 2.9464
+     - 279.4
+     - 1.9198
      - 32
-     - 2.993
-     - 6.442
+     - 1.8338
+     - 5.493
+     - 8.256
    * - ss_1v62_m40_high
-     - 1.9202
-     - 2.8943
-     - 143.72
-     - 2.7035
+     - 1.937
+     - 2.9504
+     - 140.09
+     - 2.6715
      - 32
-     - 2.803
-     - 6.477
+     - 1.9048
+     - 8.409
+     - 10.11
    * - ss_1v62_m40_low
-     - 2.0681
-     - 2.9356
-     - 248.71
-     - 2.8758
+     - 2.0814
+     - 2.9741
+     - 219.97
+     - 2.8476
      - 32
-     - 2.589
-     - 5.175
+     - 1.9443
+     - 7.249
+     - 8.386
    * - ss_1v98_105_high
-     - 1.8973
-     - 2.8806
-     - 184.71
-     - 1.7466
+     - 1.9112
+     - 2.8849
+     - 174.47
+     - 1.7533
      - 32
-     - 2.981
-     - 6.87
+     - 1.9866
+     - 4.185
+     - 8.049
    * - ss_1v98_105_low
-     - 2.0557
-     - 2.9219
-     - 282.12
-     - 2.0086
+     - 2.0655
+     - 2.9075
+     - 272.45
+     - 2.0098
      - 32
-     - 2.764
-     - 5.357
+     - 1.9338
+     - 4.033
+     - 6.369
    * - ss_1v98_m40_high
-     - 1.9223
-     - 2.8679
-     - 131.81
-     - 2.7275
+     - 1.9372
+     - 2.8719
+     - 119.22
+     - 2.7355
      - 32
-     - 2.434
-     - 4.696
+     - 2.0187
+     - 4.282
+     - 6.043
    * - ss_1v98_m40_low
-     - 2.0664
-     - 2.9058
-     - 243.35
-     - 2.9016
+     - 2.077
+     - 2.8908
+     - 222.49
+     - 2.9098
      - 32
-     - 2.266
-     - 3.873
+     - 2.0352
+     - 3.993
+     - 5.028
    * - tt_1v62_105_high
-     - 1.889
-     - 2.8675
-     - 197.4
-     - 1.5715
+     - 1.9022
+     - 2.8881
+     - 189.74
+     - 1.5718
      - 32
-     - 3.189
-     - 7.588
+     - 1.7993
+     - 5.099
+     - 9.162
    * - tt_1v62_105_low
-     - 2.0478
-     - 2.9106
-     - 286.57
-     - 1.8273
+     - 2.0572
+     - 2.914
+     - 278.23
+     - 1.8223
      - 32
-     - 2.937
-     - 5.92
+     - 1.8284
+     - 4.775
+     - 7.32
    * - tt_1v62_m40_high
-     - 1.9119
-     - 2.8662
-     - 146.96
-     - 2.5461
+     - 1.9267
+     - 2.9095
+     - 137.26
+     - 2.5428
      - 32
-     - 2.484
-     - 5.355
+     - 1.9011
+     - 7.463
+     - 8.538
    * - tt_1v62_m40_low
-     - 2.0576
-     - 2.9054
-     - 254.62
-     - 2.7088
+     - 2.0682
+     - 2.9313
+     - 240.72
+     - 2.7057
      - 32
-     - 2.32
-     - 4.363
+     - 1.9426
+     - 6.049
+     - 7.189
    * - tt_1v98_105_high
-     - 1.8896
-     - 2.867
-     - 184.78
-     - 1.6584
+     - 1.903
+     - 2.8698
+     - 174.66
+     - 1.6654
      - 32
-     - 2.95
-     - 6.798
+     - 1.9913
+     - 4.037
+     - 8.072
    * - tt_1v98_105_low
-     - 2.0451
-     - 2.9069
-     - 282.62
-     - 1.9053
+     - 2.0542
+     - 2.8912
+     - 273.77
+     - 1.9062
      - 32
-     - 2.728
-     - 5.312
+     - 1.9352
+     - 3.847
+     - 6.367
    * - tt_1v98_m40_high
-     - 1.9123
-     - 2.8511
-     - 132.71
-     - 2.6142
+     - 1.9267
+     - 2.8497
+     - 119.67
+     - 2.6244
      - 32
-     - 2.399
-     - 4.665
+     - 2.0244
+     - 3.989
+     - 5.984
    * - tt_1v98_m40_low
-     - 2.054
-     - 2.8878
-     - 247.12
-     - 2.7717
+     - 2.0635
+     - 2.8677
+     - 227.54
+     - 2.7808
      - 32
-     - 2.231
-     - 3.836
+     - 2.0031
+     - 3.795
+     - 5.021
 
 Merged fingers
 --------------

@@ -68,9 +68,9 @@ The model reads the frequency of every code within 0.7% of a transient of the sa
 
 ![Phase noise at 1 MHz against code](doc/pn_code.png)
 
-The sweep and start-up benches also ran at all 24 crossings of process, supply, temperature and passives (`make crossings`). Every one met coverage, overlap, swing and start-up, with the band edges at least 1.18% beyond 2.1 and 2.8 GHz, the overlap at least 131.8%, the swing at least 1.45 Vpp and start-up at most 8.2 ns (design notes). That run was made before the tail filter and the n-well filter were enlarged; neither change moves a DC level, and against the run before them the signoff run above moved no band edge by more than 0.06%.
+The sweep and start-up benches also ran at all 24 crossings of process, supply, temperature and passives on the per-band core (`make crossings`). Every one met coverage, overlap, swing and start-up, with the overlap at least 118.4%, the swing at least 1.45 Vpp and start-up at most 10.2 ns. The top edge kept 1.08% beyond 2.8 GHz, but the bottom edge reached 2.0814 GHz at ss, 1.62 V, -40 C, 0.1% short of the 1% margin aimed for. The device voltage exceeded 1.98 V at 8 of the 12 crossings at 1.98 V, up to 2.0352 V on a varactor at code 0, and stands in `signoff/pending` (design notes, crossings).
 
-The fixed MIM pair was sized for the worst crossings, so the top band at ff_hot ends 0.2% short of the 2.9 GHz stretch goal. `signoff/pending` lists every open item with its reason, and `doc/design_notes.rst` records the runs behind the design, the attempts on the device voltage and the flatness, and every design failure met so far. The product datasheet is `doc/datasheet.rst`.
+`signoff/pending` lists every open item with its reason, and `doc/design_notes.rst` records the runs behind the design, the per-band core strength and the attempts that chose it, and every design failure met so far. The product datasheet is `doc/datasheet.rst`.
 
 ### Bands at typical
 
