@@ -94,7 +94,7 @@ startup-margin: deps layout
 
 # SUPPLY PUSHING
 # Frequency against vdd at codes 0 and 15, both tuning ends, at the four corners, into doc/pushing.csv
-# for the datasheet (about 12 min on 2 cores)
+# for the datasheet (about 25 min on 2 cores)
 pushing: deps layout
 	rm -rf build/pushing
 	SAKLO_JOBS=2 signoff sim signoff/saklo.toml pushing --corner tt,ss_cold,ff_hot,ff_cold -j 1 \

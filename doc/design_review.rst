@@ -32,13 +32,14 @@ Findings
      - fatal
      - Unit sized from the step, typical target 1.98 to 2.90 GHz.
      - ``coverage_bottom`` at ff_hot.
-     - met, extracted (2.0400 GHz worst, at ff_cold)
+     - met, extracted (2.0485 GHz worst, at ff_cold)
    * - 3
      - Capacitance margin left empty raises the bottom band to about 2.13 GHz.
      - serious
      - Margin taken by a fixed MIM pair that puts code 0 at 2.90 GHz.
      - ``coverage_bottom`` and ``coverage_top``; after extraction.
-     - met, extracted; the pair is 36 fF after extraction
+     - met, extracted; the per-band core's own capacitance centres the bands, and the pair was
+       dropped
    * - 4
      - Enable steps the tank common mode by about 1.1 V, turning off bank units on and moving
        the varactor gates, so t90 exceeds 50 ns.
@@ -345,7 +346,7 @@ circuit or block not built yet, the status says so, and the matching rows stand 
      - CI time recorded by bench with each landing, with the cuts that keep every check (design
        notes, simulation cost).
      - ``.ci/run`` wall time.
-     - recorded: 1282 s, model 55% of the runs
+     - recorded: 1282 s, model 55% of the runs; 1711 s on the per-band core
    * - 36
      - The band search ends on the highest code still above the target, up to one step plus one
        count above it, not half a step.
@@ -368,4 +369,4 @@ circuit or block not built yet, the status says so, and the matching rows stand 
        and weights the core's densities with the fitted sensitivity.
      - ``make isf`` (32 phases at codes 0 and 15 against the model, within 0.5 dB);
        ``tests/test_isf.py``; ``pn_flatness``, ``pn_2g1``, ``pn_2g8``.
-     - fixed: model within 0.07 dB of 32 phases
+     - fixed: model within 0.07 dB of 32 phases, 0.17 dB on the per-band core

@@ -37,32 +37,33 @@ Every figure below comes from the `signoff run signoff/saklo.toml` that `.ci/run
 |---|---|---|---|---|---|---|
 | function_typ: 32 runs oscillate, buffers rail to rail | at least 32 runs | 32 | tt | extracted | sweep | met |
 | function: the same at every corner | at least 32 runs | 32 | all | extracted | sweep | met |
-| coverage_bottom: code 15 at 1.6 V | at most 2.1 GHz | 2.0404 GHz | ff_cold | extracted | sweep | met |
-| coverage_top: code 0 at 0.2 V | at least 2.8 GHz | 2.8668 GHz | ff_cold | extracted | sweep | met |
-| band_overlap: smallest overlap of adjacent bands | at least 30% of a step | 144.9% | ss_cold | extracted | sweep | met |
-| band_step_error (stretch, reported only) | none | 1.78% | ss_cold | extracted | sweep | reported |
-| startup_code0: en to 90% of final swing | at most 50 ns | 3.082 ns | ss_cold | extracted | startup | met |
-| startup_code15 | at most 50 ns | 6.533 ns | ss_cold | extracted | startup | met |
-| startup_code0_mismatch, 8 fixed-seed samples | at most 50 ns | 2.760 ns | tt | extracted | startup | met |
-| startup_code15_mismatch, 8 fixed-seed samples | at most 50 ns | 5.513 ns | tt | extracted | startup | met |
-| swing: smallest differential tank swing | at least 1.0 Vpp | 1.765 Vpp | ff_hot | extracted | sweep | met |
-| power: core and buffer into the divider load | at most 16 mW | 7.273 mW | tt | extracted | power | met |
-| pn_2g1: phase noise at 1 MHz, 2.1 GHz (estimate) | at most -108 dBc/Hz | -120.78 dBc/Hz | ff_hot | model | model | met |
-| pn_2g8: phase noise at 1 MHz, 2.8 GHz (estimate) | at most -108 dBc/Hz | -117.56 dBc/Hz | ff_hot | model | model | met |
-| pn_flatness: spread over the 16 codes at 0.9 V (estimate) | at most 4 dB | 5.254 dB | tt | model | model | missed, pending |
-| model_agreement: model frequency against the transient | at most 1.5% | 0.61% | ff_cold | model | model | met |
-| pn_2g1_stretch, pn_2g8_stretch (stretch, estimate) | at most -114 dBc/Hz | -123.21, -118.44 dBc/Hz | tt | model | model | met |
-| top_fast_stretch (stretch) | at least 2.9 GHz | 2.8943 GHz | ff_hot | extracted | sweep | missed |
-| device_voltage (project row and goal) | at most 1.98 V | 2.0174 V | ff_cold | extracted | sweep | missed, pending |
-| startup_powerup_code0: en 100 us after power-up (project row) | at most 50 ns | 3.173 ns | ss_cold | extracted | powerup | met |
-| startup_powerup_code15 (project row) | at most 50 ns | 6.669 ns | ss_cold | extracted | powerup | met |
-| buffer_bias_powerup: first-stage offset before en (project row) | at most 1000 uV | 0.754 uV | ss_cold | extracted | powerup | met |
-| buffer_rail_powerup: en to rail-to-rail outputs (project row) | at most 50 ns | 5.608 ns | ss_cold | extracted | powerup | met |
-| buffer_loop_pm: phase margin of the buffer's self-bias loop (project row) | at least 45 deg | 56.71 deg | ss_cold | extracted | buffer_loop | met |
+| coverage_bottom: code 15 at 1.6 V | at most 2.1 GHz | 2.0485 GHz | ff_cold | extracted | sweep | met |
+| coverage_top: code 0 at 0.2 V | at least 2.8 GHz | 2.8476 GHz | ff_cold | extracted | sweep | met |
+| band_overlap: smallest overlap of adjacent bands | at least 30% of a step | 140.1% | ss_cold | extracted | sweep | met |
+| band_step_error (stretch, reported only) | none | 49.6% | ff_cold | extracted | sweep | reported |
+| startup_code0: en to 90% of final swing | at most 50 ns | 8.409 ns | ss_cold | extracted | startup | met |
+| startup_code15 | at most 50 ns | 10.11 ns | ss_cold | extracted | startup | met |
+| startup_code0_mismatch, 8 fixed-seed samples | at most 50 ns | 4.282 ns | tt | extracted | startup | met |
+| startup_code15_mismatch, 8 fixed-seed samples | at most 50 ns | 5.998 ns | tt | extracted | startup | met |
+| swing: smallest differential tank swing | at least 1.0 Vpp | 1.767 Vpp | ff_hot | extracted | sweep | met |
+| power: core and buffer into the divider load | at most 16 mW | 7.772 mW | tt | extracted | power | met |
+| pn_2g1: phase noise at 1 MHz, 2.1 GHz (estimate) | at most -108 dBc/Hz | -120.63 dBc/Hz | ff_hot | model | model | met |
+| pn_2g8: phase noise at 1 MHz, 2.8 GHz (estimate) | at most -108 dBc/Hz | -118.52 dBc/Hz | ff_hot | model | model | met |
+| pn_flatness: spread over the 16 codes at 0.9 V (estimate) | at most 4 dB | 2.981 dB | tt | model | model | met |
+| model_agreement: model frequency against the transient | at most 1.5% | 0.66% | ff_cold | model | model | met |
+| pn_2g1_stretch, pn_2g8_stretch (stretch, estimate) | at most -114 dBc/Hz | -123.09, -120.44 dBc/Hz | tt | model | model | met |
+| top_fast_stretch (stretch) | at least 2.9 GHz | 2.8795 GHz | ff_hot | extracted | sweep | missed |
+| device_voltage (project row and goal) | at most 1.98 V | 1.9685 V | ff_cold | extracted | sweep | met |
+| startup_powerup_code0: en 100 us after power-up (project row) | at most 50 ns | 8.484 ns | ss_cold | extracted | powerup | met |
+| startup_powerup_code15 (project row) | at most 50 ns | 10.44 ns | ss_cold | extracted | powerup | met |
+| buffer_bias_powerup: first-stage offset before en (project row) | at most 1000 uV | 0.800 uV | ss_cold | extracted | powerup | met |
+| buffer_rail_powerup: en to rail-to-rail outputs (project row) | at most 50 ns | 8.898 ns | ss_cold | extracted | powerup | met |
+| buffer_loop_pm: phase margin of the buffer's self-bias loop (project row) | at least 45 deg | 56.79 deg | ss_cold | extracted | buffer_loop | met |
+| afc_bench, afc_reset, afc_route, afc_setup_slack, afc_hold_slack, afc_count | see the limits | | | | | not built, pending |
 
-The same run signed off each drawn block against its own configuration (`SIGNOFF PASS` for `signoff/vco_core.toml`, `vco_varactor.toml` and `vco_bank.toml`: zero DRC errors in the KLayout and Magic decks, LVS match, C extraction and one row on the block alone), and caught the planted layout fault of the bank. Of the two planted circuit faults, the buffer's output nfet typed ten times too wide is caught by `buffer_loop_pm` (38.2 deg at ss_cold). The n-well filter resistor of the varactor bias typed a hundred times too short moves `pn_flatness` from 5.254 to 6.394 dB (`signoff sim` on a patched copy at tt), but that row fails without the fault too, so signoff scores the entry as unable to catch and it stands in `signoff/pending`.
+The same run signed off each drawn block against its own configuration (`SIGNOFF PASS` for `signoff/vco_core.toml`, `vco_varactor.toml` and `vco_bank.toml`: zero DRC errors in the KLayout and Magic decks, LVS match, C extraction and the rows on the block alone), and caught the planted layout fault of the bank. It caught both planted circuit faults: the buffer's output nfet typed ten times too wide fails `buffer_loop_pm` (38.94 deg at ss_cold), and the n-well filter resistor of the varactor bias typed a hundred times too short fails `pn_flatness` (5.257 dB at tt). `.ci/run` took 1711 s of wall time.
 
-The model reads the frequency of every code within 0.7% of a transient of the same netlist, and gives the figure of merit (-PN + 20 log(f0 / 1 MHz) - 10 log(P / 1 mW), with the core's own power) as 179.2 to 184.4 dB at 2.1 GHz and 176.3 to 181.7 dB at 2.8 GHz over the corners. It weights the core's noise by the VCO's own impulse sensitivity, measured at each operating point by charge kicks at four phases of the cycle, and agrees within 0.07 dB with a 32-phase injection run at codes 0 and 15 (`make isf`). Its phase noise counts the IP's own devices. The bench's 1 kohm vtune source, listed apart in the model table, would take the worst 2.8 GHz figure to -115.70 dBc/Hz. The spread over the codes misses 4 dB at tt (5.254 dB), because the top band's voltage-limited core converts amplitude noise into phase and the Leeson term alone spreads 5.28 dB; closing it needs per-band core strength (design notes). `make pn-records` runs the model at the four corners outside CI and plots phase noise against offset and against code:
+The model reads the frequency of every code within 0.66% of a transient of the same netlist, and gives the figure of merit (-PN + 20 log(f0 / 1 MHz) - 10 log(P / 1 mW), with the core's own power) as 179.0 to 184.7 dB at 2.1 GHz and 178.8 to 184.6 dB at 2.8 GHz over the corners. It weights the core's noise by the VCO's own impulse sensitivity, measured at each operating point by charge kicks at four phases of the cycle, and agrees within 0.17 dB with a 32-phase injection run at codes 0 and 15 on this core (`make isf`). Its phase noise counts the IP's own devices. The bench's 1 kohm vtune source, listed apart in the model table, would take the worst 2.8 GHz figure to -116.70 dBc/Hz. The spread over the codes is 2.98 dB at tt and at most 3.93 dB at the other corners, because the core's strength follows the band: the top eight codes run a fixed 60% of the pair on 3.43 mA, and b3 adds the rest of the pair for the lower eight on 3.0 mA (design notes, per-band core strength). The top band pays for it with supply pushing, -104 MHz/V at code 0 and 0.2 V at tt (`make pushing`, datasheet). `make pn-records` runs the model at the four corners outside CI and plots phase noise against offset and against code:
 
 ![Phase noise against offset](doc/pn_offset.png)
 
@@ -78,22 +79,22 @@ Frequency and differential tank swing per code at both tuning ends, tt, drawn co
 
 | code | f at 0.2 V (GHz) | f at 1.6 V (GHz) | swing at 0.2 V (Vpp) | swing at 1.6 V (Vpp) |
 |---:|---:|---:|---:|---:|
-| 0 | 2.8888 | 2.6403 | 2.963 | 2.864 |
-| 1 | 2.8043 | 2.5742 | 2.907 | 2.810 |
-| 2 | 2.7267 | 2.5128 | 2.854 | 2.759 |
-| 3 | 2.6551 | 2.4556 | 2.803 | 2.710 |
-| 4 | 2.5887 | 2.4021 | 2.755 | 2.663 |
-| 5 | 2.5271 | 2.3519 | 2.708 | 2.618 |
-| 6 | 2.4700 | 2.3051 | 2.664 | 2.574 |
-| 7 | 2.4162 | 2.2606 | 2.621 | 2.532 |
-| 8 | 2.3660 | 2.2189 | 2.580 | 2.491 |
-| 9 | 2.3188 | 2.1793 | 2.539 | 2.451 |
-| 10 | 2.2740 | 2.1415 | 2.500 | 2.412 |
-| 11 | 2.2319 | 2.1059 | 2.462 | 2.374 |
-| 12 | 2.1920 | 2.0719 | 2.424 | 2.337 |
-| 13 | 2.1542 | 2.0395 | 2.387 | 2.301 |
-| 14 | 2.1182 | 2.0085 | 2.351 | 2.265 |
-| 15 | 2.0839 | 1.9789 | 2.317 | 2.230 |
+| 0 | 2.8839 | 2.6421 | 3.227 | 3.136 |
+| 1 | 2.7982 | 2.5751 | 3.171 | 3.079 |
+| 2 | 2.7199 | 2.5130 | 3.117 | 3.024 |
+| 3 | 2.6479 | 2.4552 | 3.063 | 2.971 |
+| 4 | 2.5814 | 2.4013 | 3.012 | 2.919 |
+| 5 | 2.5198 | 2.3509 | 2.961 | 2.868 |
+| 6 | 2.4628 | 2.3039 | 2.913 | 2.820 |
+| 7 | 2.4091 | 2.2592 | 2.865 | 2.772 |
+| 8 | 2.3817 | 2.2345 | 2.590 | 2.506 |
+| 9 | 2.3337 | 2.1942 | 2.549 | 2.465 |
+| 10 | 2.2881 | 2.1557 | 2.509 | 2.425 |
+| 11 | 2.2453 | 2.1194 | 2.470 | 2.386 |
+| 12 | 2.2048 | 2.0848 | 2.432 | 2.349 |
+| 13 | 2.1664 | 2.0518 | 2.395 | 2.312 |
+| 14 | 2.1299 | 2.0204 | 2.359 | 2.276 |
+| 15 | 2.0951 | 1.9902 | 2.324 | 2.240 |
 
 ![Band coverage at tt](doc/bands_tt.png)
 
@@ -138,7 +139,7 @@ Two commands do all the set-up and work on a fresh machine. Both install the Pyt
 | `make sweep` | the main job: the typical sweep of 32 runs and its table of frequency and swing per code |
 | `make test` | the tests: pytest on the measurement code, the phase-noise model and its injection code, the datasheet generator and the coil, the layouts, then the list of open items, `signoff run` on each drawn block's configuration beside the main job (`make sweep`, log in `build/main_job.log`), and `signoff run signoff/saklo.toml` |
 
-Other targets run one bench at one corner (`make startup`, `make power`, `make powerup`, `make model`, each with `CORNER=ss_cold`, `CORNER=ff_hot` or `CORNER=ff_cold` if wanted), the block benches (`make blocks`), the recorded runs of the design notes (`make recorded`), and the sweep and start-up at all 24 crossings of process, supply, temperature and passives (`make crossings`, about 35 minutes, outside CI). `make layout` draws the three blocks into `build/gds`, extracts them with `signoff extract` and merges each device's fingers (`saklo/fingers.py`) into `build/merged`, which the sweep and start-up simulate. `make pictures` redraws the PNGs of the drawn blocks. `make pn-records` runs the phase-noise model at the four corners and writes `doc/pn_offset.png` and `doc/pn_code.png` (about 7 minutes). `make isf` injects charge at 32 phases of the cycle at codes 0 and 15 at tt, follows the phase for 150 ns and splits the AM-to-PM conversion into its parts, against the model's own four kicks (about 4 minutes, outside CI, `doc/isf.png`), and `make datasheet` regenerates the datasheet's tables and plots from `build/signoff/saklo`, the folder that `signoff run signoff/saklo.toml` writes. `.ci/run` installs what it uses and calls `make test`. Runs land in `build/`, which is never committed, and no GDS is committed.
+Other targets run one bench at one corner (`make startup`, `make power`, `make powerup`, `make model`, each with `CORNER=ss_cold`, `CORNER=ff_hot` or `CORNER=ff_cold` if wanted), the block benches (`make blocks`), the recorded runs of the design notes (`make recorded`), the sweep and start-up at all 24 crossings of process, supply, temperature and passives (`make crossings`, about 45 minutes, outside CI), the supply pushing at codes 0 and 15 at the four corners (`make pushing`, about 25 minutes on 2 cores, into `doc/pushing.csv`), and the start-up margin of each code against its own band's loss on the model records (`make startup-margin`). `make layout` draws the three blocks into `build/gds`, extracts them with `signoff extract` and merges each device's fingers (`saklo/fingers.py`) into `build/merged`, which the sweep and start-up simulate. `make pictures` redraws the PNGs of the drawn blocks. `make pn-records` runs the phase-noise model at the four corners and writes `doc/pn_offset.png` and `doc/pn_code.png` (about 7 minutes). `make isf` injects charge at 32 phases of the cycle at codes 0 and 15 at tt, follows the phase for 150 ns and splits the AM-to-PM conversion into its parts, against the model's own four kicks (about 4 minutes, outside CI, `doc/isf.png`), and `make datasheet` regenerates the datasheet's tables and plots from `build/signoff/saklo`, the folder that `signoff run signoff/saklo.toml` writes. `.ci/run` installs what it uses and calls `make test`. Runs land in `build/`, which is never committed, and no GDS is committed.
 
 ## Repository
 
