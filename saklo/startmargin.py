@@ -7,6 +7,7 @@ import numpy as np
 
 from saklo.measure import MeasurementError
 from saklo.runner import prepare, run_ngspice
+from saklo.waveform import WaveformError, read_wrdata
 
 DECK = Path(__file__).resolve().parents[1] / "benches" / "recorded" / "startup_margin.sp"
 SETTINGS = ("0", "1")
@@ -44,21 +45,15 @@ def read_bands(path):
 
 def read_conductance(path):
     """Frequencies (Hz) and the core's negative conductance (S) from one wrdata file of the deck."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no conductance file")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines or lines[0] != ["frequency", "f_hz", "gneg_ms"]:
-        raise MeasurementError(f"{path}: header is not 'frequency f_hz gneg_ms'")
     try:
-        data = np.array([[float(field) for field in fields] for fields in lines[1:]])
-    except ValueError:
-        raise MeasurementError(f"{path}: not a number in the table") from None
-    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: expected at least two rows of three numbers")
-    if np.any(np.diff(data[:, 1]) <= 0):
+        wave = read_wrdata(path, scale="frequency")
+    except WaveformError as error:
+        raise MeasurementError(str(error)) from None
+    if list(wave) != ["frequency", "f_hz", "gneg_ms"]:
+        raise MeasurementError(f"{path}: header is not 'frequency f_hz gneg_ms'")
+    if np.any(np.diff(wave["f_hz"]) <= 0):
         raise MeasurementError(f"{path}: frequency does not increase")
-    return data[:, 1], data[:, 2] * 1e-3
+    return wave["f_hz"], wave["gneg_ms"] * 1e-3
 
 
 def read_tail(log):
