@@ -214,14 +214,13 @@ def read_pushing(path, corners):
                 if len(found) < 2:
                     raise DatasheetError(f"{path}: {corner} code {code} at {vtune} V has {len(found)} supplies, "
                                          "two or more needed")
-                vdds = [point[0] for point in found]
                 try:
-                    late = measure.supply_pushing(vdds, [point[1] for point in found])
-                    early = measure.supply_pushing(vdds, [point[2] for point in found])
+                    late, resolution = measure.pushing_with_resolution(found)
                 except measure.MeasurementError as error:
                     raise DatasheetError(f"{path}: {corner} code {code} at {vtune} V: {error}") from None
-                groups[(corner, code, vtune)] = {"vdds": vdds, "f_ghz": [point[1] for point in found],
-                                                 "pushing": 1e3 * late, "resolution": 1e3 * abs(late - early)}
+                groups[(corner, code, vtune)] = {"vdds": [point[0] for point in found],
+                                                 "f_ghz": [point[1] for point in found],
+                                                 "pushing": 1e3 * late, "resolution": 1e3 * resolution}
     unknown = sorted({key[0] for key in points} - set(corners))
     if unknown:
         raise DatasheetError(f"{path}: corner {', '.join(unknown)} is not one of the limits")

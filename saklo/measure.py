@@ -248,3 +248,14 @@ def supply_pushing(supplies, frequencies):
         raise MeasurementError("pushing needs at least two different supplies")
     offsets = supplies - supplies.mean()
     return float(np.sum(offsets * (frequencies - frequencies.mean())) / np.sum(offsets**2))
+
+
+def pushing_with_resolution(points):
+    """Slope over the last window (Hz/V) and how far it moves over the window before.
+
+    points are (supply, frequency in the last window, frequency in the window before).
+    """
+    supplies = [point[0] for point in points]
+    late = supply_pushing(supplies, [point[1] for point in points])
+    early = supply_pushing(supplies, [point[2] for point in points])
+    return late, abs(late - early)

@@ -57,11 +57,9 @@ def figures(groups):
     """
     results, resolutions, shifts = {}, [], []
     for (code, vtune), points in groups.items():
-        vdds = [point[0] for point in points]
-        late = measure.supply_pushing(vdds, [point[1] for point in points])
-        early = measure.supply_pushing(vdds, [point[2] for point in points])
+        late, resolution = measure.pushing_with_resolution(points)
         results[f"pushing_{group_name(code, vtune)}_mhz_v"] = late / 1e6
-        resolutions.append(abs(late - early) / 1e6)
+        resolutions.append(resolution / 1e6)
         shifts += [abs(point[1] - point[2]) / 1e3 for point in points]
     if resolutions:
         results["pushing_resolution_max_mhz_v"] = max(resolutions)
