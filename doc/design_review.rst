@@ -346,7 +346,7 @@ circuit or block not built yet, the status says so, and the matching rows stand 
      - CI time recorded by bench with each landing, with the cuts that keep every check (design
        notes, simulation cost).
      - ``.ci/run`` wall time.
-     - recorded: 1282 s, model 55% of the runs; 1711 s on the per-band core
+     - recorded: 1282 s, model 55% of the runs; 1711 and 1658 s on the per-band core
    * - 36
      - The band search ends on the highest code still above the target, up to one step plus one
        count above it, not half a step.

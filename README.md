@@ -61,7 +61,7 @@ Every figure below comes from the `signoff run signoff/saklo.toml` that `.ci/run
 | buffer_loop_pm: phase margin of the buffer's self-bias loop (project row) | at least 45 deg | 56.79 deg | ss_cold | extracted | buffer_loop | met |
 | afc_bench, afc_reset, afc_route, afc_setup_slack, afc_hold_slack, afc_count | see the limits | | | | | not built, pending |
 
-The same run signed off each drawn block against its own configuration (`SIGNOFF PASS` for `signoff/vco_core.toml`, `vco_varactor.toml` and `vco_bank.toml`: zero DRC errors in the KLayout and Magic decks, LVS match, C extraction and the rows on the block alone), and caught the planted layout fault of the bank. It caught both planted circuit faults: the buffer's output nfet typed ten times too wide fails `buffer_loop_pm` (38.94 deg at ss_cold), and the n-well filter resistor of the varactor bias typed a hundred times too short fails `pn_flatness` (5.257 dB at tt). `.ci/run` took 1711 s of wall time.
+The same run signed off each drawn block against its own configuration (`SIGNOFF PASS` for `signoff/vco_core.toml`, `vco_varactor.toml` and `vco_bank.toml`: zero DRC errors in the KLayout and Magic decks, LVS match, C extraction and the rows on the block alone), and caught the planted layout fault of the bank. It caught both planted circuit faults: the buffer's output nfet typed ten times too wide fails `buffer_loop_pm` (38.94 deg at ss_cold), and the n-well filter resistor of the varactor bias typed a hundred times too short fails `pn_flatness` (5.257 dB at tt). `.ci/run` took 1658 s of wall time (a first clean-clone run of the same circuit, before two code refactors, gave the same figures in 1711 s).
 
 The model reads the frequency of every code within 0.66% of a transient of the same netlist, and gives the figure of merit (-PN + 20 log(f0 / 1 MHz) - 10 log(P / 1 mW), with the core's own power) as 179.0 to 184.7 dB at 2.1 GHz and 178.8 to 184.6 dB at 2.8 GHz over the corners. It weights the core's noise by the VCO's own impulse sensitivity, measured at each operating point by charge kicks at four phases of the cycle, and agrees within 0.17 dB with a 32-phase injection run at codes 0 and 15 on this core (`make isf`). Its phase noise counts the IP's own devices. The bench's 1 kohm vtune source, listed apart in the model table, would take the worst 2.8 GHz figure to -116.70 dBc/Hz. The spread over the codes is 2.98 dB at tt and at most 3.93 dB at the other corners, because the core's strength follows the band: the top eight codes run a fixed 60% of the pair on 3.43 mA, and b3 adds the rest of the pair for the lower eight on 3.0 mA (design notes, per-band core strength). The top band pays for it with supply pushing, -104 MHz/V at code 0 and 0.2 V at tt (`make pushing`, datasheet). `make pn-records` runs the model at the four corners outside CI and plots phase noise against offset and against code:
 
