@@ -1,8 +1,5 @@
-import csv
-import math
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -12,17 +9,12 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from saklo import measure
+from saklo.records import (CONFIGURATION, LIMITS, ROOT, PUSHING_CODES, TUNE_HIGH, TUNE_LOW, TYPICAL, RecordError,
+                           netlist_label, number, read_csv, read_limits, read_pushing)
 from saklo.startup import read_startup
 from saklo.waveform import WaveformError
 
-ROOT = Path(__file__).resolve().parents[1]
-LIMITS = ROOT / "signoff" / "saklo.limits.toml"
-CONFIGURATION = ROOT / "signoff" / "saklo.toml"
-
 CODES = range(16)
-TUNE_LOW, TUNE_HIGH = 0.2, 1.6
-TYPICAL = "tt"
-DRAWN = ("vco_core", "vco_bank", "vco_varactor")
 MODEL_ROWS = ("pn_2g1", "pn_2g8", "pn_flatness", "model_agreement")
 NOT_RUN = "not run"
 NOT_AVAILABLE = "not yet available"
@@ -30,39 +22,17 @@ AGREEMENT = 1e-3  # relative; the run's logs print four or five significant digi
 
 TABLES = "datasheet_tables.rst"
 PUSHING = ROOT / "doc" / "pushing.csv"
-PUSHING_CODES = (0, 15)
 BANDS_PLOT = "bands_corners.png"
 STARTUP_PLOT = "startup_tt_code15.png"
 PHASE_NOISE_PLOT = "pn_offset.png"
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red", "ff_cold": "tab:purple"}
 
 
-class DatasheetError(Exception):
-    """An input of the datasheet that is missing, garbled or incomplete."""
-
-
 # LIMITS AND CORNERS
-
-def read_limits(paths=(LIMITS, CONFIGURATION)):
-    """Corners in their locked order and every [[spec]] row by name."""
-    corners, rows = {}, {}
-    for path in paths:
-        try:
-            data = tomllib.loads(Path(path).read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise DatasheetError(f"{path}: cannot read the limits ({error})") from None
-        for corner in data.get("corner", []):
-            corners[corner["name"]] = corner
-        for row in data.get("spec", []):
-            rows[row["name"]] = row
-    if TYPICAL not in corners:
-        raise DatasheetError(f"{paths[0]}: no corner named {TYPICAL}")
-    return corners, rows
-
 
 def spec_row(rows, name):
     if name not in rows:
-        raise DatasheetError(f"{LIMITS.name} and {CONFIGURATION.name} have no row {name}")
+        raise RecordError(f"{LIMITS.name} and {CONFIGURATION.name} have no row {name}")
     return rows[name]
 
 
@@ -80,49 +50,15 @@ def corners_of(row, corners):
 
 # INPUT FILES
 
-def number(text, where):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise DatasheetError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise DatasheetError(f"{where}: {text!r} is not a finite number")
-    return value
-
-
-def read_csv(path, columns, what, comments=0):
-    path = Path(path)
-    try:
-        with open(path, newline="") as handle:
-            for _ in range(comments):
-                handle.readline()
-            reader = csv.DictReader(handle)
-            rows = list(reader)
-            fields = reader.fieldnames or []
-    except OSError as error:
-        raise DatasheetError(f"{path}: cannot read the {what} ({error.strerror})") from None
-    except csv.Error as error:
-        raise DatasheetError(f"{path}: the {what} is not CSV ({error})") from None
-    missing = [column for column in columns if column not in fields]
-    if missing:
-        raise DatasheetError(f"{path}: the {what} has no column {', '.join(missing)}")
-    if not rows:
-        raise DatasheetError(f"{path}: the {what} is empty")
-    for line, row in enumerate(rows, start=2 + comments):
-        if None in row or any(row[column] is None for column in columns):
-            raise DatasheetError(f"{path}:{line}: wrong number of fields")
-    return rows
-
-
 def read_values(path):
     """{row: {where: value}} from signoff's values.csv."""
     values = {}
     for line, entry in enumerate(read_csv(path, ("row", "where", "value"), "table of values"), start=2):
         name, where = entry["row"].strip(), entry["where"].strip()
         if not name or not where:
-            raise DatasheetError(f"{path}:{line}: a row name or corner is blank")
+            raise RecordError(f"{path}:{line}: a row name or corner is blank")
         if where in values.setdefault(name, {}):
-            raise DatasheetError(f"{path}:{line}: row {name} is given twice at {where}")
+            raise RecordError(f"{path}:{line}: row {name} is given twice at {where}")
         values[name][where] = number(entry["value"], f"{path}:{line}")
     return values
 
@@ -135,21 +71,21 @@ def read_sweep(path):
         where = f"{path}:{line}"
         code, vtune = number(entry["code"], where), number(entry["vtune_v"], where)
         if code != int(code) or int(code) not in CODES:
-            raise DatasheetError(f"{where}: {entry['code']} is not a band code")
+            raise RecordError(f"{where}: {entry['code']} is not a band code")
         key = (int(code), round(vtune, 3))
         if key in runs:
-            raise DatasheetError(f"{where}: code {key[0]} at {key[1]} V is given twice")
+            raise RecordError(f"{where}: code {key[0]} at {key[1]} V is given twice")
         if entry["oscillating"].strip() != "1":
             note = (entry.get("note") or "").strip() or "no note"
-            raise DatasheetError(f"{where}: code {key[0]} at {key[1]} V did not oscillate ({note}), "
-                                 "so it has no frequency or swing")
+            raise RecordError(f"{where}: code {key[0]} at {key[1]} V did not oscillate ({note}), "
+                              "so it has no frequency or swing")
         runs[key] = {"f_ghz": number(entry["f_ghz"], where), "swing_vpp": number(entry["swing_vpp"], where)}
         if runs[key]["f_ghz"] <= 0:
-            raise DatasheetError(f"{where}: frequency {entry['f_ghz']} is not positive")
+            raise RecordError(f"{where}: frequency {entry['f_ghz']} is not positive")
     missing = [f"{code} at {vtune} V" for code in CODES for vtune in (TUNE_LOW, TUNE_HIGH)
                if (code, vtune) not in runs]
     if missing:
-        raise DatasheetError(f"{path}: no run for code {', '.join(missing)}")
+        raise RecordError(f"{path}: no run for code {', '.join(missing)}")
     return runs
 
 
@@ -159,7 +95,7 @@ def read_figures(path, names):
     try:
         lines = path.read_text(errors="replace").splitlines()
     except OSError as error:
-        raise DatasheetError(f"{path}: cannot read the bench log ({error.strerror})") from None
+        raise RecordError(f"{path}: cannot read the bench log ({error.strerror})") from None
     found = {}
     for line in lines:
         match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
@@ -167,87 +103,8 @@ def read_figures(path, names):
             found[match.group(1)] = number(match.group(2), f"{path}: {match.group(1)}")
     missing = [name for name in names if name not in found]
     if missing:
-        raise DatasheetError(f"{path}: no figure {', '.join(missing)}")
+        raise RecordError(f"{path}: no figure {', '.join(missing)}")
     return found
-
-
-def read_pushing(path, corners):
-    """The pushing bench's frequencies against vdd, with the slope and its resolution in MHz/V.
-
-    The slope is fitted over the last window of cycles of each run, and the resolution is how far
-    it moves when fitted over the window before.
-    """
-    path = Path(path)
-    try:
-        with open(path) as handle:
-            first = handle.readline()
-    except OSError as error:
-        raise DatasheetError(f"{path}: cannot read the pushing table ({error.strerror})") from None
-    match = re.match(r"# Generated by .* from the run folder (\S+?)\.? ", first)
-    if not match:
-        raise DatasheetError(f"{path}:1: not the generated line that names the run folder")
-    columns = ("corner", "netlist", "code", "vtune_v", "vdd_v", "f_ghz", "f_previous_ghz", "cycles")
-    points, netlists, cycles = {}, set(), set()
-    for line, entry in enumerate(read_csv(path, columns, "pushing table", comments=1), start=3):
-        where = f"{path}:{line}"
-        code, vtune = number(entry["code"], where), round(number(entry["vtune_v"], where), 3)
-        if int(code) not in PUSHING_CODES or code != int(code) or vtune not in (TUNE_LOW, TUNE_HIGH):
-            raise DatasheetError(f"{where}: code {entry['code']} at {entry['vtune_v']} V is not in the table")
-        key = (entry["corner"].strip(), int(code), vtune)
-        vdd = number(entry["vdd_v"], where)
-        if any(vdd == point[0] for point in points.get(key, [])):
-            raise DatasheetError(f"{where}: {key[0]} code {key[1]} at {key[2]} V is given twice at vdd {vdd:g} V")
-        late, early = number(entry["f_ghz"], where), number(entry["f_previous_ghz"], where)
-        if late <= 0 or early <= 0:
-            raise DatasheetError(f"{where}: a frequency is not positive")
-        points.setdefault(key, []).append((vdd, late, early))
-        netlists.add(entry["netlist"].strip())
-        cycles.add(number(entry["cycles"], where))
-    if len(netlists) != 1 or len(cycles) != 1:
-        raise DatasheetError(f"{path}: the runs differ in netlist or window")
-
-    groups = {}
-    for corner in corners:
-        for code in PUSHING_CODES:
-            for vtune in (TUNE_LOW, TUNE_HIGH):
-                found = sorted(points.get((corner, code, vtune), []))
-                if len(found) < 2:
-                    raise DatasheetError(f"{path}: {corner} code {code} at {vtune} V has {len(found)} supplies, "
-                                         "two or more needed")
-                try:
-                    late, resolution = measure.pushing_with_resolution(found)
-                except measure.MeasurementError as error:
-                    raise DatasheetError(f"{path}: {corner} code {code} at {vtune} V: {error}") from None
-                groups[(corner, code, vtune)] = {"vdds": [point[0] for point in found],
-                                                 "f_ghz": [point[1] for point in found],
-                                                 "pushing": 1e3 * late, "resolution": 1e3 * resolution}
-    unknown = sorted({key[0] for key in points} - set(corners))
-    if unknown:
-        raise DatasheetError(f"{path}: corner {', '.join(unknown)} is not one of the limits")
-    return {"folder": match.group(1), "netlist": netlists.pop(), "cycles": int(cycles.pop()), "groups": groups}
-
-
-def netlist_label(run, bench, corners):
-    """'extracted' when the drawn blocks were simulated from their extraction at every corner."""
-    labels = set()
-    for corner in corners:
-        path = Path(run) / "spec" / bench / corner / "cells.spice"
-        try:
-            text = path.read_text(errors="replace")
-        except OSError as error:
-            raise DatasheetError(f"{path}: cannot read the bench netlist ({error.strerror})") from None
-        extracted = set(re.findall(r"^\*\s*(\w+), extracted by the project", text, re.MULTILINE))
-        drawn = [cell for cell in DRAWN if cell in extracted]
-        if len(drawn) == len(DRAWN):
-            labels.add("extracted")
-        elif drawn:
-            labels.add("extracted " + ", ".join(drawn))
-        else:
-            labels.add("schematic")
-    if len(labels) != 1:
-        raise DatasheetError(f"{run}: the {bench} bench simulated different netlists at its corners "
-                             f"({'; '.join(sorted(labels))})")
-    return labels.pop()
 
 
 # ARITHMETIC
@@ -256,7 +113,7 @@ def spread(by_corner, corners, what):
     """(min, typ, max) over the corners, typ at the typical corner."""
     missing = [corner for corner in corners if corner not in by_corner]
     if missing:
-        raise DatasheetError(f"{what}: no value at {', '.join(missing)}")
+        raise RecordError(f"{what}: no value at {', '.join(missing)}")
     values = [by_corner[corner] for corner in corners]
     return min(values), by_corner[TYPICAL], max(values)
 
@@ -270,10 +127,10 @@ def tuning_gain(runs):
 def corner_values(values, name, corners):
     """{corner: value} of one row of values.csv, which must hold it at every corner given."""
     if name not in values:
-        raise DatasheetError(f"values.csv: no row {name}")
+        raise RecordError(f"values.csv: no row {name}")
     missing = [corner for corner in corners if corner not in values[name]]
     if missing:
-        raise DatasheetError(f"values.csv: row {name} has no value at {', '.join(missing)}")
+        raise RecordError(f"values.csv: row {name} has no value at {', '.join(missing)}")
     return {corner: values[name][corner] for corner in corners}
 
 
@@ -281,7 +138,7 @@ def model_results(values, rows, corners, folder):
     """Model rows by corner, or None while the run folder has no model results."""
     if not any(name in values for name in MODEL_ROWS):
         if (Path(folder) / "spec" / "model").exists():
-            raise DatasheetError(f"{folder}: spec/model exists but values.csv holds no model row")
+            raise RecordError(f"{folder}: spec/model exists but values.csv holds no model row")
         return None
     return {name: corner_values(values, name, corners_of(spec_row(rows, name), corners)) for name in MODEL_ROWS}
 
@@ -300,7 +157,7 @@ class Run:
         self.rows = rows
         spec = self.folder / "spec"
         if not spec.is_dir():
-            raise DatasheetError(f"{self.folder}: no spec folder, so this is not a finished signoff run folder")
+            raise RecordError(f"{self.folder}: no spec folder, so this is not a finished signoff run folder")
         self.values_path = spec / "values.csv"
         self.values = read_values(self.values_path)
         self.sweeps = {corner: read_sweep(self.sweep_path(corner)) for corner in self.corners}
@@ -316,13 +173,13 @@ class Run:
         try:
             self.limits = spec_row(rows, "coverage_bottom")["max"], spec_row(rows, "coverage_top")["min"]
         except KeyError:
-            raise DatasheetError("the coverage rows of the limits have no max or min") from None
+            raise RecordError("the coverage rows of the limits have no max or min") from None
         self.check()
 
     def sweep_path(self, corner):
         path = self.folder / "spec" / "sweep" / corner / "sweep_table.csv"
         if not path.parent.is_dir():
-            raise DatasheetError(f"{self.folder}: no sweep at corner {corner}")
+            raise RecordError(f"{self.folder}: no sweep at corner {corner}")
         return path
 
     def value(self, name, where):
@@ -335,8 +192,8 @@ class Run:
         found = [value for where, value in self.values.get(name, {}).items() if where.startswith(f"{TYPICAL} sample")]
         expected = spec_row(self.rows, name).get("samples", 0)
         if not found or len(found) != expected:
-            raise DatasheetError(f"{self.values_path}: row {name} has {len(found)} mismatch samples, "
-                                 f"{expected} expected")
+            raise RecordError(f"{self.values_path}: row {name} has {len(found)} mismatch samples, "
+                              f"{expected} expected")
         return found
 
     def check(self):
@@ -353,8 +210,8 @@ class Run:
         pairs.append(("power at tt", self.value("power", TYPICAL), max(self.power.values())))
         for what, recorded, derived in pairs:
             if not agree(recorded, derived):
-                raise DatasheetError(f"{self.folder}: {what} is {recorded:g} in values.csv but {derived:g} "
-                                     "in its bench output, so the files are not from one run")
+                raise RecordError(f"{self.folder}: {what} is {recorded:g} in values.csv but {derived:g} "
+                                  "in its bench output, so the files are not from one run")
 
 
 # FORMATTING
@@ -619,11 +476,11 @@ def startup_trace(run):
         t90 = measure.startup_time(time, differential, t_enable)
         envelope, frequency = measure.settled_oscillation(time, differential)
     except measure.MeasurementError as error:
-        raise DatasheetError(f"{path}: {error}") from None
+        raise RecordError(f"{path}: {error}") from None
     recorded = run.value("startup_code15", TYPICAL) * 1e-9
     if not agree(t90, recorded):
-        raise DatasheetError(f"{path}: start-up reads {t90 * 1e9:.4g} ns where values.csv holds "
-                             f"{recorded * 1e9:.4g} ns, so the files are not from one run")
+        raise RecordError(f"{path}: start-up reads {t90 * 1e9:.4g} ns where values.csv holds "
+                          f"{recorded * 1e9:.4g} ns, so the files are not from one run")
     return time - t_enable, differential, t90, envelope, frequency
 
 
@@ -657,16 +514,16 @@ def main(arguments):
     command = "python3 -m saklo.datasheet " + " ".join(arguments)
     try:
         if not folder.is_dir():
-            raise DatasheetError(f"{folder}: no such run folder")
+            raise RecordError(f"{folder}: no such run folder")
         if not output.is_dir():
-            raise DatasheetError(f"{output}: no such output folder")
+            raise RecordError(f"{output}: no such output folder")
         corners, rows = read_limits()
         pushing = read_pushing(PUSHING, list(corners))
         run = Run(folder, corners, rows)
         trace = startup_trace(run)
         t90, envelope, frequency = trace[2:]
         text = tables_text(run, command, output, (t90 * 1e9, envelope, frequency / 1e9), pushing)
-    except (DatasheetError, WaveformError, measure.MeasurementError) as error:
+    except (RecordError, WaveformError, measure.MeasurementError) as error:
         sys.exit(f"datasheet not written: {error}")
 
     # Write only once every input has been read, so a failed run leaves the old outputs whole.

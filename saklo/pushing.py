@@ -4,7 +4,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from saklo import datasheet, measure, sweep
+from saklo import measure, records, sweep
 from saklo.runner import bench_env
 from saklo.waveform import read_wrdata
 
@@ -115,20 +115,20 @@ def read_table(path):
     """[(code, vtune, vdd, f_ghz, f_previous_ghz, cycles)] of one corner, every run oscillating."""
     rows = []
     columns = ("code", "vtune_v", "vdd_v", "oscillating", "f_ghz", "f_previous_ghz", "cycles")
-    for line, entry in enumerate(datasheet.read_csv(path, columns, "pushing table"), start=2):
+    for line, entry in enumerate(records.read_csv(path, columns, "pushing table"), start=2):
         where = f"{path}:{line}"
-        values = [datasheet.number(entry[column], where) for column in columns]
+        values = [records.number(entry[column], where) for column in columns]
         if values[3] != 1:
-            raise datasheet.DatasheetError(f"{where}: code {entry['code']} at {entry['vtune_v']} V and vdd "
-                                           f"{entry['vdd_v']} V did not oscillate ({entry.get('note') or 'no note'})")
+            raise records.RecordError(f"{where}: code {entry['code']} at {entry['vtune_v']} V and vdd "
+                                      f"{entry['vdd_v']} V did not oscillate ({entry.get('note') or 'no note'})")
         code, vtune, vdd, _, late, early, cycles = values
         rows.append((int(code), round(vtune, 3), vdd, late, early, int(cycles)))
     return rows
 
 
 def collect(folder, output):
-    corners, _ = datasheet.read_limits()
-    netlist = datasheet.netlist_label(folder, "pushing", corners)
+    corners, _ = records.read_limits()
+    netlist = records.netlist_label(folder, "pushing", corners)
     lines = []
     for name, corner in corners.items():
         path = Path(folder) / "spec" / "pushing" / name / TABLE
@@ -147,8 +147,8 @@ def collect(folder, output):
 
     # Read it back as the datasheet will, so a file it would refuse is not left behind.
     try:
-        table = datasheet.read_pushing(output, list(corners))
-    except datasheet.DatasheetError:
+        table = records.read_pushing(output, list(corners))
+    except records.RecordError:
         Path(output).unlink()
         raise
     for (corner, code, vtune), entry in table["groups"].items():
@@ -162,7 +162,7 @@ def main(arguments):
     elif len(arguments) == 2:
         try:
             collect(Path(arguments[0]), Path(arguments[1]))
-        except (datasheet.DatasheetError, measure.MeasurementError) as error:
+        except (records.RecordError, measure.MeasurementError) as error:
             sys.exit(f"pushing table not written: {error}")
     else:
         sys.exit(f"usage: {COMMAND} (as a signoff bench), or {COMMAND} RUN_FOLDER CSV")

@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from saklo import datasheet
-from saklo.datasheet import DatasheetError
+from saklo import datasheet, records
+from saklo.records import RecordError
 
 # In the case folder, code k at 0.2 V sits at top - 0.05 k GHz and 1.6 V is scale * (0.28 - 0.014 k) GHz
 # below it, so the gain is scale * (200 - 10 k) MHz/V. ss_cold has the lowest band and the steepest
@@ -71,7 +71,7 @@ def test_phase_noise_read_when_present(tmp_path):
     assert datasheet.model_cells(model, "pn_2g1", rows, names, 1) == ["-119.0", "-118.0", "-115.0"]
     assert datasheet.model_cells(model, "pn_flatness", rows, names, 1) == ["not run", "2.5", "not run"]
     del values["pn_2g8"]["ff_cold"]
-    with pytest.raises(DatasheetError, match="pn_2g8 has no value at ff_cold"):
+    with pytest.raises(RecordError, match="pn_2g8 has no value at ff_cold"):
         datasheet.model_results(values, rows, corners, tmp_path)
 
 
@@ -80,10 +80,10 @@ def test_phase_noise_read_when_present(tmp_path):
 def test_missing_corner_is_refused(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "PUSHING", PUSHING)
     corners, rows = datasheet.read_limits()
-    with pytest.raises(DatasheetError, match="no sweep at corner ff_cold"):
+    with pytest.raises(RecordError, match="no sweep at corner ff_cold"):
         datasheet.Run(RUN, corners, rows)
     values = datasheet.read_values(RUN / "spec" / "values.csv")
-    with pytest.raises(DatasheetError, match="swing has no value at ff_cold"):
+    with pytest.raises(RecordError, match="swing has no value at ff_cold"):
         datasheet.corner_values(values, "swing", list(corners))
     with pytest.raises(SystemExit, match="ff_cold"):
         datasheet.main([str(RUN), str(tmp_path)])
@@ -91,9 +91,9 @@ def test_missing_corner_is_refused(tmp_path, monkeypatch):
 
 
 def test_missing_files_are_refused(tmp_path):
-    with pytest.raises(DatasheetError, match="cannot read the table of values"):
+    with pytest.raises(RecordError, match="cannot read the table of values"):
         datasheet.read_values(tmp_path / "values.csv")
-    with pytest.raises(DatasheetError, match="cannot read the sweep table"):
+    with pytest.raises(RecordError, match="cannot read the sweep table"):
         datasheet.read_sweep(tmp_path / "sweep_table.csv")
     with pytest.raises(SystemExit, match="no such run folder"):
         datasheet.main([str(tmp_path / "absent"), str(tmp_path)])
@@ -105,47 +105,47 @@ def test_garbled_sweep_is_refused(tmp_path):
     lines = path.read_text().splitlines()
 
     path.write_text("\n".join(lines[:5] + [lines[5].replace("2.80000", "2.8x")] + lines[6:]) + "\n")
-    with pytest.raises(DatasheetError, match=r"sweep_table.csv:6: '2.8x' is not a number"):
+    with pytest.raises(RecordError, match=r"sweep_table.csv:6: '2.8x' is not a number"):
         datasheet.read_sweep(path)
 
     path.write_text("\n".join(lines[:-1]) + "\n")
-    with pytest.raises(DatasheetError, match="no run for code 15 at 1.6 V"):
+    with pytest.raises(RecordError, match="no run for code 15 at 1.6 V"):
         datasheet.read_sweep(path)
 
     path.write_text("\n".join(lines[:3] + [lines[3].replace(",1,", ",0,")] + lines[4:]) + "\n")
-    with pytest.raises(DatasheetError, match="code 1 at 0.2 V did not oscillate"):
+    with pytest.raises(RecordError, match="code 1 at 0.2 V did not oscillate"):
         datasheet.read_sweep(path)
 
 
 def test_garbled_values_are_refused(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value\nswing,tt,nan\n")
-    with pytest.raises(DatasheetError, match="not a finite number"):
+    with pytest.raises(RecordError, match="not a finite number"):
         datasheet.read_values(path)
     path.write_text("row,where,value\nswing,tt,2.1\nswing,tt,2.2\n")
-    with pytest.raises(DatasheetError, match="given twice"):
+    with pytest.raises(RecordError, match="given twice"):
         datasheet.read_values(path)
     path.write_text("row,value\nswing,2.1\n")
-    with pytest.raises(DatasheetError, match="no column where"):
+    with pytest.raises(RecordError, match="no column where"):
         datasheet.read_values(path)
 
 
 def test_bench_figures_and_netlist(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("power_code0_mw = 7.1\npower_code15_mw = seven\n")
-    with pytest.raises(DatasheetError, match="'seven' is not a number"):
+    with pytest.raises(RecordError, match="'seven' is not a number"):
         datasheet.read_figures(log, ("power_code0_mw", "power_code15_mw"))
     log.write_text("power_code0_mw = 7.1\n")
-    with pytest.raises(DatasheetError, match="no figure power_code15_mw"):
+    with pytest.raises(RecordError, match="no figure power_code15_mw"):
         datasheet.read_figures(log, ("power_code0_mw", "power_code15_mw"))
 
     folder = tmp_path / "spec" / "power" / "tt"
     folder.mkdir(parents=True)
     folder.joinpath("cells.spice").write_text(
-        "".join(f"* {cell}, extracted by the project\n" for cell in datasheet.DRAWN) + "* vco_tail\n")
-    assert datasheet.netlist_label(tmp_path, "power", ["tt"]) == "extracted"
+        "".join(f"* {cell}, extracted by the project\n" for cell in records.DRAWN) + "* vco_tail\n")
+    assert records.netlist_label(tmp_path, "power", ["tt"]) == "extracted"
     folder.joinpath("cells.spice").write_text("* vco_core\n.subckt vco_core lp ln tail foot vss\n")
-    assert datasheet.netlist_label(tmp_path, "power", ["tt"]) == "schematic"
+    assert records.netlist_label(tmp_path, "power", ["tt"]) == "schematic"
 
 
 # SUPPLY PUSHING
@@ -157,7 +157,7 @@ PUSHING_CORNERS = ["tt", "ss_cold", "ff_hot", "ff_cold"]
 
 
 def test_pushing_slopes_and_resolution():
-    table = datasheet.read_pushing(PUSHING, PUSHING_CORNERS)
+    table = records.read_pushing(PUSHING, PUSHING_CORNERS)
     groups = table["groups"]
     assert table["folder"] == "build/pushing"
     assert table["netlist"] == "extracted" and table["cycles"] == 20
@@ -171,7 +171,7 @@ def test_pushing_slopes_and_resolution():
 
 
 def test_pushing_table_text():
-    table = datasheet.read_pushing(PUSHING, PUSHING_CORNERS)
+    table = records.read_pushing(PUSHING, PUSHING_CORNERS)
     rows = datasheet.pushing_rows(table, PUSHING_CORNERS)
     assert len(rows) == 16
     assert rows[0] == ["tt", "0", "0.2", "1.785, 1.800, 1.815", "2.90030, 2.90000, 2.89970", "-20.0", "0.50"]
@@ -183,13 +183,13 @@ def test_pushing_table_text():
 
 
 def test_missing_pushing_table_is_refused(tmp_path):
-    with pytest.raises(DatasheetError, match="cannot read the pushing table"):
-        datasheet.read_pushing(tmp_path / "pushing.csv", PUSHING_CORNERS)
+    with pytest.raises(RecordError, match="cannot read the pushing table"):
+        records.read_pushing(tmp_path / "pushing.csv", PUSHING_CORNERS)
     path = tmp_path / "pushing.csv"
     lines = PUSHING.read_text().splitlines()
     path.write_text("\n".join(line for line in lines if not line.startswith("ff_cold")) + "\n")
-    with pytest.raises(DatasheetError, match="ff_cold code 0 at 0.2 V has 0 supplies"):
-        datasheet.read_pushing(path, PUSHING_CORNERS)
+    with pytest.raises(RecordError, match="ff_cold code 0 at 0.2 V has 0 supplies"):
+        records.read_pushing(path, PUSHING_CORNERS)
 
 
 def test_garbled_pushing_table_is_refused(tmp_path):
@@ -197,24 +197,24 @@ def test_garbled_pushing_table_is_refused(tmp_path):
     lines = PUSHING.read_text().splitlines()
 
     path.write_text("\n".join(lines[1:]) + "\n")
-    with pytest.raises(DatasheetError, match="generated line"):
-        datasheet.read_pushing(path, PUSHING_CORNERS)
+    with pytest.raises(RecordError, match="generated line"):
+        records.read_pushing(path, PUSHING_CORNERS)
 
     path.write_text("\n".join(lines[:4] + [lines[4].replace("2.899700000", "2.8997OO")] + lines[5:]) + "\n")
-    with pytest.raises(DatasheetError, match=r"pushing.csv:5: '2.8997OO' is not a number"):
-        datasheet.read_pushing(path, PUSHING_CORNERS)
+    with pytest.raises(RecordError, match=r"pushing.csv:5: '2.8997OO' is not a number"):
+        records.read_pushing(path, PUSHING_CORNERS)
 
     path.write_text("\n".join(lines[:4] + [lines[3]] + lines[5:]) + "\n")
-    with pytest.raises(DatasheetError, match="given twice at vdd 1.8 V"):
-        datasheet.read_pushing(path, PUSHING_CORNERS)
+    with pytest.raises(RecordError, match="given twice at vdd 1.8 V"):
+        records.read_pushing(path, PUSHING_CORNERS)
 
     path.write_text("\n".join(lines[:4] + [lines[4].rsplit(",", 1)[0]] + lines[5:]) + "\n")
-    with pytest.raises(DatasheetError, match="wrong number of fields"):
-        datasheet.read_pushing(path, PUSHING_CORNERS)
+    with pytest.raises(RecordError, match="wrong number of fields"):
+        records.read_pushing(path, PUSHING_CORNERS)
 
     path.write_text("\n".join(lines + ["tt,tt,1.8,27,extracted,7,0.2,1.8,2.5,2.5,20"]) + "\n")
-    with pytest.raises(DatasheetError, match="code 7 at 0.2 V is not in the table"):
-        datasheet.read_pushing(path, PUSHING_CORNERS)
+    with pytest.raises(RecordError, match="code 7 at 0.2 V is not in the table"):
+        records.read_pushing(path, PUSHING_CORNERS)
 
 
 def test_datasheet_stops_on_a_garbled_pushing_table(tmp_path, monkeypatch):
