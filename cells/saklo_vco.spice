@@ -16,8 +16,8 @@ xbuf lp ln outp outn vdd vss vco_buffer
 
 * WIRE LOAD ESTIMATES
 * The core, bank and varactor are drawn and bring their own extracted wiring. These stand for the
-* undrawn links between blocks: 150 um tank trunks on met4 to the buffer and the fixed MIM pair,
-* and short tail and foot stubs to the bias blocks.
+* undrawn links between blocks: 150 um tank trunks on met4 to the buffer, and short tail and
+* foot stubs to the bias blocks.
 cwire_lp lp vss 40f
 cwire_ln ln vss 40f
 cwire_tail tail vss 10f
