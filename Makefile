@@ -5,7 +5,7 @@ RUN_FOLDER ?= build/signoff/saklo
 BLOCK_BENCHES = $(wildcard benches/blocks/*.sp)
 LAYOUTS = vco_core vco_bank vco_varactor
 
-.PHONY: all deps sweep startup power powerup blocks recorded crossings layout pictures datasheet model pn-records isf pushing startup-margin pytest signoff test clean
+.PHONY: all deps sweep startup power powerup blocks recorded crossings layout pictures datasheet model pn-records isf pushing startup-margin pytest signoff test work clean
 
 all: sweep
 
@@ -126,7 +126,15 @@ test: pytest layout
 	for block in $(LAYOUTS); do signoff run signoff/$$block.toml || { wait $$main; exit 1; }; done; \
 	if wait $$main; then tail -n 20 build/main_job.log; \
 	else echo "main job (make sweep) failed:"; tail -n 40 build/main_job.log; exit 1; fi
-	signoff run signoff/saklo.toml
+	signoff run signoff/saklo.toml; status=$$?; $(MAKE) --no-print-directory work || exit 1; exit $$status
+
+# CI'S WORK
+# ngspice runs and accepted time points per bench and corner of the last runs, and the wall time
+# of one sweep run simulated again alone, which compares this machine with others
+WORK_FOLDERS = $(RUN_FOLDER) $(LAYOUTS:%=build/signoff/%) build/signoff/saklo.sim.sweep
+work:
+	$(PYTHON) -m saklo.work $(WORK_FOLDERS)
+	$(PYTHON) -m saklo.work --lone $(RUN_FOLDER)/spec/sweep/tt/run_c00_v0.2
 
 clean:
 	rm -rf build

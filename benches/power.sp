@@ -19,6 +19,7 @@ alterparam bit2=1
 alterparam bit1=1
 alterparam bit0=1
 alterparam vtune=1.6
+rusage accept
 reset
 tran 4p 20n 8n
 meas tran current_code15 avg i(vsupply) from=10n to=20n
@@ -27,5 +28,6 @@ let power_worst = max($power_code0, power_code15)
 echo "power_code0_mw = $power_code0"
 echo "power_code15_mw = $&power_code15"
 echo "power_mw = $&power_worst"
+rusage accept
 .endc
 .end

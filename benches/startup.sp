@@ -18,8 +18,10 @@ alterparam bit2=1
 alterparam bit1=1
 alterparam bit0=1
 alterparam vtune=1.6
+rusage accept
 reset
 tran 4p 125n
 wrdata startup_code15.txt v(lp) v(ln) v(en)
+rusage accept
 .endc
 .end
