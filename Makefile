@@ -74,7 +74,7 @@ pn-records: deps layout
 	rm -rf build/model_records
 	# signoff sim exits 1 on a missed row as well as on a failed run; pnplot refuses a corner
 	# whose model table is missing, so a failed run still stops the target.
-	SAKLO_JOBS=2 signoff sim signoff/saklo.toml model --corner tt,ss_cold,ff_hot,ff_cold -j 4 \
+	SAKLO_JOBS=2 SAKLO_MODEL_FULL=1 signoff sim signoff/saklo.toml model --corner tt,ss_cold,ff_hot,ff_cold -j 4 \
 	  --out build/model_records > build/model_records.log 2>&1 || grep "^row" build/model_records.log
 	$(PYTHON) -m saklo.pnplot build/model_records doc
 

@@ -17,6 +17,7 @@ from saklo.waveform import read_wrdata
 
 CODES = range(16)
 CENTRE = 0.9
+TYPICAL = "tt"
 GRID = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6)
 TARGETS = (("2g1", 2.1e9), ("2g8", 2.8e9))
 OFFSET = 1e6
@@ -26,10 +27,12 @@ PHASES = (np.arange(6) + 0.5) * (math.pi / 2) / 6
 
 # Transient passes: a short first one finds the varactor gates' error over its last whole
 # cycles, and longer ones repeat with corrected gate voltages until the gates sit at their bias.
-# The pass that lands there is also the reference of the injection run.
+# The pass that lands there is also the reference of the injection run. A point that starts from
+# another point's corrected gate voltages skips the short pass.
 FIRST_PASS_NS = 8.0
 FIRST_CYCLES = 5
 PASS_NS = 24.0
+FREQUENCY_PASS_NS = 15.0  # a point with no kicked twin needs its last cycles only
 SAVE_FROM_NS = 4.0
 CYCLES = 10
 BIAS_TOLERANCE = 2e-3
@@ -209,6 +212,7 @@ class Point:
     harmonics: dict = field(default_factory=dict)
     kicks: dict = field(default_factory=dict)
     results: dict = field(default_factory=dict)
+    noise_folder: Path = None
 
 
 def head(env, what, code, vtune, enabled):
@@ -250,11 +254,12 @@ def kick_times(time, differential):
             for index, theta in enumerate(KICK_PHASES)]
 
 
-def transient(env, point):
+def transient(env, point, kicks=True):
     """Frequency, amplitude and common mode of a kicked run, with the varactor gates at their bias,
     and the impulse sensitivity of that state from its kicked twin."""
     name = f"tran_{point.label}_c{point.code:02d}_v{point.vtune:.3f}"
-    stop = FIRST_PASS_NS
+    length = PASS_NS if kicks else FREQUENCY_PASS_NS
+    stop = length if point.ics else FIRST_PASS_NS
     while True:
         point.passes += 1
         text = transient_deck(env, point, stop, "")
@@ -262,7 +267,7 @@ def transient(env, point):
         wave = read_wrdata(folder / "wave.txt", WAVES)
         time = wave["time"]
         differential = wave["v(lp)"] - wave["v(ln)"]
-        edges = measure.cycle_edges(time, differential, CYCLES if stop == PASS_NS else FIRST_CYCLES)
+        edges = measure.cycle_edges(time, differential, CYCLES if stop == length else FIRST_CYCLES)
 
         def mean(values):
             return measure.time_mean(time, values, edges[0], edges[-1])
@@ -271,7 +276,7 @@ def transient(env, point):
         errors = {gate: mean(wave[f"v({gate})"]) - bias for gate in ("xdut.xvar.gp", "xdut.xvar.gn")}
         point.bias_errors.append(max(abs(value) for value in errors.values()))
         point.gate_bias = bias
-        if stop == PASS_NS and point.bias_errors[-1] <= BIAS_TOLERANCE:
+        if stop == length and point.bias_errors[-1] <= BIAS_TOLERANCE:
             swings = measure.cycle_swings(time, differential, CYCLES)
             if not measure.is_steady(swings):
                 raise BenchError(f"{name}: swing not steady over the last {CYCLES} cycles")
@@ -281,14 +286,15 @@ def transient(env, point):
             point.common_mode = mean((wave["v(lp)"] + wave["v(ln)"]) / 2)
             point.well_bias = mean(wave["v(xdut.vwell)"])
             point.results["core_power_mw"] = 1e3 * env["vdd"] * mean(wave[CORE_CURRENT])
-            point.kicks = injection_response(env, point, f"{name}_p{point.passes}_kicked", time, differential)
+            if kicks:
+                point.kicks = injection_response(env, point, f"{name}_p{point.passes}_kicked", time, differential)
             return point
         if point.passes >= MAX_PASSES:
             raise BenchError(f"{name}: varactor gates still {point.bias_errors[-1] * 1e3:.1f} mV off their bias "
                              f"after {point.passes} passes")
         for gate, error in errors.items():
             point.ics[gate] = point.ics.get(gate, bias) - error
-        stop = PASS_NS
+        stop = length
 
 
 def injection_response(env, point, name, time, differential):
@@ -526,14 +532,25 @@ def derivatives(env, point, f0, coil):
     return base_g, base_c, f_base, gains, da_di
 
 
-def evaluate(env, point, tables, coil, with_tail=False):
-    """Frequency and phase-noise parameters of the model at one transient-measured point.
+def first_frequency(env, point, tables, coil):
+    """The model's frequency from a drive at the core-off resonance.
 
-    The first drive sits at the core-off resonance; the model's frequency from it places the
-    drives that the figures use, because the large-signal capacitance moves a little with frequency.
+    It places the drives that the figures use, because the large-signal capacitance moves a
+    little with frequency.
     """
     first = drive(env, point, core_off_frequency(tables, coil, point), "first")[1]
-    f_first = model.resonance(coil["frequency"], coil["b_coil"], first)
+    return model.resonance(coil["frequency"], coil["b_coil"], first)
+
+
+def centre_frequency(env, point, tables, coil):
+    """The model's frequency alone, from the same two drives that evaluate() starts with."""
+    capacitance = drive(env, point, first_frequency(env, point, tables, coil))[1]
+    point.results.update(f0=model.resonance(coil["frequency"], coil["b_coil"], capacitance), capacitance=capacitance)
+
+
+def evaluate(env, point, tables, coil, with_tail=False):
+    """Frequency and phase-noise parameters of the model at one transient-measured point."""
+    f_first = first_frequency(env, point, tables, coil)
     base_g, capacitance, f0, gains, da_di = derivatives(env, point, f_first, coil)
     conductance = loss_at(tables, point.code, point.vtune, f0)
     q = model.loaded_q(f0, capacitance, coil["frequency"], coil["b_coil"], conductance)
@@ -567,6 +584,7 @@ def evaluate(env, point, tables, coil, with_tail=False):
         balance=base_g + float(np.interp(f0, coil["frequency"], coil["g_coil"])), da_di=da_di,
         k_tune=gains["tune"], k_gate=gains["gate"], k_well=gains["well"], k_push=gains["push"],
         fm_offsets=fm["frequency"], fm_density=own, tuning_source_density=source)
+    point.noise_folder = folder
     return folder
 
 
@@ -621,8 +639,11 @@ def core_off_frequency(tables, coil, point):
     return model.resonance(coil["frequency"], coil["b_coil"], capacitance)
 
 
-def tuned_point(env, centre, target, label, tables, coil, ends):
-    """The point of one band that the model tunes to the target frequency."""
+def tuned_point(env, centre, target, label, tables, coil, ends, with_tail=False):
+    """The point of one band that the model tunes to the target frequency.
+
+    Its transient starts from the band centre's corrected varactor gate voltages.
+    """
     code = centre.code
     grid = []
     for vtune in GRID:
@@ -638,34 +659,40 @@ def tuned_point(env, centre, target, label, tables, coil, ends):
     vtune = model.tuning_point([point.vtune for point in grid], [point.results["f0"] for point in grid], target)
     if vtune is None:
         raise BenchError(f"code {code} does not reach {target / 1e9:.1f} GHz on its tuning grid")
-    point = transient(env, Point(code, round(vtune, 3), label))
-    evaluate(env, point, tables, coil)
+    point = transient(env, Point(code, round(vtune, 3), label, ics=dict(centre.ics)))
+    evaluate(env, point, tables, coil, with_tail)
     return point
 
 
 def figures(env, centre, reached, tail):
-    """The model's figures, the tables behind them, and the records of phase noise against offset."""
+    """The model's figures, the tables behind them, and the records of phase noise against offset.
+
+    Centre points that were given their frequency alone (every corner but the typical one) count
+    for the frequency error only.
+    """
     temperature = env["temp"]
     folder = env["folder"]
     figures = {}
-    rows = []
-    for point in centre + [point for points in reached.values() for point in points]:
+    rows = centre + [point for points in reached.values() for point in points]
+    noisy = [point for point in rows if "factor" in point.results]
+    for point in noisy:
         corner, records = phase_noise(point, point.results["fm_offsets"], tail, temperature)
         at_offset = phase_noise(point, [OFFSET], tail, temperature)[1][0]
         point.results.update(flicker_corner=corner, records=records, **{f"pn_{key}": value
                                                                         for key, value in at_offset.items()})
-        rows.append(point)
 
     errors = [model.frequency_error_pct(point.results["f0"], point.frequency) for point in centre]
     figures["f_error_max_pct"] = max(abs(error) for error in errors)
-    figures["pn_spread_db"] = model.spread(point.results["pn_total"] for point in centre)
+    if all(point in noisy for point in centre):
+        figures["pn_spread_db"] = model.spread(point.results["pn_total"] for point in centre)
+        figures["pn_spread_with_tuning_source_db"] = model.spread(point.results["pn_with_source"]
+                                                                  for point in centre)
     for label, target in TARGETS:
         worst = max(reached[label], key=lambda point: point.results["pn_total"])
         figures[f"pn_{label}_dbc"] = model.worst(point.results["pn_total"] for point in reached[label])
         figures[f"fom_{label}_db"] = model.figure_of_merit(worst.results["pn_total"], target, OFFSET,
                                                            worst.results["core_power_mw"])
-    figures["flicker_corner_khz"] = rows[0].results["flicker_corner"] / 1e3
-    figures["pn_spread_with_tuning_source_db"] = model.spread(point.results["pn_with_source"] for point in centre)
+    figures["flicker_corner_khz"] = noisy[0].results["flicker_corner"] / 1e3
 
     with open(folder / "model_table.csv", "w", newline="") as out:
         writer = csv.writer(out)
@@ -675,25 +702,13 @@ def figures(env, centre, reached, tail):
                          "pn_bias_fm_dbc", "pn_pushing_dbc", "pn_total_dbc", "pn_tuning_source_dbc", "pn_with_source_dbc",
                          "swing_vpp", "balance_ms", "transient_passes", "noise_factor_ideal_tank", "isf_c1", "isf_s1",
                          "isf_c3", "isf_s3", "dfda_mhz_per_v", "amplitude_tau_ns", "kick_scatter"])
-        for point in rows:
-            r = point.results
-            writer.writerow([point.label, point.code, f"{point.vtune:.3f}", f"{r['f0'] / 1e9:.5f}",
-                             f"{point.frequency / 1e9:.5f}", f"{model.frequency_error_pct(r['f0'], point.frequency):.3f}",
-                             f"{point.amplitude:.4f}", f"{point.common_mode:.4f}", f"{r['capacitance'] * 1e15:.1f}",
-                             f"{r['rp']:.1f}", f"{r['q']:.2f}", f"{r['factor']:.3f}",
-                             f"{r['flicker_corner'] / 1e3:.1f}", f"{r['k_tune'] / 1e6:.1f}",
-                             f"{r['k_push'] / 1e9:.3f}", f"{r['core_power_mw']:.3f}", f"{r['pn_leeson']:.2f}",
-                             f"{r['pn_bias_fm']:.2f}", f"{r['pn_pushing']:.2f}", f"{r['pn_total']:.2f}",
-                             f"{r['pn_tuning_source']:.2f}", f"{r['pn_with_source']:.2f}", f"{r['swing_vpp']:.4f}",
-                             f"{r['balance'] * 1e3:.3f}", point.passes, f"{r['factor_ideal']:.3f}",
-                             *(f"{r['isf'][key]:.4f}" for key in ("c1", "s1", "c3", "s3")),
-                             f"{r['dfda'] / 1e6:.2f}", f"{r['amplitude_tau'] * 1e9:.3f}", f"{r['kick_scatter']:.2e}"])
+        writer.writerows(table_row(point) for point in rows)
 
     with open(folder / "pn_offsets.csv", "w", newline="") as out:
         writer = csv.writer(out)
         writer.writerow(["point", "code", "vtune_v", "f_model_ghz", "offset_hz", "leeson_dbc", "bias_fm_dbc",
                          "pushing_dbc", "total_dbc", "tuning_source_dbc", "with_source_dbc"])
-        for point in rows:
+        for point in noisy:
             for record in point.results["records"]:
                 writer.writerow([point.label, point.code, f"{point.vtune:.3f}", f"{point.results['f0'] / 1e9:.5f}",
                                  f"{record['offset']:.4g}", f"{record['leeson']:.2f}", f"{record['bias_fm']:.2f}",
@@ -702,17 +717,43 @@ def figures(env, centre, reached, tail):
     return figures
 
 
+def table_row(point):
+    """One line of the model table; a point given its frequency alone leaves the noise columns blank."""
+    r = point.results
+
+    def value(key, scale=1.0, digits=3, form="f"):
+        return f"{r[key] * scale:.{digits}{form}}" if key in r else ""
+
+    isf_terms = [f"{r['isf'][key]:.4f}" if "isf" in r else "" for key in ("c1", "s1", "c3", "s3")]
+    return [point.label, point.code, f"{point.vtune:.3f}", value("f0", 1e-9, 5), f"{point.frequency / 1e9:.5f}",
+            f"{model.frequency_error_pct(r['f0'], point.frequency):.3f}", f"{point.amplitude:.4f}",
+            f"{point.common_mode:.4f}", value("capacitance", 1e15, 1), value("rp", digits=1), value("q", digits=2),
+            value("factor"), value("flicker_corner", 1e-3, 1), value("k_tune", 1e-6, 1), value("k_push", 1e-9),
+            value("core_power_mw"), value("pn_leeson", digits=2), value("pn_bias_fm", digits=2),
+            value("pn_pushing", digits=2), value("pn_total", digits=2), value("pn_tuning_source", digits=2),
+            value("pn_with_source", digits=2), value("swing_vpp", digits=4), value("balance", 1e3), point.passes,
+            value("factor_ideal"), *isf_terms, value("dfda", 1e-6, 2), value("amplitude_tau", 1e9),
+            value("kick_scatter", digits=2, form="e")]
+
+
 def main():
     env = bench_env()
     env["temp"] = float(os.environ["SIGNOFF_TEMP"])
     env["slots"] = threading.BoundedSemaphore(int(os.environ.get("SAKLO_JOBS", os.cpu_count() or 1)))
 
+    # Flatness is read at the typical corner alone, so the noise of all 16 band centres is needed
+    # there; elsewhere each centre gives its frequency for the agreement row. make pn-records asks
+    # for every corner in full.
+    full = os.environ["SIGNOFF_CORNER"] == TYPICAL or os.environ.get("SAKLO_MODEL_FULL") == "1"
+
     # TANK LOSS AND BAND CENTRES
     tables = loss_tables(env, CODES, sorted(set(GRID) | {CENTRE}))
     coil = tables[(0, CENTRE)]
-    centre = pool_map(env, lambda code: transient(env, Point(code, CENTRE, "centre")), CODES)
-    folders = pool_map(env, lambda point: evaluate(env, point, tables, coil, with_tail=point.code == 0), centre)
-    tail = tail_noise(folders[0])
+    centre = pool_map(env, lambda code: transient(env, Point(code, CENTRE, "centre"), kicks=full), CODES)
+    if full:
+        pool_map(env, lambda point: evaluate(env, point, tables, coil, with_tail=point.code == 0), centre)
+    else:
+        pool_map(env, lambda point: centre_frequency(env, point, tables, coil), centre)
 
     # BAND ENDS
     ends = {}
@@ -733,8 +774,10 @@ def main():
         if not codes:
             raise BenchError(f"no band of the model reaches {target / 1e9:.1f} GHz from {GRID[0]} to {GRID[-1]} V")
         jobs += [(label, target, code) for code in codes]
-    points = pool_map(env, lambda job: tuned_point(env, centre[job[2]], job[1], job[0], tables, coil, ends), jobs)
+    points = pool_map(env, lambda job: tuned_point(env, centre[job[2]], job[1], job[0], tables, coil, ends,
+                                                   with_tail=not full and job == jobs[0]), jobs)
     reached = {label: [point for job, point in zip(jobs, points) if job[0] == label] for label, _ in TARGETS}
+    tail = tail_noise(centre[0].noise_folder if full else points[0].noise_folder)
 
     results = figures(env, centre, reached, tail)
     print("phase noise below is an estimate of the Leeson-Scherer model with extracted parameters")
