@@ -85,7 +85,7 @@ def bench():
     jobs = int(os.environ.get("SAKLO_JOBS", os.cpu_count() or 1))
     devices = sweep.device_list(env["netlist"], env["root"])
     runs = [sweep.Run(code, vtune, folder / f"run_c{code:02d}_v{vtune:.1f}_s{vdd:.3f}", vdd=vdd,
-                      stop_ns=STOP_NS, save_from_ns=SAVE_FROM_NS)
+                      stop_ns=STOP_NS, save_from_ns=SAVE_FROM_NS, first_pass_ns=None)
             for code in CODES for vtune in TUNING for vdd in supplies(env["vdd"])]
 
     def one(run):

@@ -22,9 +22,13 @@ CYCLES = 10
 
 # Varactor gates recover through their bias resistors in tens of us, so each run is repeated with
 # corrected initial gate voltages until the gates' mean equals their bias over the last cycles.
+# The first pass only finds the gates' error, over a few cycles of a shorter run.
 COUPLED = (("xdut.xvar.gp", "xdut.vgate"), ("xdut.xvar.gn", "xdut.vgate"))
 BIAS_TOLERANCE = 2e-3
 MAX_PASSES = 4
+FIRST_PASS_NS = 8.0
+FIRST_SAVE_FROM_NS = 3.0
+FIRST_CYCLES = 5
 
 DECK = """\
 * SAKLO {bench}, code {code}, vtune {vtune} V, pass {npass}
@@ -62,6 +66,7 @@ class Run:
     vdd: float = None  # the corner's own when None
     stop_ns: float = STOP_NS
     save_from_ns: float = SAVE_FROM_NS
+    first_pass_ns: float = FIRST_PASS_NS  # None runs every pass at full length
     passes: int = 0
     ics: dict = field(default_factory=dict)
     oscillating: bool = False
@@ -82,7 +87,7 @@ def device_list(header_netlist, root):
     return list(transistors(subcircuits, "saklo_vco", "xdut", ports))
 
 
-def write_deck(run, env, devices, bench="sweep"):
+def write_deck(run, env, devices, bench="sweep", stop_ns=None, save_from_ns=None):
     nets = sorted({net for _, _, pins in devices for net in pins if net != "0"})
     waves = ["v(lp)", "v(ln)", "v(outp)", "v(outn)"] + [f"v({node})" for pair in COUPLED for node in pair]
     waves = list(dict.fromkeys(waves))
@@ -91,7 +96,8 @@ def write_deck(run, env, devices, bench="sweep"):
     supply = "" if run.vdd is None else f".param vdd={run.vdd:.4f}\n"
     deck = DECK.format(
         bench=bench, supply=supply, code=run.code, vtune=run.vtune, npass=run.passes, header=env["header"],
-        netlist=env["netlist"], root=env["root"], ics=ics, step=STEP_PS, stop=run.stop_ns, save_from=run.save_from_ns,
+        netlist=env["netlist"], root=env["root"], ics=ics, step=STEP_PS, stop=stop_ns or run.stop_ns,
+        save_from=save_from_ns or run.save_from_ns,
         saves=" ".join(dict.fromkeys(waves + [f"v({net})" for net in nets])),
         waves=" ".join(waves), device_nets=" ".join(f"v({net})" for net in nets),
         **bits(run.code))
@@ -100,7 +106,7 @@ def write_deck(run, env, devices, bench="sweep"):
 
 
 def simulate(run):
-    text = run_ngspice(run.folder, "run.sp", run.folder / "run.log")
+    text = run_ngspice(run.folder, "run.sp", run.folder / f"pass{run.passes}.log")
     points = re.search(r"Accepted timepoints\s*=\s*(\d+)", text)
     seconds = re.search(r"Transient analysis time\s*=\s*([\d.eE+-]+)", text)
     run.points += int(points.group(1)) if points else 0
@@ -126,15 +132,7 @@ def evaluate(run, env, nets, devices, tolerance=BIAS_TOLERANCE):
     run.oscillating = steady and rails and run.swing > 0.1
     run.note = "" if run.oscillating else ("swing not steady" if not steady else "buffer not rail to rail")
 
-    errors = {}
-    for gate, bias in COUPLED:
-        errors[gate] = wave[f"v({gate})"][window].mean() - wave[f"v({bias})"][window].mean()
-    run.bias_error = max(abs(value) for value in errors.values())
-    run.bias_history.append(run.bias_error)
-    if run.bias_error > tolerance:
-        for gate, bias in COUPLED:
-            start = run.ics.get(gate, wave[f"v({bias})"][window].mean())
-            run.ics[gate] = start - errors[gate]
+    correct_gates(run, wave, window, tolerance)
 
     levels = read_wrdata(run.folder / "devices.txt")
     stamp = levels["time"]
@@ -150,8 +148,38 @@ def evaluate(run, env, nets, devices, tolerance=BIAS_TOLERANCE):
     run.device_v, run.device = worst, where
 
 
+def correct_gates(run, wave, window, tolerance):
+    """The gates' largest error against their bias over the window, and new initial voltages."""
+    errors = {}
+    for gate, bias in COUPLED:
+        errors[gate] = wave[f"v({gate})"][window].mean() - wave[f"v({bias})"][window].mean()
+    run.bias_error = max(abs(value) for value in errors.values())
+    run.bias_history.append(run.bias_error)
+    if run.bias_error > tolerance:
+        for gate, bias in COUPLED:
+            start = run.ics.get(gate, wave[f"v({bias})"][window].mean())
+            run.ics[gate] = start - errors[gate]
+
+
+def first_pass(run, tolerance):
+    """Gate correction from the short first pass; a run with too few cycles yet keeps its start."""
+    names = [f"v({node})" for pair in COUPLED for node in pair]
+    wave = read_wrdata(run.folder / "wave.txt", ["v(lp)", "v(ln)"] + names)
+    time = wave["time"]
+    try:
+        edges = measure.cycle_edges(time, wave["v(lp)"] - wave["v(ln)"], FIRST_CYCLES)
+    except measure.MeasurementError:
+        return
+    correct_gates(run, wave, (time >= edges[0]) & (time <= edges[-1]), tolerance)
+
+
 def execute(run, env, devices, bench="sweep", tolerance=BIAS_TOLERANCE, most_passes=MAX_PASSES):
     prepare(run.folder)
+    if run.first_pass_ns is not None:
+        run.passes += 1
+        write_deck(run, env, devices, bench, run.first_pass_ns, FIRST_SAVE_FROM_NS)
+        simulate(run)
+        first_pass(run, tolerance)
     while True:
         run.passes += 1
         nets = write_deck(run, env, devices, bench)
