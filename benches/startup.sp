@@ -11,7 +11,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(lp) v(ln) v(en)
-tran 4p 125n
+* 8 ps steps, because start-up reads the envelope and checks the frequency against the same run
+tran 8p 125n
 wrdata startup_code0.txt v(lp) v(ln) v(en)
 alterparam bit3=1
 alterparam bit2=1
@@ -20,7 +21,7 @@ alterparam bit0=1
 alterparam vtune=1.6
 rusage accept
 reset
-tran 4p 125n
+tran 8p 125n
 wrdata startup_code15.txt v(lp) v(ln) v(en)
 rusage accept
 .endc

@@ -76,7 +76,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(lp) v(ln) v(en){outputs}
-tran 4p 125n {uic}
+tran 8p 125n {uic}
 wrdata {wave}.txt v(lp) v(ln) v(en){outputs}
 rusage all
 .endc
