@@ -23,7 +23,7 @@ SWING_MIN = 1.0
 TANK_SWING = {2.1: 2.3, 2.45: 2.8, 2.8: 3.1}
 
 COMMON_MODE = 0.85
-SOURCE_OHMS = 150
+SOURCE_OHMS = 150  # per side, about half the tank's parallel loss
 SETTLE_CYCLES = 12
 MEASURE_CYCLES = 16
 STEPS_PER_CYCLE = 40
