@@ -12,6 +12,7 @@ from saklo.waveform import read_wrdata
 T_RAMP_US = 1.0
 WAIT_US = float(os.environ.get("SAKLO_WAIT_US", "100"))
 EN_DELAY_NS = 5.0
+SETTLE_STEP_NS = 5
 RUNS = ((0, 0.2), (15, 1.6))
 BUFFER_STAGES = (("xdut.xbuf.inp", "xdut.xbuf.midp"), ("xdut.xbuf.inn", "xdut.xbuf.midn"))
 
@@ -52,7 +53,7 @@ xloadn outn vdd_load 0 divider_load
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 1n {t_stop}u {t_save}u 1n
+tran 1n {t_stop}u {t_save}u {step}n
 wrdata state.txt all
 rusage all
 .endc
@@ -115,13 +116,14 @@ def power_up(code, vtune, env):
     common = dict(code=code, vtune=vtune, header=env["header"], netlist=env["netlist"], root=env["root"],
                   **bits(code))
 
-    # The settle run takes 1 ns steps, which serve only while the core is off, so it stops
-    # 5 ns short of en and its last point starts the start-up run. The step ceiling is given
-    # because ngspice otherwise takes a fiftieth of the saved window, 0.2 ns here.
+    # The settle run takes steps of up to 5 ns, which serve only while the core is off, so it
+    # stops 5 ns short of en and its last point starts the start-up run. The step ceiling is
+    # given because ngspice otherwise takes a fiftieth of the saved window, 0.2 ns here. The
+    # slowest nodes settle in tens of us, and 1 ns steps gave the same state at 101,000 points.
     t_stop = T_RAMP_US + WAIT_US - EN_DELAY_NS / 1e3
     (folder / "settle.sp").write_text(SETTLE.format(
         t_ramp=T_RAMP_US, t_en=T_RAMP_US + WAIT_US, t_stop=f"{t_stop:.4f}", t_save=f"{t_stop - 0.01:.4f}",
-        **common))
+        step=SETTLE_STEP_NS, **common))
 
     # The same start-up from the DC operating point, with every bias settled, sets the target.
     (folder / "settled.sp").write_text(START.format(
