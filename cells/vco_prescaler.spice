@@ -5,7 +5,7 @@
 * a rail dropped through this resistor. The drop follows the current, which is largest at ff and
 * smallest at ss_cold, where the margin is needed. It has no DC path, so it costs nothing in
 * power-down.
-xrail vdd vlocal vss sky130_fd_pr__res_high_po w=2.85 l=8    ; about 1 kohm, 60 to 100 mV at ff_cold
+xrail vdd vlocal vss sky130_fd_pr__res_high_po w=2.85 l=8    ; about 1 kohm, 50 to 90 mV at ff_cold
 xdecap vlocal vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10        ; 200 fF, ripple under the drop
 
 * CLOCK INPUT

@@ -64,6 +64,7 @@ set terminals = ( $terminals xdut.xpout fdiv xdut.q3 xdut.drive xdut.vlocal )
 set terminals = ( $terminals xdut.xnout fdiv xdut.q3 vss vss )
 set terminals = ( $terminals xdut.xnoff fdiv off vss vss )
 
+set failures = 0
 set c = 1
 while $c le 4
   set corner_name = $corner_names[$c]
@@ -148,6 +149,8 @@ while $c le 4
       echo "RESULT $corner_name clk $&ghz GHz: clock rises per fdiv period $&count1 $&count2 $&count3, fdiv $&lowest to $&highest V, divide by 8 pass $&pass"
       if pass eq 0
         echo "FAIL $corner_name: fdiv is not clk/8 rail to rail at $&ghz GHz"
+        let next = $failures + 1
+        set failures = "$&next"
       else
 
         * SUPPLY POWER AND INPUT CAPACITANCE
@@ -199,7 +202,7 @@ while $c le 4
           end
           let device = device + 1
         end
-        echo "RESULT $corner_name clk $&ghz GHz: device_v_max $&worst V at $worst_device"
+        echo "RESULT $corner_name clk $&ghz GHz: device_v_max $&worst V at $worst_device (goal 1.98 V)"
       end
     else
       if pass eq 0
@@ -232,10 +235,23 @@ while $c le 4
   let down_na = -down_current*1e9
   let held = (fdiv_down lt 0.1*supply)*(fdiv_running gt 0.9*supply)
   echo "RESULT $corner_name power-down: supply current $&down_na nA with clk stopped low and off high, fdiv at most $&fdiv_down V (running, up to $&fdiv_running V), held low pass $&held"
+  if held eq 0
+    echo "FAIL $corner_name: fdiv not held low with off high"
+    let next = $failures + 1
+    set failures = "$&next"
+  end
   destroy all
   remcirc
   let next = $c + 1
   set c = "$&next"
 end
+
+* VERDICT
+* A failed division or hold makes the run fail; the device voltage is reported against its goal.
+if $failures gt 0
+  echo "FAIL: $failures checks failed"
+  quit 1
+end
+echo "RESULT every division and power-down check passed"
 .endc
 .end
