@@ -7,11 +7,11 @@ xleg divider pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1
 
 * LEVELS
 * The divider top near 1.35 V keeps the n-well above most of the tuning range with little back
-* bias, and vgate near 0.27 V puts the large-signal C-V knee near 1.1 V of vtune. A lower gate
-* would centre the knee but put more than 1.98 V from vtune to the gate in the negative peak of
-* the top band's swing at ff_cold.
-xrtop divider vgate vss sky130_fd_pr__res_high_po w=0.35 l=92.5  ; 86k
-xrbot vgate vss vss sky130_fd_pr__res_high_po w=0.35 l=24  ; 22k
+* bias. vgate sits near 0.37 V because the top band swings up to 3.7 Vpp at 1.98 V and -40 C, and
+* with the gate at 0.27 V its negative peak put 2.035 V from vtune (1.6 V) to the gate. A higher
+* gate lifts the C-V knee further above 1.1 V of vtune and costs band overlap at ff, 1.98 V, -40 C.
+xrtop divider vgate vss sky130_fd_pr__res_high_po w=0.35 l=84.2   ; 78k
+xrbot vgate vss vss sky130_fd_pr__res_high_po w=0.35 l=32.3   ; 30k
 
 * WELL FILTER
 * The leg's channel noise across the divider moves the n-well, and through the varactor's body
