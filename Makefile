@@ -66,7 +66,8 @@ pictures: deps $(LAYOUTS:%=build/gds/%.gds)
 
 # PHASE-NOISE MODEL
 # One corner of the model bench while designing, and the longer records at the four corners:
-# phase noise against offset at 2.1 and 2.8 GHz, and at 1 MHz against code (about 6 min on 8 cores).
+# phase noise against offset at 2.1 and 2.8 GHz, at 1 MHz against code, and doc/pn_codes.csv, the band
+# centres' phase noise that the datasheet's supply-noise table reads (about 6 min on 8 cores).
 model: deps layout
 	signoff sim signoff/saklo.toml model --corner $(CORNER)
 

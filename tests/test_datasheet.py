@@ -79,6 +79,7 @@ def test_phase_noise_read_when_present(tmp_path):
 
 def test_missing_corner_is_refused(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "PUSHING", PUSHING)
+    monkeypatch.setattr(datasheet, "PHASE_NOISE_CODES", PHASE_NOISE)
     corners, rows = datasheet.read_limits()
     with pytest.raises(RecordError, match="no sweep at corner ff_cold"):
         datasheet.Run(RUN, corners, rows)
@@ -223,6 +224,60 @@ def test_datasheet_stops_on_a_garbled_pushing_table(tmp_path, monkeypatch):
     output = tmp_path / "doc"
     output.mkdir()
     monkeypatch.setattr(datasheet, "PUSHING", path)
+    monkeypatch.setattr(datasheet, "PHASE_NOISE_CODES", PHASE_NOISE)
     with pytest.raises(SystemExit, match="pushing.csv:7: 'nan' is not a finite number"):
         datasheet.main([str(RUN), str(output)])
     assert not list(output.iterdir())
+
+
+# SUPPLY NOISE
+# The case file gives each corner's code 0 at 0.9 V -120 (tt), -122 (ss_cold), -118 (ff_hot) and
+# -121 dBc/Hz (ff_cold), and each code 0.2 dB less than the one before, so code 15 is 3 dB lower.
+PHASE_NOISE = Path(__file__).parent / "cases" / "pn_codes.csv"
+
+
+def test_supply_noise_of_a_known_case():
+    # 104 MHz/V against -121 dBc/Hz: 1e6 * sqrt(2e-12.1) / 104e6 = 12.1 nV/rtHz
+    assert datasheet.supply_noise(-104, -121) == pytest.approx(12.12e-9, rel=1e-3)
+    assert datasheet.supply_noise(104, -121) == datasheet.supply_noise(-104, -121)
+    assert datasheet.supply_noise(-208, -121) == pytest.approx(datasheet.supply_noise(-104, -121) / 2)
+    assert datasheet.supply_noise(-104, -115) == pytest.approx(datasheet.supply_noise(-104, -121) * 10 ** 0.3)
+
+
+def test_supply_noise_rows_put_the_tightest_first():
+    pushing = records.read_pushing(PUSHING, PUSHING_CORNERS)
+    noise = records.read_phase_noise(PHASE_NOISE, PUSHING_CORNERS)
+    assert noise["folder"] == "build/model_records"
+    assert noise["table"][("ss_cold", 15)] == pytest.approx(-125.0)
+    rows = datasheet.supply_noise_rows(pushing, noise, PUSHING_CORNERS)
+    assert len(rows) == 16
+    # ss_cold code 15 at 1.6 V: 36 MHz/V against -125 dBc/Hz, 22.1 nV/rtHz
+    assert rows[0] == ["ss_cold", "15", "1.6", "-36.0", "-125.0", "22.1"]
+    densities = [float(row[-1]) for row in rows]
+    assert densities == sorted(densities)
+    # a quieter code 0 at ss_cold (-130 dBc/Hz through 24 MHz/V, 18.6 nV/rtHz) comes first instead
+    quieter = {"folder": noise["folder"], "table": dict(noise["table"])}
+    quieter["table"][("ss_cold", 0)] = -130.0
+    assert datasheet.supply_noise_rows(pushing, quieter, PUSHING_CORNERS)[0] == ["ss_cold", "0", "0.2", "-24.0",
+                                                                                 "-130.0", "18.6"]
+    text = "\n".join(datasheet.supply_noise_part(pushing, noise, PUSHING_CORNERS))
+    assert "run folder ``build/model_records``" in text
+
+
+def test_missing_or_garbled_phase_noise_table_is_refused(tmp_path):
+    with pytest.raises(RecordError, match="cannot read the phase-noise table"):
+        records.read_phase_noise(tmp_path / "pn_codes.csv", PUSHING_CORNERS)
+    path = tmp_path / "pn_codes.csv"
+    lines = PHASE_NOISE.read_text().splitlines()
+    path.write_text("\n".join(line for line in lines if not line.startswith("ff_hot,7,")) + "\n")
+    with pytest.raises(RecordError, match="no phase noise for ff_hot code 7"):
+        records.read_phase_noise(path, PUSHING_CORNERS)
+    path.write_text("\n".join(lines[1:]) + "\n")
+    with pytest.raises(RecordError, match="generated line"):
+        records.read_phase_noise(path, PUSHING_CORNERS)
+    path.write_text("\n".join(lines[:3] + [lines[3].replace("-120.20", "-120.2x")] + lines[4:]) + "\n")
+    with pytest.raises(RecordError, match="'-120.2x' is not a number"):
+        records.read_phase_noise(path, PUSHING_CORNERS)
+    path.write_text("\n".join(lines + [lines[2]]) + "\n")
+    with pytest.raises(RecordError, match="tt code 0 is given twice"):
+        records.read_phase_noise(path, PUSHING_CORNERS)
