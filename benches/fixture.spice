@@ -19,11 +19,13 @@ rb2_bench b2_source b2 1k
 rb1_bench b1_source b1 1k
 rb0_bench b0_source b0 1k
 
-* ENABLE
+* ENABLE AND POWER-DOWN
 ven_bench en_source 0 pulse({en_low} {vdd} {t_en} 100p 100p 1 2)
 ren_bench en_source en 100
+vpd_bench pd_source 0 0
+rpd_bench pd_source pd 1k
 
 * DEVICE UNDER TEST
-xdut vdd 0 iref en vtune b3 b2 b1 b0 lp ln outp outn saklo_vco
+xdut vdd 0 iref en pd vtune b3 b2 b1 b0 lp ln outp outn saklo_vco
 xloadp outp vdd_load 0 divider_load
 xloadn outn vdd_load 0 divider_load

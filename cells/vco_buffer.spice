@@ -1,10 +1,10 @@
-.subckt vco_buffer lp ln outp outn vdd vss
+.subckt vco_buffer lp ln outp outn off on vdd vss
 
 * POSITIVE SIDE
 * The coupling capacitor is only about twice the first-stage gate capacitance, so the tank sees
 * under 10 fF and the gate still gets 0.75 of the tank swing.
 xcp lp inp sky130_fd_pr__cap_mim_m3_1 w=4 l=4                ; 34 fF
-xrfp inp midp vss sky130_fd_pr__res_high_po w=0.35 l=60      ; 57k self-bias, 1 fF at each end
+xrfp inp feedp vss sky130_fd_pr__res_high_po w=0.35 l=60     ; 57k self-bias, 1 fF at each end
 xn1p midp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2
 + ad=0.58 as=0.58 pd=3.74 ps=3.74                          ; lvt for gain at ss_cold
 xp1p midp inp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2
@@ -16,7 +16,7 @@ xp2p outp midp vout vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
 
 * NEGATIVE SIDE
 xcn ln inn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xrfn inn midn vss sky130_fd_pr__res_high_po w=0.35 l=60
+xrfn inn feedn vss sky130_fd_pr__res_high_po w=0.35 l=60
 xn1n midn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2
 + ad=0.58 as=0.58 pd=3.74 ps=3.74
 xp1n midn inn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2
@@ -25,6 +25,29 @@ xn2n outn midn vlow vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
 + ad=1.16 as=1.16 pd=5.74 ps=5.74
 xp2n outn midn vout vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
 + ad=2.32 as=2.32 pd=9.74 ps=9.74
+
+* POWER-DOWN
+* The self-bias switches sit at the resistors' mid ends, so the inputs see none of their
+* capacitance. In power-down inp is pulled to vss and inn to vdd, so outp is held low and outn
+* high with no current in the resistors. Each input carries one nfet and one pfet drain of the
+* same size, the unused one a dummy, so both sides keep the same capacitance. The pfets are
+* 0.5 um long, because a 0.15 um pfet standing off vdd leaks 0.1 uA/um at ff_hot.
+* The switches are lvt, because at ss_cold a standard nfet at the 0.81 V bias point, with its
+* gate 3% under vdd and its body effect, is 30 Mohm and put the loop's unity gain near 0.6 MHz.
+* A wider switch loses phase margin to its own capacitance behind its resistance (4 um read
+* 45.3 deg at ss_cold, 1.5 um 59.0 deg).
+xswp feedp on midp vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1
++ ad=0.44 as=0.44 pd=3.58 ps=3.58
+xswn feedn on midn vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1
++ ad=0.44 as=0.44 pd=3.58 ps=3.58
+xdownp inp off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdummyp inp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xupn inn on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdummyn inn vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * OUTPUT RAILS
 * Each output edge starts with a Miller bump of up to 80 mV beyond the rail it leaves (ff_cold),

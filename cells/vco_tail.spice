@@ -1,16 +1,31 @@
-.subckt vco_tail iref en b3 tail tail_s pgate vdd vss
+.subckt vco_tail iref en b3 off on tail tail_s pgate vdd vss
 
 * REFERENCE
 * 32/0.5 in four 8 um fingers is the mirror unit, about 0.11 V overdrive at 50 uA at every corner
-xref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4
+xref reference reference vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4
 + ad=9.28 as=9.28 pd=18.9 ps=18.9
+
+* REFERENCE SWITCH
+* Opens the diode and the filter from iref in power-down, because the bench may keep sinking
+* its 50 uA there. The pin sits at 0.4 to 0.7 V, so both halves are needed, and this size drops
+* about 12 mV at tt, which moves the reference by 0.02% through the bench's 1 Mohm.
+xrefn reference on iref vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
++ ad=2.9 as=2.9 pd=10.58 ps=10.58
+xrefp reference off iref vdd sky130_fd_pr__pfet_01v8 w=20 l=0.2 nf=4
++ ad=5.8 as=5.8 pd=21.16 ps=21.16
+
+* REFERENCE CLAMP
+* Holds iref about 10 mV under vss against the bench's 50 uA in power-down. L 0.5 keeps its
+* leakage off the reference in running mode, where its gate sits 3% over vss.
+xclamp iref off vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2
++ ad=2.32 as=2.32 pd=8.58 ps=8.58
 
 * NOISE FILTER
 * 518 kohm against 20.8 pF of MIM plus about 5 pF of tail gate puts the corner near 12 kHz.
 * Above the corner the filter resistor's own noise sets the tail current's noise, and it falls
 * as 1/(R C^2); at 259 kohm and 10.4 pF it pushed the top band to -123 dBc/Hz at 1 MHz. The caps
 * return to vdd, so supply steps move gate and source of the tail together.
-xrfilt1 iref filter1 vss sky130_fd_pr__res_high_po w=0.35 l=172
+xrfilt1 reference filter1 vss sky130_fd_pr__res_high_po w=0.35 l=172
 xrfilt2 filter1 filter2 vss sky130_fd_pr__res_high_po w=0.35 l=172
 xrfilt3 filter2 pgate vss sky130_fd_pr__res_high_po w=0.35 l=172
 xcfilt1 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=36 l=36
@@ -21,6 +36,12 @@ xcfilt5 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 xcfilt6 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 xcfilt7 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 xcfilt8 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+
+* FILTER PULL-UP
+* Holds pgate at vdd in power-down, so the tail, the CM hold and the varactor bias legs are off.
+* Long and narrow, because its leakage in running mode lands on pgate through the filter.
+xpgateup pgate on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * TAIL
 * 64 units of the reference, twelve lines of five and one of four, for 3.0 mA at tt where
@@ -117,7 +138,10 @@ xcsection section_gate vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32   ; 2 pF
 * About 55 uA through a divider puts gate_low 60 mV above vss and gate_high 60 mV under vdd. The
 * switch gates ripple with the tail by up to 25 mV, and on a full rail that ripple took the
 * inverters' junctions past 1.98 V at ff. Each 4 pF takes a switch gate's charge when it moves.
-xrrail0 vdd gate_high vss sky130_fd_pr__res_high_po w=1 l=2.4
+* The header opens the divider in power-down.
+xrailhead rail_top off vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.2 nf=8
++ ad=23.2 as=23.2 pd=84.64 ps=84.64                        ; about 2 mV at ss_cold
+xrrail0 rail_top gate_high vss sky130_fd_pr__res_high_po w=1 l=2.4
 xrrail1 gate_high rail_mid vss sky130_fd_pr__res_high_po w=1 l=47
 xrrail2 rail_mid gate_low vss sky130_fd_pr__res_high_po w=1 l=47
 xrrail3 gate_low vss vss sky130_fd_pr__res_high_po w=1 l=2.4

@@ -41,9 +41,11 @@ rb1_bench b1_source b1 1k
 rb0_bench b0_source b0 1k
 ven_bench en_source 0 0
 ren_bench en_source en 100
+vpd_bench pd_source 0 0
+rpd_bench pd_source pd 1k
 
 * DEVICE UNDER TEST
-xdut vdd 0 iref en vtune b3 b2 b1 b0 lp ln outp outn saklo_vco
+xdut vdd 0 iref en pd vtune b3 b2 b1 b0 lp ln outp outn saklo_vco
 xcoil lp ln 0 coil
 xloadp outp vdd_load 0 divider_load
 xloadn outn vdd_load 0 divider_load

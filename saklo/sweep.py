@@ -78,7 +78,7 @@ class Run:
 
 def device_list(header_netlist, root):
     subcircuits = read_subcircuits([header_netlist, root / "cells" / "saklo_vco.spice"])
-    ports = ["vdd", "0", "iref", "en", "vtune", "b3", "b2", "b1", "b0", "lp", "ln", "outp", "outn"]
+    ports = ["vdd", "0", "iref", "en", "pd", "vtune", "b3", "b2", "b1", "b0", "lp", "ln", "outp", "outn"]
     return list(transistors(subcircuits, "saklo_vco", "xdut", ports))
 
 

@@ -155,8 +155,8 @@ def test_probe_splits_each_feedback_resistor_from_its_gates():
     probed = probe_buffer((ROOT / "cells" / "vco_buffer.spice").read_text())
     lines = [line.split() for line in probed.splitlines() if line and not line.startswith("*")]
     by_name = {words[0]: words for words in lines}
-    assert by_name["xrfp"][1:3] == ["inp_return", "midp"]
-    assert by_name["xrfn"][1:3] == ["inn_return", "midn"]
+    assert by_name["xrfp"][1:3] == ["inp_return", "feedp"]
+    assert by_name["xrfn"][1:3] == ["inn_return", "feedn"]
     assert by_name["vprobe_p"][1:3] == ["inp", "inp_return"]
     assert by_name["iprobe_n"][1:3] == ["vss", "inn_return"]
     assert by_name["xn1p"][2] == "inp"
