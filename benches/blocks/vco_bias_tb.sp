@@ -6,6 +6,7 @@ VCO tail, footer and common-mode hold around the core, DC and filter corner
 .temp 27
 
 .include $ROOT/cells/vco_tail.spice
+.include $ROOT/cells/vco_pd.spice
 .include $ROOT/cells/vco_footer.spice
 .include $ROOT/cells/vco_cmhold.spice
 .include $ROOT/cells/vco_varbias.spice
@@ -19,11 +20,15 @@ ibias iref 0 dc 50u ac 1u
 rbias iref 0 1meg
 ven en_drive 0 {supply}
 ren en_drive en 100
+vpd pd_drive 0 0
+rpd pd_drive pd 1k
+xpd pd off on spare_bank vdd 0 vco_pd
+rspare_bank spare_bank 0 1g
 
 * BLOCKS
 * The core's section is tied straight to tail and foot, so the bench reads the whole core at
 * full current without the section switches; the footer bench reads the section switch drop.
-xtail iref en 0 tail_out spare_s pgate vdd 0 vco_tail
+xtail iref en 0 off on tail_out spare_s pgate vdd 0 vco_tail
 rspare_s spare_s 0 1g
 vtail tail_out tail 0
 xcore lp ln tail foot tail foot 0 vco_core
@@ -89,7 +94,7 @@ alter ren 100
 * Measured enabled, because the tail gate capacitance is part of the filter.
 * A failed meas keeps the old value, so the zero below marks a miss.
 ac dec 50 100 10meg
-let filter_db = db(v(pgate)/v(iref))
+let filter_db = db(v(pgate)/v(xtail.reference))
 let filter_corner = 0
 meas ac filter_corner when filter_db=-3.0103 fall=1
 let filter_khz = filter_corner/1e3

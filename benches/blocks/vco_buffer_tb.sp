@@ -1,6 +1,7 @@
 vco_buffer block testbench
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/cells/vco_buffer.spice
+.include $ROOT/cells/vco_pd.spice
 .param supply=1.8
 .temp 27
 
@@ -16,7 +17,15 @@ vln lnsrc 0 dc 0.85 sin(0.85 -0.5 2.9e9)
 rlp lpsrc lp 50
 rln lnsrc ln 50
 
-xdut lp ln outp outn vdd 0 vco_buffer
+* POWER-DOWN CONTROL
+* on a supply of its own too, at the level of vdd
+vpdsupply pdsupply 0 {supply}
+vpd pd_drive 0 0
+rpd pd_drive pd 1k
+xpd pd off on spare_bank pdsupply 0 vco_pd
+rspare_bank spare_bank 0 1g
+
+xdut lp ln outp outn off on vdd 0 vco_buffer
 
 * DIVIDER LOAD
 xloadnp dividerp outp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16

@@ -13,6 +13,7 @@ SAKLO operating point with en left open, tt, 1.8 V, 27 C
 .include $ROOT/cells/vco_cmhold.spice
 .include $ROOT/cells/vco_varbias.spice
 .include $ROOT/cells/vco_buffer.spice
+.include $ROOT/cells/vco_pd.spice
 .include $ROOT/cells/saklo_vco.spice
 .include $ROOT/benches/coil.spice
 .include $ROOT/benches/divider_load.spice
@@ -27,10 +28,11 @@ vb3 b3 0 0
 vb2 b2 0 0
 vb1 b1 0 0
 vb0 b0 0 0
+vpd pd 0 0
 
 * DEVICE UNDER TEST
 * en has no connection outside the IP.
-xdut vdd 0 iref en vtune b3 b2 b1 b0 lp ln outp outn saklo_vco
+xdut vdd 0 iref en pd vtune b3 b2 b1 b0 lp ln outp outn saklo_vco
 xcoil lp ln 0 coil
 xloadp outp vdd_load 0 divider_load
 xloadn outn vdd_load 0 divider_load

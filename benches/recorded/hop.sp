@@ -13,6 +13,7 @@ SAKLO band hop between codes 7 and 8 at 0.9 V tuning, tt, 1.8 V, 27 C
 .include $ROOT/cells/vco_cmhold.spice
 .include $ROOT/cells/vco_varbias.spice
 .include $ROOT/cells/vco_buffer.spice
+.include $ROOT/cells/vco_pd.spice
 .include $ROOT/cells/saklo_vco.spice
 .include $ROOT/benches/coil.spice
 .include $ROOT/benches/divider_load.spice
@@ -24,6 +25,8 @@ iref_bench iref 0 50u
 rref_bench iref 0 1meg
 ven_bench en_source 0 {vdd}
 ren_bench en_source en 100
+vpd_bench pd_source 0 0
+rpd_bench pd_source pd 1k
 vtune_bench vtune_source 0 0.9
 rtune_bench vtune_source vtune 1k
 
@@ -39,7 +42,7 @@ rb1_bench b1_source b1 1k
 rb0_bench b0_source b0 1k
 
 * DEVICE UNDER TEST
-xdut vdd 0 iref en vtune b3 b2 b1 b0 lp ln outp outn saklo_vco
+xdut vdd 0 iref en pd vtune b3 b2 b1 b0 lp ln outp outn saklo_vco
 xcoil lp ln 0 coil
 xloadp outp vdd_load 0 divider_load
 xloadn outn vdd_load 0 divider_load

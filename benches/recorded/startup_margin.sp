@@ -9,11 +9,15 @@ iref_bench iref 0 50u
 rref_bench iref 0 1meg
 ven en 0 {vdd}
 vb3 b3 0 0
+vpd pd_drive 0 0
+rpd pd_drive pd 1k
+xpd pd off on spare_bank vdd 0 vco_pd
+rspare_bank spare_bank 0 1g
 
 * CORE ON ITS OWN TAIL AND FOOTER
 * A 1 H choke shorts lp to ln at DC, as the coil does, so the core sets its own
 * common mode. At the band frequencies only the core loads the probe.
-xtail iref en b3 tail_out section_out pgate vdd 0 vco_tail
+xtail iref en b3 off on tail_out section_out pgate vdd 0 vco_tail
 vtail tail_out tail 0
 vsection section_out tail_s 0
 xcore lp ln tail foot tail_s foot_s 0 vco_core

@@ -1,0 +1,42 @@
+SAKLO power-down, supply current by block and bias recovery, ss_cold: ss, 1.62 V, -40 C, res and cap high
+
+* CORNER
+* the kit's ss section with the high resistor and capacitor corner, as the locked corner has it
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_bjt.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_diodes.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/corners/ss.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/corners/ss/specialized_cells.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_high__cap_high__lin.spice
+.param vdd=1.62
+.temp -40
+
+* CELLS
+* The drawn blocks as their schematics
+.include $ROOT/cells/vco_core.spice
+.include $ROOT/cells/vco_bank.spice
+.include $ROOT/cells/vco_varactor.spice
+.include $ROOT/cells/vco_tail.spice
+.include $ROOT/cells/vco_footer.spice
+.include $ROOT/cells/vco_cmhold.spice
+.include $ROOT/cells/vco_varbias.spice
+.include $ROOT/cells/vco_buffer.spice
+.include $ROOT/cells/vco_pd.spice
+.include $ROOT/cells/saklo_vco.spice
+.include $ROOT/benches/coil.spice
+.include $ROOT/benches/divider_load.spice
+
+.include $ROOT/benches/blocks/vco_pd_body.spice
+.end
