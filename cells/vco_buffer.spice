@@ -30,16 +30,23 @@ xp2n outn midn vout vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
 * The self-bias switches sit at the resistors' mid ends, so the inputs see none of their
 * capacitance. In power-down inp is pulled to vss and inn to vdd, so outp is held low and outn
 * high with no current in the resistors. Each input carries one nfet and one pfet drain of the
-* same size, the unused one a dummy, so both sides keep the same capacitance. The pfets are
-* 0.5 um long, because a 0.15 um pfet standing off vdd leaks 0.1 uA/um at ff_hot.
-* The switches are lvt, because at ss_cold a standard nfet at the 0.81 V bias point, with its
-* gate 3% under vdd and its body effect, is 30 Mohm and put the loop's unity gain near 0.6 MHz.
-* A wider switch loses phase margin to its own capacitance behind its resistance (4 um read
-* 45.3 deg at ss_cold, 1.5 um 59.0 deg).
-xswp feedp on midp vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1
+* same size, the unused one a dummy, so both sides keep the same capacitance. The pfets at the
+* inputs are 0.5 um long, because a 0.15 um pfet standing off vdd leaks 0.1 uA/um at ff_hot.
+* Each switch is a transmission gate, because the mid node swings rail to rail. An nfet alone
+* cut the feed off above about 1.2 V, which pulled the input's bias 0.13 V low and put 2.0 V on
+* the first stage at ff_cold. The nfet is lvt, because at ss_cold a standard one at the 0.81 V
+* bias point, with its gate 3% under vdd and its body effect, is 30 Mohm and put the loop's unity
+* gain near 0.6 MHz. A wider nfet loses phase margin to its own capacitance behind its
+* resistance (4 um alone read 45.3 deg at ss_cold, 1.5 um 59.0 deg). The pfet's 1 um keeps the
+* bias within 30 mV of a plain resistor's at ff_cold and leaks about 0.1 uA at ff_hot.
+xswnp feedp on midp vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1
 + ad=0.44 as=0.44 pd=3.58 ps=3.58
-xswn feedn on midn vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1
+xswpp feedp off midp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswnn feedn on midn vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1
 + ad=0.44 as=0.44 pd=3.58 ps=3.58
+xswpn feedn off midn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdownp inp off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdummyp inp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1
