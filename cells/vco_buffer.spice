@@ -33,7 +33,7 @@ xp2n outn midn vout vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
 * same size, the unused one a dummy, so both sides keep the same capacitance. The pfets at the
 * inputs are 0.5 um long, because a 0.15 um pfet standing off vdd leaks 0.1 uA/um at ff_hot.
 * Each switch is a transmission gate, because the mid node swings rail to rail. An nfet alone
-* cut the feed off above about 1.2 V, which pulled the input's bias 0.13 V low and put 2.0 V on
+* cut the feed off above about 1.2 V, which pulled the input's bias 0.15 V low and put 2.0 V on
 * the first stage at ff_cold. The nfet is lvt, because at ss_cold a standard one at the 0.81 V
 * bias point, with its gate 3% under vdd and its body effect, is 30 Mohm and put the loop's unity
 * gain near 0.6 MHz. A wider nfet loses phase margin to its own capacitance behind its

@@ -5,10 +5,10 @@
 xrpull vdd pd vss sky130_fd_pr__res_high_po w=0.35 l=540
 
 * CONTROL LEVELS
-* In running mode on sits 3% under vdd and off 3% over vss, each set by a divider of about
-* 1 Mohm that carries no current in power-down. With full-rail levels every device on these lines
-* would see exactly vdd, and any ripple coupled onto them would pass the 1.98 V limit at ff.
-* In power-down on is at vss and off at vdd.
+* In running mode on sits about 70 mV under vdd and off about 60 mV over vss, each set by a
+* divider of about 1 Mohm that carries no current in power-down. With full-rail levels every
+* device on these lines would see exactly vdd, and any ripple coupled onto them would pass the
+* 1.98 V limit at ff. In power-down on is at vss and off at vdd.
 xronsource vdd on_source vss sky130_fd_pr__res_high_po w=0.35 l=30
 xronbleed on vss vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xroffsource off_source vss vss sky130_fd_pr__res_high_po w=0.35 l=30
@@ -23,14 +23,14 @@ xonn on pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SECOND INVERTER
-* L 0.5 on the pfet, whose gate sits only 3% under its source in running mode
+* L 0.5 on the pfet, whose gate sits only 70 mV under its source in running mode
 xoffp off on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffn off on off_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * BANK SUPPLY
-* Feeds the bank's mid-supply divider, about 0.2 mA at code 15. 400 um drops 6 mV at ss_cold.
+* Feeds the bank's mid-supply divider, 0.41 mA at code 15 at ss_cold, where 400 um drops 6 mV.
 * L 0.2 keeps its leakage near 0.2 uA at ff_hot.
 xbankhead vdd_bank off vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.2 nf=40
 + ad=116 as=116 pd=411.6 ps=411.6

@@ -7,16 +7,17 @@ xref reference reference vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4
 
 * REFERENCE SWITCH
 * Opens the diode and the filter from iref in power-down, because the bench may keep sinking
-* its 50 uA there. The pin sits at 0.4 to 0.7 V, so both halves are needed, and this size drops
-* about 12 mV at tt, which moves the reference by 0.02% through the bench's 1 Mohm.
+* its 50 uA there. The pin sits at 0.4 to 1.0 V over the corners, so both halves are needed, and
+* this size drops 8 to 27 mV, which moves the reference by at most 0.05% through the bench's
+* 1 Mohm.
 xrefn reference on iref vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
 + ad=2.9 as=2.9 pd=10.58 ps=10.58
 xrefp reference off iref vdd sky130_fd_pr__pfet_01v8 w=20 l=0.2 nf=4
 + ad=5.8 as=5.8 pd=21.16 ps=21.16
 
 * REFERENCE CLAMP
-* Holds iref about 10 mV under vss against the bench's 50 uA in power-down. L 0.5 keeps its
-* leakage off the reference in running mode, where its gate sits 3% over vss.
+* Holds iref 11 to 15 mV under vss against the bench's 50 uA in power-down. L 0.5 keeps its
+* leakage off the reference in running mode, where its gate sits about 60 mV over vss.
 xclamp iref off vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2
 + ad=2.32 as=2.32 pd=8.58 ps=8.58
 
@@ -140,7 +141,7 @@ xcsection section_gate vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32   ; 2 pF
 * inverters' junctions past 1.98 V at ff. Each 4 pF takes a switch gate's charge when it moves.
 * The header opens the divider in power-down.
 xrailhead rail_top off vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.2 nf=8
-+ ad=23.2 as=23.2 pd=84.64 ps=84.64                        ; about 2 mV at ss_cold
++ ad=23.2 as=23.2 pd=84.64 ps=84.64                        ; about 3 mV
 xrrail0 rail_top gate_high vss sky130_fd_pr__res_high_po w=1 l=2.4
 xrrail1 gate_high rail_mid vss sky130_fd_pr__res_high_po w=1 l=47
 xrrail2 rail_mid gate_low vss sky130_fd_pr__res_high_po w=1 l=47

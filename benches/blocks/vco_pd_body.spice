@@ -1,7 +1,7 @@
-* Body of the power-down decks vco_pd_*tb.sp, which set the corner and include the cells.
-* Power-up with en low, pd high at 150 us, en high from 250 to 300 us while pd stays high, pd low
-* at 310 us and the bias left to recover until 460 us. Every time below is in seconds.
-.param t_ramp=1u t_pd_rise=150u t_en_rise=250u t_en_fall=300u t_pd_fall=310u t_stop=460u
+* TIMELINE
+* Power-up with en low, pd high at 150 us, en high from 250 to 300 us while pd stays high, and pd
+* low at 310 us, after which the bias recovers until 460 us. The measures below use the same times.
+.param t_ramp=1u t_pd_rise=150u t_en_rise=250u t_en_fall=300u t_pd_fall=310u
 
 * SUPPLY AND REFERENCE
 * The divider loads have their own supply, so vsupply carries the IP's current alone. The DC
@@ -74,11 +74,13 @@ xc_loadn c_outn vdd_load 0 divider_load
 
 .control
 set num_threads=1
+
+* The default reltol left about 50 uV of solver noise on mid, too much against a 1 mV window.
 option reltol=1e-4
 
 * REFERENCE LEVELS
 * The bias levels the recoveries are measured against, from the operating point with pd low and
-* en low. The transient checks them again just before pd rises.
+* en low
 op
 let ref_pgate = v(xdut.pgate)
 let ref_vgate = v(xdut.vgate)
@@ -162,13 +164,17 @@ foreach window 1 2
     echo "RESULT supply_na_$state $&supply_na"
     echo "RESULT supply_drift_na_$state $&drift_na"
     echo "RESULT copy_na_$state $&copy_na"
-    echo "RESULT copy_agrees_$state $&agree"
     echo "RESULT vco_pd_na_$state $&pd_own_na"
     echo "RESULT vco_bank_na_$state $&bank_na"
     echo "RESULT vco_tail_na_$state $&tail_na"
     echo "RESULT vco_cmhold_na_$state $&hold_na"
     echo "RESULT vco_varbias_na_$state $&vbias_na"
     echo "RESULT vco_buffer_na_$state $&buf_na"
+    if agree
+      echo "RESULT copy_agrees_$state yes"
+    else
+      echo "RESULT copy_agrees_$state FAIL: the split copy draws $&copy_na nA"
+    end
   end
   let level_iref = missing
   let level_outp = missing
