@@ -191,3 +191,32 @@ def toggle_range(results, needed):
             break
         top = frequency
     return passing, top
+
+
+def prescaler_faults(time, fdiv, f_input, vdd, start, cycles):
+    """Reasons why fdiv is not at a sixteenth of the input over the window; empty when it is.
+
+    Every half period of fdiv inside the window, between two of its crossings of half the supply,
+    must last eight input cycles, at least one half period must be seen, and fdiv must pass 10%
+    and 90% of vdd.
+    """
+    stop = _window(time, start, cycles, f_input)
+    edges = np.sort(np.concatenate([_edges(time, fdiv, vdd / 2, rising, start, stop) for rising in (True, False)]))
+    if len(edges) < 2:
+        return [f"fdiv crosses half the supply {len(edges)} times in {cycles} input cycles, two or more needed"]
+    halves = np.diff(edges) * f_input
+    faults = []
+    if np.any(np.abs(halves - 8) > 0.5):
+        faults.append(f"fdiv half periods of {', '.join(f'{half:.2f}' for half in halves)} input cycles, 8 expected")
+    inside = (time >= start) & (time <= stop)
+    if fdiv[inside].min() > 0.1 * vdd or fdiv[inside].max() < 0.9 * vdd:
+        faults.append("fdiv does not pass 10% and 90% of vdd")
+    return faults
+
+
+def chain_faults(time, waves, f_input, vdd, start, cycles):
+    """Faults of the quadrature outputs and of fdiv over the same window of input cycles."""
+    if "fdiv" not in waves:
+        raise MeasurementError("no waveform for fdiv")
+    return (division_faults(time, waves, f_input, vdd, start, cycles)
+            + prescaler_faults(time, waves["fdiv"], f_input, vdd, start, cycles))
