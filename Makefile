@@ -41,10 +41,10 @@ recorded: deps
 	bash benches/recorded/powerup_slow_filter.sh
 
 # CROSSINGS
-# Sweep and start-up at all 24 crossings of the ranges, outside CI; about 25 minutes on 8 cores.
+# Sweep, start-up and the divider's sensitivity at all 24 crossings of the ranges, outside CI
 crossings: deps layout
 	rm -rf build/crossings && mkdir -p build/crossings/logs
-	SAKLO_JOBS=1 signoff sim signoff/crossings.toml sweep startup -j 8 --out build/crossings/sim \
+	SAKLO_JOBS=1 signoff sim signoff/crossings.toml sweep startup divider -j 8 --out build/crossings/sim \
 	  > build/crossings/logs/sim.log 2>&1 || { tail -n 20 build/crossings/logs/sim.log; exit 1; }
 	$(PYTHON) -m saklo.crossings build/crossings/logs | tee build/crossings/table.md
 

@@ -1,8 +1,8 @@
 SAKLO start-up from enable, code 0 at 0.2 V and code 15 at 1.6 V
-.include cells/saklo_vco.spice
+.include cells/vco_osc.spice
 .include benches/coil.spice
 .param bit3=0 bit2=0 bit1=0 bit0=0 vtune=0.2 en_low=0 t_en=5n
-.include benches/fixture.spice
+.include benches/fixture_osc.spice
 xcoil lp ln 0 coil_noisy
 
 

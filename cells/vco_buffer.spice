@@ -1,4 +1,4 @@
-.subckt vco_buffer lp ln outp outn off on vdd vss
+.subckt vco_buffer lp ln outp outn off on halt run vdd vss
 
 * POSITIVE SIDE
 * The coupling capacitor is only about twice the first-stage gate capacitance, so the tank sees
@@ -9,9 +9,9 @@ xn1p midp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2
 + ad=0.58 as=0.58 pd=3.74 ps=3.74                          ; lvt for gain at ss_cold
 xp1p midp inp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2
 + ad=1.16 as=1.16 pd=5.74 ps=5.74
-xn2p outp midp vlow vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
+xn2p outp midp vlowp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
 + ad=1.16 as=1.16 pd=5.74 ps=5.74                          ; 2x the divider input
-xp2p outp midp vout vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
+xp2p outp midp voutp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
 + ad=2.32 as=2.32 pd=9.74 ps=9.74
 
 * NEGATIVE SIDE
@@ -21,9 +21,9 @@ xn1n midn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2
 + ad=0.58 as=0.58 pd=3.74 ps=3.74
 xp1n midn inn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2
 + ad=1.16 as=1.16 pd=5.74 ps=5.74
-xn2n outn midn vlow vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
+xn2n outn midn vlown vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
 + ad=1.16 as=1.16 pd=5.74 ps=5.74
-xp2n outn midn vout vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
+xp2n outn midn voutn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
 + ad=2.32 as=2.32 pd=9.74 ps=9.74
 
 * POWER-DOWN
@@ -59,11 +59,34 @@ xdummyn inn vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 * OUTPUT RAILS
 * Each output edge starts with a Miller bump of up to 80 mV beyond the rail it leaves (ff_cold),
 * which breaks the 1.98 V device limit when that rail is vdd or vss. The output stages run
-* between two local rails inside the supply, about 0.1 V under vdd and 0.08 V over vss at ff,
-* and the outputs still clear 10% and 90% of vdd at ss_cold.
-xrout vdd vout vss sky130_fd_pr__res_high_po w=2.85 l=3.9   ; about 600 ohm
-xcout vout vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32         ; 2 pF holds the ripple near 20 mV
-xrlow vlow vss vss sky130_fd_pr__res_high_po w=2.85 l=3.2   ; about 500 ohm
-xclow vlow vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32         ; 2 pF
+* between local rails inside the supply, about 0.1 V under vdd and 0.08 V over vss at ff, and
+* the outputs still clear 10% and 90% of vdd at ss_cold. Each stage has its own pair of rails,
+* each a resistor of twice the shared one's and half its capacitance, so that the rails can be
+* switched apart.
+xroutp vdd_outp voutp vss sky130_fd_pr__res_high_po w=2.85 l=7.8  ; about 1.2 kohm
+xcoutp voutp vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23             ; 1 pF
+xrlowp vlowp vss_lowp vss sky130_fd_pr__res_high_po w=2.85 l=6.4  ; about 1 kohm
+xclowp vlowp vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xroutn vdd_outn voutn vss sky130_fd_pr__res_high_po w=2.85 l=7.8
+xcoutn voutn vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xrlown vlown vss_lown vss sky130_fd_pr__res_high_po w=2.85 l=6.4
+xclown vlown vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+
+* HALT
+* With en low the first stages stay self-biased at their trip point, so both outputs would sit
+* near mid-supply, and the divider's latches, both half transparent, ran as a ring oscillator
+* and drew 0.3 mA from vdd_div. halt (the header gate, high while en is low) opens outp's upper
+* rail and run, its complement, outn's lower one, so outp falls and outn rises, the divider
+* holds, and the output stages draw no current. The switches sit at the resistors' far ends and
+* carry only the rails' mean current. The two rails that never open carry equal switches held
+* on from the other side's quiet rails, so both sides stay alike and no gate sits on a supply.
+xhaltp vdd_outp halt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
++ ad=2.32 as=2.32 pd=9.74 ps=9.74
+xkeepn vdd_outn vlowp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
++ ad=2.32 as=2.32 pd=9.74 ps=9.74
+xhaltn vss_lown run vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
++ ad=1.16 as=1.16 pd=5.74 ps=5.74
+xkeepp vss_lowp voutn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
++ ad=1.16 as=1.16 pd=5.74 ps=5.74
 
 .ends vco_buffer

@@ -4,7 +4,7 @@
 xpd pd off on vdd_bank vdd vss vco_pd
 
 * BIAS AND ENABLE
-xtail iref en b3 off on tail tail_s pgate vdd vss vco_tail
+xtail iref en b3 off on tail tail_s pgate halt run vdd vss vco_tail
 xfoot foot foot_s en b3 vss vco_footer
 xhold lp ln pgate vdd vss vco_cmhold
 xvbias pgate vgate vwell vdd vss vco_varbias
@@ -15,7 +15,7 @@ xbank lp ln b3 b2 b1 b0 vdd_bank vss vco_bank
 xvar lp ln vtune vgate vwell vss vco_varactor
 
 * OUTPUT
-xbuf lp ln outp outn off on vdd vss vco_buffer
+xbuf lp ln outp outn off on halt run vdd vss vco_buffer
 
 * WIRE LOAD ESTIMATES
 * The core, bank and varactor are drawn and bring their own extracted wiring. These stand for the

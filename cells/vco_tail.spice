@@ -1,4 +1,4 @@
-.subckt vco_tail iref en b3 off on tail tail_s pgate vdd vss
+.subckt vco_tail iref en b3 off on tail tail_s pgate header_gate run vdd vss
 
 * REFERENCE
 * 32/0.5 in four 8 um fingers is the mirror unit, about 0.11 V overdrive at 50 uA at every corner
@@ -134,6 +134,14 @@ xsinvp section_gate b3_low gate_high gate_high sky130_fd_pr__pfet_01v8 w=8 l=0.1
 xsinvn section_gate b3_low gate_low vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
 + ad=4.64 as=4.64 pd=18.32 ps=18.32
 xcsection section_gate vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32   ; 2 pF
+
+* RUN
+* The complement of header_gate for the buffer's halt switch, high while en is high, on the same
+* rails as the section inverter, so neither level sits on a supply.
+xrunp run header_gate gate_high gate_high sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrunn run header_gate gate_low vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * INVERTER RAILS
 * About 55 uA through a divider puts gate_low 60 mV above vss and gate_high 60 mV under vdd. The

@@ -23,11 +23,11 @@ DECK = """\
 * SAKLO buffer self-bias loop, code {code}, vtune {vtune} V, side {side}, core off
 .include {header}
 .include {netlist}
-.include {root}/cells/saklo_vco.spice
+.include {root}/cells/vco_osc.spice
 .include {root}/benches/coil.spice
 .param bit3={bit3} bit2={bit2} bit1={bit1} bit0={bit0} vtune={vtune} en_low=0 t_en=1
 .param {probes}
-.include {root}/benches/fixture.spice
+.include {root}/benches/fixture_osc.spice
 xcoil lp ln 0 coil
 
 .control

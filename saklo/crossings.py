@@ -1,4 +1,4 @@
-"""Table of the sweep and start-up figures at every crossing, with the worst of each."""
+"""Table of the sweep, start-up and divider figures at every crossing, with the worst of each."""
 
 import re
 import sys
@@ -15,9 +15,12 @@ FIGURES = [
     ("device_v_max", "sweep", 1.98, 1.98, -1),
     ("t90_code0_ns", "startup", 50, 35, -1),
     ("t90_code15_ns", "startup", 50, 35, -1),
+    ("divider_runs", "sweep", 32, 32, +1),
+    ("toggle_points", "divider", 5, 5, +1),
+    ("f_toggle_max_ghz", "divider", 3.2, 3.52, +1),
 ]
 
-LINE = re.compile(r"^(sweep|startup) (\S+): (.*)$")
+LINE = re.compile(r"^(sweep|startup|divider) (\S+): (.*)$")
 
 
 class CrossingError(Exception):

@@ -57,7 +57,7 @@ def deck(env, point, stop, injection, nodes=()):
 
 
 def simulate(env, name, text, nodes=()):
-    folder = bench.run(env, name, text, "Transient timepoints")
+    folder = bench.run(env, name, text, "Accepted timepoints")
     wave = read_wrdata(folder / "wave.txt", ["v(lp)", "v(ln)"] + [f"v({node})" for node in nodes])
     wave["differential"] = wave["v(lp)"] - wave["v(ln)"]
     return wave

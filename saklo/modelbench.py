@@ -69,10 +69,10 @@ HEAD = """\
 * SAKLO model, {what}
 .include {header}
 .include {netlist}
-.include {root}/cells/saklo_vco.spice
+.include {root}/cells/vco_osc.spice
 .include {root}/benches/coil.spice
 .param bit3={bit3} bit2={bit2} bit1={bit1} bit0={bit0} vtune={vtune} en_low={en_low} t_en={t_en}
-.include {root}/benches/fixture.spice
+.include {root}/benches/fixture_osc.spice
 """
 
 TRANSIENT = """\
@@ -263,7 +263,7 @@ def transient(env, point, kicks=True):
     while True:
         point.passes += 1
         text = transient_deck(env, point, stop, "")
-        folder = run(env, f"{name}_p{point.passes}", text, "Transient timepoints")
+        folder = run(env, f"{name}_p{point.passes}", text, "Accepted timepoints")
         wave = read_wrdata(folder / "wave.txt", WAVES)
         time = wave["time"]
         differential = wave["v(lp)"] - wave["v(ln)"]
@@ -306,7 +306,7 @@ def injection_response(env, point, name, time, differential):
     kicks = kick_times(time, differential)
     charge = KICK_SHARE * point.amplitude / ((2 * math.pi * point.frequency) ** 2 * COIL_ESTIMATE)
     text = transient_deck(env, point, PASS_NS, isf.pulse_source("iinj", "lp", "ln", kicks, charge, KICK_WIDTH))
-    folder = run(env, name, text, "Transient timepoints")
+    folder = run(env, name, text, "Accepted timepoints")
     wave = read_wrdata(folder / "wave.txt", ["v(lp)", "v(ln)"])
     twin_time, twin = wave["time"], wave["v(lp)"] - wave["v(ln)"]
 
@@ -342,7 +342,7 @@ def drive(env, point, frequency, kind="base"):
     text = head(env, f"drive, code {point.code}, vtune {vtune:.3f} V, {kind}", point.code, vtune, True) + DRIVE.format(
         sources=drive_sources(point, frequency, scale), tail=f"{TAIL_STEP if kind == 'tail' else 0.0:.6e}", ics="\n".join(ics),
         stop=f"{stop:.6e}")
-    folder = run(env, name, text, "Transient timepoints")
+    folder = run(env, name, text, "Accepted timepoints")
     wave = read_wrdata(folder / "drive.txt", ["i(vdp)", "i(vdn)"])
     return admittance(wave["time"], (wave["i(vdn)"] - wave["i(vdp)"]) / 2, amplitude, frequency)
 

@@ -26,7 +26,7 @@ def bits(code):
     return {f"bit{k}": code >> k & 1 for k in range(4)}
 
 
-def run_ngspice(folder, deck, log, analysis="Transient timepoints"):
+def run_ngspice(folder, deck, log, analysis="Accepted timepoints"):
     """Run one deck in its folder and return the log, refusing a run that failed or did not finish."""
     with open(log, "w") as out:
         status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out,
@@ -39,11 +39,13 @@ def run_ngspice(folder, deck, log, analysis="Transient timepoints"):
 
 
 def bench_env():
-    """What signoff hands a command bench: project root, run folder, corner header, netlist, vdd."""
+    """What signoff hands a command bench: project root, run folder, corner header, netlist, vdd and
+    the divider's supply, which every corner sets."""
     return {
         "root": Path.cwd(),
         "folder": Path(os.environ["SIGNOFF_DIR"]),
         "header": os.environ["SIGNOFF_HEADER"],
         "netlist": os.environ["SIGNOFF_NETLIST"],
         "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "vdd_div": float(os.environ["SIGNOFF_VDD_DIV"]),
     }

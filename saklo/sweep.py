@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from saklo import measure
+from saklo import division, measure
 from saklo.netlist import read_subcircuits, transistors
 from saklo.runner import bench_env, bits, prepare, run_ngspice
 from saklo.waveform import read_wrdata
@@ -16,14 +16,17 @@ from saklo.waveform import read_wrdata
 CODES = range(16)
 TUNING = (0.2, 1.6)
 STOP_NS = 15.0
-SAVE_FROM_NS = 9.0
+SAVE_FROM_NS = 6.0
 STEP_PS = 4.0
 CYCLES = 10
+DIVIDED_CYCLES = 16  # the divided outputs are judged over the last 16 tank cycles, one fdiv period
+DIVIDED = ("ip", "in", "qp", "qn", "fdiv")
 
 # Varactor gates recover through their bias resistors in tens of us, so each run is repeated with
 # corrected initial gate voltages until the gates' mean equals their bias over the last cycles.
 # The first pass only finds the gates' error, over a few cycles of a shorter run.
-COUPLED = (("xdut.xvar.gp", "xdut.vgate"), ("xdut.xvar.gn", "xdut.vgate"))
+COUPLED = (("xdut.xosc.xvar.gp", "xdut.xosc.vgate"), ("xdut.xosc.xvar.gn", "xdut.xosc.vgate"))
+BUFFER_OUTPUTS = ("v(xdut.outp)", "v(xdut.outn)")
 BIAS_TOLERANCE = 2e-3
 MAX_PASSES = 4
 FIRST_PASS_NS = 8.0
@@ -34,6 +37,7 @@ DECK = """\
 * SAKLO {bench}, code {code}, vtune {vtune} V, pass {npass}
 .include {header}
 .include {netlist}
+.include {root}/cells/vco_osc.spice
 .include {root}/cells/saklo_vco.spice
 .include {root}/benches/coil.spice
 {supply}.param bit3={bit3} bit2={bit2} bit1={bit1} bit0={bit0} vtune={vtune} en_low={{vdd}} t_en=0
@@ -76,24 +80,29 @@ class Run:
     device: str = ""
     bias_error: float = float("nan")
     bias_history: list = field(default_factory=list)
+    divides: bool = False
+    divider_faults: list = field(default_factory=list)
     points: int = 0
     seconds: float = 0.0
     note: str = ""
 
 
 def device_list(header_netlist, root):
-    subcircuits = read_subcircuits([header_netlist, root / "cells" / "saklo_vco.spice"])
-    ports = ["vdd", "0", "iref", "en", "pd", "vtune", "b3", "b2", "b1", "b0", "lp", "ln", "outp", "outn"]
+    subcircuits = read_subcircuits([header_netlist, root / "cells" / "vco_osc.spice", root / "cells" / "saklo_vco.spice"])
+    ports = ["vdd", "vdd_div", "0", "iref", "en", "pd", "vtune", "b3", "b2", "b1", "b0", "lp", "ln", "ip", "in", "qp", "qn",
+             "fdiv"]
     return list(transistors(subcircuits, "saklo_vco", "xdut", ports))
 
 
 def write_deck(run, env, devices, bench="sweep", stop_ns=None, save_from_ns=None):
     nets = sorted({net for _, _, pins in devices for net in pins if net != "0"})
-    waves = ["v(lp)", "v(ln)", "v(outp)", "v(outn)"] + [f"v({node})" for pair in COUPLED for node in pair]
+    waves = (["v(lp)", "v(ln)", *BUFFER_OUTPUTS] + [f"v({node})" for pair in COUPLED for node in pair]
+             + [f"v({name})" for name in DIVIDED])
     waves = list(dict.fromkeys(waves))
     ics = "\n".join(f".ic v({node})={value:.6f}" for node, value in run.ics.items())
     # A supply of the run's own follows the header's .param vdd, and ngspice keeps the later one.
-    supply = "" if run.vdd is None else f".param vdd={run.vdd:.4f}\n"
+    # The divider's supply moves with it, as it must in use.
+    supply = "" if run.vdd is None else f".param vdd={run.vdd:.4f} vdd_div={run.vdd:.4f}\n"
     deck = DECK.format(
         bench=bench, supply=supply, code=run.code, vtune=run.vtune, npass=run.passes, header=env["header"],
         netlist=env["netlist"], root=env["root"], ics=ics, step=STEP_PS, stop=stop_ns or run.stop_ns,
@@ -114,7 +123,7 @@ def simulate(run):
 
 
 def evaluate(run, env, nets, devices, tolerance=BIAS_TOLERANCE):
-    wave = read_wrdata(run.folder / "wave.txt", ["v(lp)", "v(ln)", "v(outp)", "v(outn)"])
+    wave = read_wrdata(run.folder / "wave.txt", ["v(lp)", "v(ln)", *BUFFER_OUTPUTS] + [f"v({name})" for name in DIVIDED])
     time = wave["time"]
     differential = wave["v(lp)"] - wave["v(ln)"]
     try:
@@ -128,9 +137,12 @@ def evaluate(run, env, nets, devices, tolerance=BIAS_TOLERANCE):
     run.swing = swings.mean()
     steady = measure.is_steady(swings)
     vdd = env["vdd"] if run.vdd is None else run.vdd
-    rails = all(measure.rail_to_rail(time, wave[name], edges, vdd) for name in ("v(outp)", "v(outn)"))
+    rails = all(measure.rail_to_rail(time, wave[name], edges, vdd) for name in BUFFER_OUTPUTS)
     run.oscillating = steady and rails and run.swing > 0.1
     run.note = "" if run.oscillating else ("swing not steady" if not steady else "buffer not rail to rail")
+    if run.oscillating:
+        run.divider_faults = divided_faults(time, differential, wave, env["vdd_div"] if run.vdd is None else run.vdd)
+        run.divides = not run.divider_faults
 
     correct_gates(run, wave, window, tolerance)
 
@@ -146,6 +158,17 @@ def evaluate(run, env, nets, devices, tolerance=BIAS_TOLERANCE):
                 if peak > worst:
                     worst, where = peak, name
     run.device_v, run.device = worst, where
+
+
+def divided_faults(time, differential, wave, vdd_div):
+    """Reasons why the divided outputs are wrong over the last tank cycles of the run."""
+    try:
+        edges = measure.cycle_edges(time, differential, DIVIDED_CYCLES)
+        frequency = DIVIDED_CYCLES / (edges[-1] - edges[0])
+        waves = {name: wave[f"v({name})"] for name in DIVIDED}
+        return division.chain_faults(time, waves, frequency, vdd_div, edges[0], DIVIDED_CYCLES)
+    except measure.MeasurementError as error:
+        return [str(error)]
 
 
 def correct_gates(run, wave, window, tolerance):
@@ -195,7 +218,7 @@ def execute(run, env, devices, bench="sweep", tolerance=BIAS_TOLERANCE, most_pas
 
 def figures(runs):
     """The sweep's figures from all its runs; a figure that cannot be taken is left out."""
-    results = {"runs_oscillating": sum(run.oscillating for run in runs)}
+    results = {"runs_oscillating": sum(run.oscillating for run in runs), "divider_runs": sum(run.divides for run in runs)}
     good = [run for run in runs if run.oscillating]
     if good:
         results["f_low_ghz"] = min(run.frequency for run in good) / 1e9
@@ -227,11 +250,12 @@ def main():
     with open(folder / "sweep_table.csv", "w", newline="") as out:
         writer = csv.writer(out)
         writer.writerow(["code", "vtune_v", "oscillating", "f_ghz", "swing_vpp", "device_v_max", "device",
-                         "bias_error_mv_by_pass", "passes", "points", "cpu_s", "note"])
+                         "bias_error_mv_by_pass", "passes", "points", "cpu_s", "note", "divides", "divider_faults"])
         for run in done:
             writer.writerow([run.code, run.vtune, int(run.oscillating), f"{run.frequency / 1e9:.5f}",
                              f"{run.swing:.4f}", f"{run.device_v:.4f}", run.device,
-                             "/".join(f"{value * 1e3:.2f}" for value in run.bias_history), run.passes, run.points, f"{run.seconds:.2f}", run.note])
+                             "/".join(f"{value * 1e3:.2f}" for value in run.bias_history), run.passes, run.points, f"{run.seconds:.2f}", run.note,
+                             int(run.divides), "; ".join(run.divider_faults)])
 
     for name, value in figures(done).items():
         print(f"{name} = {value:.6g}")

@@ -28,7 +28,7 @@ rspare_bank spare_bank 0 1g
 * BLOCKS
 * The core's section is tied straight to tail and foot, so the bench reads the whole core at
 * full current without the section switches; the footer bench reads the section switch drop.
-xtail iref en 0 off on tail_out spare_s pgate vdd 0 vco_tail
+xtail iref en 0 off on tail_out spare_s pgate halt run vdd 0 vco_tail
 rspare_s spare_s 0 1g
 vtail tail_out tail 0
 xcore lp ln tail foot tail foot 0 vco_core

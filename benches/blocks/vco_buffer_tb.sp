@@ -25,7 +25,12 @@ rpd pd_drive pd 1k
 xpd pd off on spare_bank pdsupply 0 vco_pd
 rspare_bank spare_bank 0 1g
 
-xdut lp ln outp outn off on vdd 0 vco_buffer
+* HALT CONTROL
+* The running levels that the tail gives, about 60 mV inside the supply
+vhalt halt 0 {0.033*supply}
+vrun run 0 {0.967*supply}
+
+xdut lp ln outp outn off on halt run vdd 0 vco_buffer
 
 * DIVIDER LOAD
 xloadnp dividerp outp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16

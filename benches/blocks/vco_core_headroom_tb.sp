@@ -50,7 +50,7 @@ rspare_bank spare_bank 0 1g
 * LVT CORE ON THE BIAS BLOCKS
 ibias1 iref1 0 50u
 rbias1 iref1 0 1meg
-xtail1 iref1 en 0 off on tail_out1 spare_s1 pgate1 vdd 0 vco_tail
+xtail1 iref1 en 0 off on tail_out1 spare_s1 pgate1 halt1 run1 vdd 0 vco_tail
 rspare_s1 spare_s1 0 1g
 vtail1 tail_out1 tail1 0
 xcore1 lp1 ln1 tail1 foot1 tail1 foot1 0 vco_core
@@ -62,7 +62,7 @@ xhold1 lp1 ln1 pgate1 vdd 0 vco_cmhold
 * STANDARD CORE ON THE BIAS BLOCKS
 ibias2 iref2 0 50u
 rbias2 iref2 0 1meg
-xtail2 iref2 en 0 off on tail_out2 spare_s2 pgate2 vdd 0 vco_tail
+xtail2 iref2 en 0 off on tail_out2 spare_s2 pgate2 halt2 run2 vdd 0 vco_tail
 rspare_s2 spare_s2 0 1g
 vtail2 tail_out2 tail2 0
 xcore2 lp2 ln2 tail2 foot2 0 vco_core_standard

@@ -4,10 +4,11 @@
 .param t_ramp=1u t_pd_rise=150u t_en_rise=250u t_en_fall=300u t_pd_fall=310u
 
 * SUPPLY AND REFERENCE
-* The divider loads have their own supply, so vsupply carries the IP's current alone. The DC
-* values are the running levels, which the operating point takes, and the transient starts
-* from the ramps' zero.
+* The bench loads have their own supply, so vsupply and vdivider carry the IP's current alone.
+* The DC values are the running levels, which the operating point takes, and the transient
+* starts from the ramps' zero.
 vsupply vdd 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
+vdivider vdd_div 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
 vload vdd_load 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
 iref_bench iref 0 dc 50u pwl(0 0 {t_ramp} 50u)
 rref_bench iref 0 1meg
@@ -28,15 +29,18 @@ rb1_bench bit_source b1 1k
 rb0_bench bit_source b0 1k
 ren_bench en_source en 100
 rpd_bench pd_source pd 1k
-xdut vdd 0 iref en pd vtune b3 b2 b1 b0 lp ln outp outn saklo_vco
+xdut vdd vdd_div 0 iref en pd vtune b3 b2 b1 b0 lp ln ip in qp qn fdiv saklo_vco
 xcoil lp ln 0 coil
-xloadp outp vdd_load 0 divider_load
-xloadn outn vdd_load 0 divider_load
+xloadip ip vdd_load 0 divider_load
+xloadin in vdd_load 0 divider_load
+xloadqp qp vdd_load 0 divider_load
+xloadqn qn vdd_load 0 divider_load
+xloadfdiv fdiv vdd_load 0 fdiv_load
 
 * SPLIT COPY
-* The blocks of saklo_vco wired as in the top cell, on a supply of their own, with an ammeter in
+* The blocks of saklo_vco wired as in its cells, on a supply of their own, with an ammeter in
 * each block's vdd branch and one in the bank's supply, which vco_pd feeds. The deck checks that
-* the copy draws what the top cell draws.
+* the copy draws what the top cell draws from both pins.
 vcopy copy_vdd 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
 iref_copy c_iref 0 dc 50u pwl(0 0 {t_ramp} 50u)
 rref_copy c_iref 0 1meg
@@ -53,24 +57,33 @@ vmeter_hold copy_vdd c_vdd_hold 0
 vmeter_vbias copy_vdd c_vdd_vbias 0
 vmeter_buf copy_vdd c_vdd_buf 0
 vmeter_bank c_vdd_bank c_vdd_bank_pin 0
+vmeter_div copy_vdd c_vdd_div 0
 xc_pd c_pd c_off c_on c_vdd_bank c_vdd_pd 0 vco_pd
-xc_tail c_iref c_en c_b3 c_off c_on c_tail c_tail_s c_pgate c_vdd_tail 0 vco_tail
+xc_tail c_iref c_en c_b3 c_off c_on c_tail c_tail_s c_pgate c_halt c_run c_vdd_tail 0 vco_tail
 xc_foot c_foot c_foot_s c_en c_b3 0 vco_footer
 xc_hold c_lp c_ln c_pgate c_vdd_hold 0 vco_cmhold
 xc_vbias c_pgate c_vgate c_vwell c_vdd_vbias 0 vco_varbias
 xc_core c_lp c_ln c_tail c_foot c_tail_s c_foot_s 0 vco_core
 xc_bank c_lp c_ln c_b3 c_b2 c_b1 c_b0 c_vdd_bank_pin 0 vco_bank
 xc_var c_lp c_ln c_vtune c_vgate c_vwell 0 vco_varactor
-xc_buf c_lp c_ln c_outp c_outn c_off c_on c_vdd_buf 0 vco_buffer
+xc_buf c_lp c_ln c_outp c_outn c_off c_on c_halt c_run c_vdd_buf 0 vco_buffer
+xc_div c_outp c_outn c_ip c_in c_qp c_qn c_off c_vdd_div 0 vco_qdiv
+xc_pre c_ip c_fdiv c_off c_vdd_div 0 vco_prescaler
 cc_lp c_lp 0 40f
 cc_ln c_ln 0 40f
 cc_tail c_tail 0 10f
 cc_foot c_foot 0 10f
 cc_tail_s c_tail_s 0 10f
 cc_foot_s c_foot_s 0 10f
+cc_outp c_outp 0 5f
+cc_outn c_outn 0 5f
+cc_off c_off 0 5f
 xc_coil c_lp c_ln 0 coil
-xc_loadp c_outp vdd_load 0 divider_load
-xc_loadn c_outn vdd_load 0 divider_load
+xc_loadip c_ip vdd_load 0 divider_load
+xc_loadin c_in vdd_load 0 divider_load
+xc_loadqp c_qp vdd_load 0 divider_load
+xc_loadqn c_qn vdd_load 0 divider_load
+xc_loadfdiv c_fdiv vdd_load 0 fdiv_load
 
 .control
 set num_threads=1
@@ -82,19 +95,19 @@ option reltol=1e-4
 * The bias levels the recoveries are measured against, from the operating point with pd low and
 * en low
 op
-let ref_pgate = v(xdut.pgate)
-let ref_vgate = v(xdut.vgate)
-let ref_vwell = v(xdut.vwell)
-let ref_mid = v(xdut.xbank.mid)
+let ref_pgate = v(xdut.xosc.pgate)
+let ref_vgate = v(xdut.xosc.vgate)
+let ref_vwell = v(xdut.xosc.vwell)
+let ref_mid = v(xdut.xosc.xbank.mid)
 let ref_lp = v(lp)
-let supply_op_ua = -i(vsupply)*1e6
+let supply_op_ua = -(i(vsupply) + i(vdivider))*1e6
 echo "RESULT running_pgate_v $&ref_pgate"
 echo "RESULT running_vgate_v $&ref_vgate"
 echo "RESULT running_vwell_v $&ref_vwell"
 echo "RESULT running_mid_v $&ref_mid"
 echo "RESULT running_lp_v $&ref_lp"
 echo "RESULT running_iref_v $&v(iref)"
-echo "RESULT running_on_v $&v(xdut.on)"
+echo "RESULT running_on_v $&v(xdut.xosc.on)"
 echo "RESULT running_off_v $&v(xdut.off)"
 echo "RESULT running_supply_en_low_ua $&supply_op_ua"
 set ref_pgate = "$&ref_pgate"
@@ -104,12 +117,13 @@ set ref_mid = "$&ref_mid"
 set ref_lp = "$&ref_lp"
 
 * TRANSIENT
-save i(vsupply) i(vcopy) i(vmeter_pd) i(vmeter_tail) i(vmeter_hold) i(vmeter_vbias) i(vmeter_buf)
-+ i(vmeter_bank) v(iref) v(outp) v(outn) v(pd) v(en) v(xdut.on) v(xdut.off) v(xdut.pgate)
-+ v(xdut.vgate) v(xdut.vwell) v(xdut.xbank.mid) v(lp) v(ln) v(xdut.xbuf.inp) v(xdut.xbuf.midp)
-+ v(xdut.xbuf.inn) v(xdut.xbuf.midn)
+save i(vsupply) i(vdivider) i(vcopy) i(vmeter_pd) i(vmeter_tail) i(vmeter_hold) i(vmeter_vbias)
++ i(vmeter_buf) i(vmeter_bank) i(vmeter_div) v(ip) v(qp) v(fdiv) v(iref) v(xdut.outp) v(xdut.outn) v(pd) v(en) v(xdut.xosc.on) v(xdut.off) v(xdut.xosc.pgate)
++ v(xdut.xosc.vgate) v(xdut.xosc.vwell) v(xdut.xosc.xbank.mid) v(lp) v(ln) v(xdut.xosc.xbuf.inp) v(xdut.xosc.xbuf.midp)
++ v(xdut.xosc.xbuf.inn) v(xdut.xosc.xbuf.midn)
 tran 10n 460u 0 200n
-rusage all
+rusage accept
+let supply_all = i(vsupply) + i(vdivider)
 
 * A failed meas keeps its old value, so every figure starts at a value no run can give and
 * is refused below if it still holds it.
@@ -136,8 +150,9 @@ foreach window 1 2
   let block_hold = missing
   let block_vbias = missing
   let block_buf = missing
-  meas tran total avg i(vsupply) from=$&from to=$&to
-  meas tran total_before avg i(vsupply) from=$&earlier to=$&from
+  let block_div = missing
+  meas tran total avg supply_all from=$&from to=$&to
+  meas tran total_before avg supply_all from=$&earlier to=$&from
   meas tran copy avg i(vcopy) from=$&from to=$&to
   meas tran block_pd avg i(vmeter_pd) from=$&from to=$&to
   meas tran block_bank avg i(vmeter_bank) from=$&from to=$&to
@@ -145,9 +160,10 @@ foreach window 1 2
   meas tran block_hold avg i(vmeter_hold) from=$&from to=$&to
   meas tran block_vbias avg i(vmeter_vbias) from=$&from to=$&to
   meas tran block_buf avg i(vmeter_buf) from=$&from to=$&to
+  meas tran block_div avg i(vmeter_div) from=$&from to=$&to
   let failed = total = missing | total_before = missing | copy = missing | block_pd = missing
   let failed = failed | block_bank = missing | block_tail = missing | block_hold = missing
-  let failed = failed | block_vbias = missing | block_buf = missing
+  let failed = failed | block_vbias = missing | block_buf = missing | block_div = missing
   if failed
     echo "RESULT pd_current_$state FAIL: a measure failed"
   else
@@ -160,6 +176,7 @@ foreach window 1 2
     let hold_na = block_hold*1e9
     let vbias_na = block_vbias*1e9
     let buf_na = block_buf*1e9
+    let div_na = block_div*1e9
     let agree = abs(supply_na - copy_na) <= 0.01*abs(supply_na) + 0.01
     echo "RESULT supply_na_$state $&supply_na"
     echo "RESULT supply_drift_na_$state $&drift_na"
@@ -170,6 +187,7 @@ foreach window 1 2
     echo "RESULT vco_cmhold_na_$state $&hold_na"
     echo "RESULT vco_varbias_na_$state $&vbias_na"
     echo "RESULT vco_buffer_na_$state $&buf_na"
+    echo "RESULT divider_and_prescaler_na_$state $&div_na"
     if agree
       echo "RESULT copy_agrees_$state yes"
     else
@@ -181,13 +199,20 @@ foreach window 1 2
   let level_outn = missing
   let level_pgate = missing
   let level_mid = missing
+  let level_ip = missing
+  let level_qp = missing
+  let level_fdiv = missing
+  meas tran level_ip max v(ip) from=$&from to=$&to
+  meas tran level_qp max v(qp) from=$&from to=$&to
+  meas tran level_fdiv max v(fdiv) from=$&from to=$&to
   meas tran level_iref avg v(iref) from=$&from to=$&to
-  meas tran level_outp avg v(outp) from=$&from to=$&to
-  meas tran level_outn avg v(outn) from=$&from to=$&to
-  meas tran level_pgate avg v(xdut.pgate) from=$&from to=$&to
-  meas tran level_mid avg v(xdut.xbank.mid) from=$&from to=$&to
+  meas tran level_outp avg v(xdut.outp) from=$&from to=$&to
+  meas tran level_outn avg v(xdut.outn) from=$&from to=$&to
+  meas tran level_pgate avg v(xdut.xosc.pgate) from=$&from to=$&to
+  meas tran level_mid avg v(xdut.xosc.xbank.mid) from=$&from to=$&to
   let failed = level_iref = missing | level_outp = missing | level_outn = missing
-  let failed = failed | level_pgate = missing | level_mid = missing
+  let failed = failed | level_pgate = missing | level_mid = missing | level_ip = missing
+  let failed = failed | level_qp = missing | level_fdiv = missing
   if failed
     echo "RESULT pd_levels_$state FAIL: a measure failed"
   else
@@ -198,6 +223,9 @@ foreach window 1 2
     echo "RESULT outn_v_$state $&level_outn"
     echo "RESULT pgate_v_$state $&level_pgate"
     echo "RESULT mid_mv_$state $&mid_mv"
+    echo "RESULT ip_max_v_$state $&level_ip"
+    echo "RESULT qp_max_v_$state $&level_qp"
+    echo "RESULT fdiv_max_v_$state $&level_fdiv"
   end
 end
 
@@ -208,19 +236,19 @@ end
 foreach node 1 2 3 4 5
   if $node = 1
     set name = pgate
-    let error = abs(v(xdut.pgate) - $ref_pgate)
+    let error = abs(v(xdut.xosc.pgate) - $ref_pgate)
   end
   if $node = 2
     set name = vgate
-    let error = abs(v(xdut.vgate) - $ref_vgate)
+    let error = abs(v(xdut.xosc.vgate) - $ref_vgate)
   end
   if $node = 3
     set name = vwell
-    let error = abs(v(xdut.vwell) - $ref_vwell)
+    let error = abs(v(xdut.xosc.vwell) - $ref_vwell)
   end
   if $node = 4
     set name = mid
-    let error = abs(v(xdut.xbank.mid) - $ref_mid)
+    let error = abs(v(xdut.xosc.xbank.mid) - $ref_mid)
   end
   if $node = 5
     set name = lp
@@ -266,8 +294,8 @@ end
 
 * BUFFER BIAS
 * Largest input-to-output offset of the self-biased first stages when en may rise
-let offset_p = abs(v(xdut.xbuf.inp) - v(xdut.xbuf.midp))
-let offset_n = abs(v(xdut.xbuf.inn) - v(xdut.xbuf.midn))
+let offset_p = abs(v(xdut.xosc.xbuf.inp) - v(xdut.xosc.xbuf.midp))
+let offset_n = abs(v(xdut.xosc.xbuf.inn) - v(xdut.xosc.xbuf.midn))
 let offset = (offset_p + offset_n + abs(offset_p - offset_n))/2
 foreach at 101u 410u
   let buffer = missing

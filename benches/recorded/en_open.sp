@@ -14,9 +14,9 @@ SAKLO operating point with en left open, tt, 1.8 V, 27 C
 .include $ROOT/cells/vco_varbias.spice
 .include $ROOT/cells/vco_buffer.spice
 .include $ROOT/cells/vco_pd.spice
-.include $ROOT/cells/saklo_vco.spice
+.include $ROOT/cells/vco_osc.spice
 .include $ROOT/benches/coil.spice
-.include $ROOT/benches/divider_load.spice
+.include $ROOT/benches/divider_input.spice
 
 * SOURCES
 vsupply vdd 0 {vdd}
@@ -32,10 +32,9 @@ vpd pd 0 0
 
 * DEVICE UNDER TEST
 * en has no connection outside the IP.
-xdut vdd 0 iref en pd vtune b3 b2 b1 b0 lp ln outp outn saklo_vco
+xdut vdd 0 iref en pd vtune b3 b2 b1 b0 lp ln outp outn off vco_osc
 xcoil lp ln 0 coil
-xloadp outp vdd_load 0 divider_load
-xloadn outn vdd_load 0 divider_load
+xclock outp outn vdd_load 0 divider_input
 
 .control
 op

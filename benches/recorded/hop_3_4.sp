@@ -14,9 +14,9 @@ SAKLO band hop between codes 3 and 4 at 0.9 V tuning, tt, 1.8 V, 27 C
 .include $ROOT/cells/vco_varbias.spice
 .include $ROOT/cells/vco_buffer.spice
 .include $ROOT/cells/vco_pd.spice
-.include $ROOT/cells/saklo_vco.spice
+.include $ROOT/cells/vco_osc.spice
 .include $ROOT/benches/coil.spice
-.include $ROOT/benches/divider_load.spice
+.include $ROOT/benches/divider_input.spice
 
 * SUPPLY AND REFERENCE
 vsupply vdd 0 {vdd}
@@ -42,10 +42,9 @@ rb1_bench b1_source b1 1k
 rb0_bench b0_source b0 1k
 
 * DEVICE UNDER TEST
-xdut vdd 0 iref en pd vtune b3 b2 b1 b0 lp ln outp outn saklo_vco
+xdut vdd 0 iref en pd vtune b3 b2 b1 b0 lp ln outp outn off vco_osc
 xcoil lp ln 0 coil
-xloadp outp vdd_load 0 divider_load
-xloadn outn vdd_load 0 divider_load
+xclock outp outn vdd_load 0 divider_input
 
 * KICK
 ikick lp ln pulse(0 0.5m 0.1n 50p 50p 0.2n 1)

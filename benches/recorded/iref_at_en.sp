@@ -15,10 +15,10 @@ SAKLO start-up with iref stepped at en, code 0 at 0.2 V, tt, 1.8 V, 27 C
 .include $ROOT/cells/vco_varbias.spice
 .include $ROOT/cells/vco_buffer.spice
 .include $ROOT/cells/vco_pd.spice
-.include $ROOT/cells/saklo_vco.spice
+.include $ROOT/cells/vco_osc.spice
 .include $ROOT/benches/coil.spice
 .param bit3=0 bit2=0 bit1=0 bit0=0 vtune=0.2 en_low=0 t_en=5n
-.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/fixture_osc.spice
 xcoil lp ln 0 coil_noisy
 
 * IREF STEP

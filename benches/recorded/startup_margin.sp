@@ -17,7 +17,7 @@ rspare_bank spare_bank 0 1g
 * CORE ON ITS OWN TAIL AND FOOTER
 * A 1 H choke shorts lp to ln at DC, as the coil does, so the core sets its own
 * common mode. At the band frequencies only the core loads the probe.
-xtail iref en b3 off on tail_out section_out pgate vdd 0 vco_tail
+xtail iref en b3 off on tail_out section_out pgate halt run vdd 0 vco_tail
 vtail tail_out tail 0
 vsection section_out tail_s 0
 xcore lp ln tail foot tail_s foot_s 0 vco_core
