@@ -24,6 +24,10 @@ OUTPUTS = ("ip", "in", "qp", "qn", "fdiv")
 SUPPLIES = ("vsupply#branch", "vdivider#branch")  # as wrdata names them when it writes all
 DIVIDED_CYCLES = 40  # tank cycles over which the divided outputs are judged, at the end of the run
 
+# Bias nodes compared at en with the operating point, which is where they settle
+BIAS_NODES = ("xdut.xosc.pgate", "xdut.xosc.vgate", "xdut.xosc.vwell", "xdut.xosc.xvar.gp", "xdut.xosc.xvar.gn",
+              "xdut.xosc.xbank.mid", "lp", "ln", "xdut.xosc.xbuf.inp", "xdut.xosc.xbuf.inn")
+
 # The IP powers up with pd high, as an open pin would hold it, and pd falls at the end of the
 # first run, which reads the supply current and the outputs in power-down over its last 10 ns.
 # The second run starts from that state, lets pd fall and waits for en.
@@ -99,6 +103,24 @@ rusage accept
 .end
 """
 
+OPERATING = """\
+* SAKLO operating point with en low, code {code}, vtune {vtune} V
+.include {header}
+.include {netlist}
+.include {root}/cells/vco_osc.spice
+.include {root}/cells/saklo_vco.spice
+.include {root}/benches/coil.spice
+.param bit3={bit3} bit2={bit2} bit1={bit1} bit0={bit0} vtune={vtune} en_low=0 t_en=1
+.include {root}/benches/fixture.spice
+xcoil lp ln 0 coil
+
+.control
+op
+print all > op.txt
+.endc
+.end
+"""
+
 START = """\
 * SAKLO start-up from {origin}, code {code}, vtune {vtune} V
 .include {header}
@@ -133,6 +155,29 @@ def final_state(path):
     """Node voltages at the last saved point of the settle run; branch currents are left out."""
     wave = read_wrdata(path)
     return {name: values[-1] for name, values in wave.items() if name != "time" and "#" not in name}
+
+
+def operating_point(path):
+    """{node: volts} of the 'name = value' lines that print writes after op."""
+    levels = {}
+    for line in path.read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        try:
+            levels[name.strip().lower()] = float(value)
+        except ValueError:
+            raise measure.MeasurementError(f"{path}: unparsed line {line!r}") from None
+    missing = [node for node in BIAS_NODES if node not in levels]
+    if missing:
+        raise measure.MeasurementError(f"{path}: no operating point of {', '.join(missing)}")
+    return levels
+
+
+def bias_error(state, levels):
+    """Largest distance of a bias node at en from its operating point, and the node."""
+    missing = [node for node in BIAS_NODES if node not in state]
+    if missing:
+        raise measure.MeasurementError(f"the power-up state has no {', '.join(missing)}")
+    return max((abs(state[node] - levels[node]), node) for node in BIAS_NODES)
 
 
 def initial_conditions(path):
@@ -191,12 +236,11 @@ def power_up(code, vtune, env):
                         t_save=f"{T_RAMP_US + PD_HELD_US - SAVED_NS / 1e3:.4f}", step=SETTLE_STEP_NS, uic="",
                         state="down"))
 
-    # The same start-up from the DC operating point, with every bias settled, sets the target.
-    (folder / "settled.sp").write_text(START.format(
-        en_delay=EN_DELAY_NS, ics="", uic="", wave="settled", outputs="", origin="the DC operating point",
-        **common))
+    # The operating point with en low is where every bias settles, and the state at en is
+    # compared with it.
+    (folder / "operating.sp").write_text(OPERATING.format(**common))
     with ThreadPoolExecutor(max_workers=1) as pool:
-        target = pool.submit(ngspice, folder, "settled.sp")
+        target = pool.submit(run_ngspice, folder, "operating.sp", folder / "operating.sp.log", "")
         ngspice(folder, "down.sp")
         t_stop = WAIT_US - EN_DELAY_NS / 1e3
         (folder / "settle.sp").write_text(
@@ -214,19 +258,21 @@ def power_up(code, vtune, env):
         wave="powerup", outputs=outputs, origin="the power-up state", **common))
     ngspice(folder, "start.sp")
 
-    time, differential, t_enable = read_startup(folder / "settled.txt", env["vdd"])
-    reference = measure.settled_oscillation(time, differential)
     time, differential, t_enable = read_startup(folder / "powerup.txt", env["vdd"])
+    final = measure.settled_oscillation(time, differential)
     swing, f_check = measure.oscillation_near(time, differential, t_enable + 50e-9)
     current, level = powered_down(folder / "down.txt")
+    error, node = bias_error(final_state(folder / "state.txt"), operating_point(folder / "op.txt"))
+    print(f"# code {code}: largest bias error at en on {node}", file=sys.stderr)
     figures = {
-        f"swing_50ns_code{code}_pct": 100 * swing / reference[0],
-        f"f_error_50ns_code{code}_pct": 100 * (f_check / reference[1] - 1),
+        f"swing_50ns_code{code}_pct": 100 * swing / final[0],
+        f"f_error_50ns_code{code}_pct": 100 * (f_check / final[1] - 1),
+        f"bias_error_code{code}_mv": 1e3 * error,
         f"pd_current_code{code}_ua": 1e6 * current,
         f"pd_output_code{code}_mv": 1e3 * level,
     }
     try:
-        figures[f"t90_code{code}_ns"] = 1e9 * measure.startup_time(time, differential, t_enable, reference=reference)
+        figures[f"t90_code{code}_ns"] = 1e9 * measure.startup_time(time, differential, t_enable)
     except measure.MeasurementError as error:
         print(f"start-up of code {code} after power-up not measured: {error}", file=sys.stderr)
 

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from saklo.powerup import buffer_offset, powered_down
+from saklo.measure import MeasurementError
+from saklo.powerup import BIAS_NODES, bias_error, buffer_offset, operating_point, powered_down
 from saklo.waveform import WaveformError
 
 CASES = Path(__file__).parent / "cases"
@@ -31,3 +32,33 @@ def test_power_down_current_adds_both_pins_and_output_is_the_highest():
 def test_power_down_needs_both_supplies():
     with pytest.raises(WaveformError, match="no column"):
         powered_down(CASES / "state_buffer_p.txt")
+
+
+def operating_text(shift=None):
+    levels = {node: 0.5 for node in BIAS_NODES}
+    levels.update(shift or {})
+    return "".join(f"{node} = {value:.6e}\n" for node, value in levels.items()) + "vsupply#branch = -1.0e-03\n"
+
+
+def test_bias_error_is_the_farthest_node_in_either_order(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text(operating_text())
+    levels = operating_point(path)
+    state = {node: 0.5 for node in BIAS_NODES}
+    state["xdut.xosc.vwell"] = 0.52
+    state["xdut.xosc.xvar.gp"] = 0.47
+    assert bias_error(state, levels) == (pytest.approx(0.03), "xdut.xosc.xvar.gp")
+    state["xdut.xosc.vwell"] = 0.46
+    assert bias_error(state, levels) == (pytest.approx(0.04), "xdut.xosc.vwell")
+
+
+def test_garbled_or_short_operating_point_is_refused(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text(operating_text() + "xdut.xosc.pgate = nan-ish\n")
+    with pytest.raises(MeasurementError, match="unparsed line"):
+        operating_point(path)
+    path.write_text("".join(line + "\n" for line in operating_text().splitlines() if "vwell" not in line))
+    with pytest.raises(MeasurementError, match="no operating point of xdut.xosc.vwell"):
+        operating_point(path)
+    with pytest.raises(MeasurementError, match="has no"):
+        bias_error({}, {node: 0.5 for node in BIAS_NODES})
