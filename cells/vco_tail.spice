@@ -79,7 +79,7 @@ xtail13 mirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.5 nf=16
 + ad=37.12 as=37.12 pd=25.86 ps=25.86
 
 * TOP-BAND GROUP
-* 12 more units for codes 0 to 7, 3.56 mA at tt. The top bands carry only the fixed pair and
+* 12 more units for codes 0 to 7, 3.55 mA at tt. The top bands carry only the fixed pair and
 * their phase noise still falls with current, while the bottom bands keep 3.0 mA and stay
 * inside the power budget. The switch's well is on the group node, so with its gate on b3_low
 * it never sees the full supply.
