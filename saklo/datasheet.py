@@ -165,12 +165,17 @@ class Run:
         self.values = read_values(self.values_path)
         self.sweeps = {corner: read_sweep(self.sweep_path(corner)) for corner in self.corners}
         self.gains = {corner: tuning_gain(runs) for corner, runs in self.sweeps.items()}
-        self.power = read_figures(spec / "power" / TYPICAL / "run.log", ("power_code0_mw", "power_code15_mw"))
+        self.power = read_figures(spec / "power" / TYPICAL / "run.log",
+                                  ("power_code0_mw", "power_code15_mw", "divider_power_code0_mw",
+                                   "divider_power_code15_mw"))
         self.powerup = {corner: read_figures(spec / "powerup" / corner / "command.log",
-                                             ("f_error_50ns_code0_pct", "f_error_50ns_code15_pct"))
+                                             ("f_error_50ns_code0_pct", "f_error_50ns_code15_pct",
+                                              "bias_error_code0_mv", "bias_error_code15_mv"))
+                        for corner in self.corners}
+        self.divider = {corner: read_figures(spec / "divider" / corner / "command.log", ("f_toggle_max_ghz",))
                         for corner in self.corners}
         self.netlists = {bench: netlist_label(self.folder, bench, self.corners)
-                         for bench in ("sweep", "startup", "powerup")}
+                         for bench in ("sweep", "startup", "powerup", "divider")}
         self.netlists["power"] = netlist_label(self.folder, "power", [TYPICAL])
         self.model = model_results(self.values, rows, self.corners, self.folder)
         try:
@@ -300,6 +305,10 @@ def characteristic_rows(run):
         typical_only(run.power["power_code0_mw"], 2), "mW", limit("power"), net["power"], "power")
     add("Supply power", f"code 15, vtune {TUNE_HIGH} V, outputs into the divider load",
         typical_only(run.power["power_code15_mw"], 2), "mW", limit("power"), net["power"], "power")
+    for code, vtune in ((0, TUNE_LOW), (15, TUNE_HIGH)):
+        add("Divider and prescaler power, vdd_div", f"code {code}, vtune {vtune} V, outputs into their bench loads",
+            typical_only(run.power[f"divider_power_code{code}_mw"], 2), "mW", limit("divider_power"), net["power"],
+            "power")
 
     # START-UP
     add("Start-up, en to 90% of the final envelope", f"code 0, vtune {TUNE_LOW} V",
@@ -314,13 +323,42 @@ def characteristic_rows(run):
             limit(name), net["startup"], "startup")
     for code in (0, 15):
         name = f"startup_powerup_code{code}"
-        add("Start-up after power-up", f"code {code}, en 100 us after vdd, iref and vtune settle",
+        add("Start-up after power-up", f"code {code}, en 100 us after pd falls",
             cells(spread_of(name), 3), "ns", limit(name), net["powerup"], "powerup")
+    for code in (0, 15):
+        error = spread(per_corner(lambda corner: run.powerup[corner][f"bias_error_code{code}_mv"]),
+                       run.corners, f"bias error of code {code}")
+        add("Bias error at en after power-up", f"code {code}, largest over the bias nodes, against the operating "
+            "point", cells(error, 2), "mV", "none", net["powerup"], "powerup")
     for code in (0, 15):
         error = spread(per_corner(lambda corner: run.powerup[corner][f"f_error_50ns_code{code}_pct"]),
                        run.corners, f"frequency error of code {code}")
-        add("Frequency at en + 50 ns after power-up", f"code {code}, against the settled start-up",
+        add("Frequency at en + 50 ns after power-up", f"code {code}, against the end of the same run",
             cells(error, 2), "%", "none", net["powerup"], "powerup")
+
+    # DIVIDED OUTPUTS
+    add("Divided outputs correct", "16 codes at both tuning ends: I, Q at f/2, fdiv at f/16",
+        cells(spread_of("divider_function"), 0), "runs", limit("divider_function"), net["sweep"], "sweep")
+    add("Divider sensitivity", "input points 1.9 to 3.2 GHz that divide at 1.3 Vpp differential",
+        cells(spread_of("divider_toggle"), 0), "points", limit("divider_toggle"), net["divider"], "divider")
+    top = spread(per_corner(lambda corner: run.divider[corner]["f_toggle_max_ghz"]), run.corners, "toggle range")
+    add("Highest input that divides", "1.3 Vpp differential, steps of 0.4 to 1 GHz above 3.2 GHz", cells(top, 1),
+        "GHz", "none", net["divider"], "divider")
+    for name, parameter, unit in (("quadrature_mismatch", "Quadrature error with mismatch", "deg"),
+                                  ("duty_mismatch", "Duty-cycle error with mismatch", "%")):
+        samples = run.samples(name)
+        add(parameter, f"2.1, 2.45 and 2.8 GHz input, {len(samples)} fixed-seed samples at {TYPICAL}, typ is their "
+            "mean", cells((min(samples), float(np.mean(samples)), max(samples)), 2), unit, limit(name), "schematic",
+            "quadrature")
+    add("Divider start after power-up", "codes 0 and 15, last 40 tank cycles of the start-up run",
+        cells(spread_of("divider_start"), 0), "codes", limit("divider_start"), net["powerup"], "powerup")
+
+    # POWER-DOWN
+    add("Supply current in power-down", "pd high, en low, vdd and vdd_div together, 50 uA still sunk at iref",
+        cells(spread_of("pd_current"), 3), "uA", f"{limit('pd_current')}, {limit('pd_current_typ')} at {TYPICAL}",
+        net["powerup"], "powerup")
+    add("Outputs in power-down", "highest of ip, in, qp, qn and fdiv", cells(spread_of("pd_outputs"), 2), "mV",
+        limit("pd_outputs"), net["powerup"], "powerup")
 
     # PHASE NOISE
     for name, parameter, conditions, unit, digits, netlist in (
