@@ -1,126 +1,177 @@
 .subckt vco_prescaler clk fdiv off vdd vss
 
-* LOCAL SUPPLY
-* The dividers' dynamic nodes are pushed beyond their rails at every edge, so the stages run from
-* a rail dropped through this resistor. The drop follows the current, which is largest at ff and
-* smallest at ss_cold, where the margin is needed. It has no DC path, so it costs nothing in
-* power-down.
-xrail vdd vlocal vss sky130_fd_pr__res_high_po w=2.85 l=8    ; about 1 kohm, 50 to 90 mV at ff_cold
-xdecap vlocal vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10        ; 200 fF, ripple under the drop
-
 * CLOCK INPUT
-xclkin clk ck vlocal vss vco_clkin
-cwire_ck ck vss 3f                                           ; 25 um to the first stage
+* vco_clkin gives ck, and one inverter gives ckb 40 to 60 ps later at ss_cold. The clocked
+* inverters of a latch only pull one way during that skew, so it cannot race through. The divider
+* carries the same vco_clkin on Q, on the same pins.
+xclkin clk ck vdd vss vco_clkin
+xckbn ckb ck low vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1
++ ad=0.487 as=0.487 pd=3.94 ps=3.94                        ; drives the first stage's 7.6 um of clock gates
+xckbp ckb ck high high sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1
++ ad=0.974 as=0.974 pd=7.3 ps=7.3
 
-* DIVIDE BY EIGHT
-xdiv1 ck q1 off vlocal vss vco_prescaler_fast
-xdiv2 q1 q2 off vlocal vss vco_prescaler_slow
-xdiv3 q2 q3 off vlocal vss vco_prescaler_slow
+* FIRST DIVIDE-BY-TWO STAGE
+xm1 ck ckb s1n s1p m1p m1n high low vss vco_prescaler_latch1
+xs1 ckb ck m1p m1n s1p s1n high low vss vco_prescaler_latch1
+
+* SECOND STAGE CLOCKS
+* The first stage's outputs cross slowly at ss_cold, and with them as clocks both latches of the
+* next stage stayed half open and the stage toggled at random for about 15 ns after start-up.
+* These inverters give it sharp complementary clocks.
+xc2an c2p s1n low vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+xc2ap c2p s1n high high sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1
++ ad=0.487 as=0.487 pd=3.94 ps=3.94
+xc2bn c2n s1p low vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+xc2bp c2n s1p high high sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1
++ ad=0.487 as=0.487 pd=3.94 ps=3.94
+
+* SECOND STAGE
+xm2 c2p c2n s2n s2p m2p m2n high low vss vco_prescaler_latch2
+xs2 c2n c2p m2p m2n s2p s2n high low vss vco_prescaler_latch2
+
+* THIRD STAGE CLOCKS
+xc3an c3p s2n low vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+xc3ap c3p s2n high high sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1
++ ad=0.487 as=0.487 pd=3.94 ps=3.94
+xc3bn c3n s2p low vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+xc3bp c3n s2p high high sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1
++ ad=0.487 as=0.487 pd=3.94 ps=3.94
+
+* THIRD STAGE
+xm3 c3p c3n s3n s3p m3p m3n high low vss vco_prescaler_latch2
+xs3 c3n c3p m3p m3n s3p s3n high low vss vco_prescaler_latch2
 
 * OUTPUT DRIVER
-* fdiv is q3 nor off, so off high holds fdiv low whatever the dividers hold
-xpoff drive off vlocal vlocal sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1
-+ ad=0.49 as=0.49 pd=3.94 ps=3.94                          ; pair in series for the 22 fF load
-xpout fdiv q3 drive vlocal sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1
-+ ad=0.49 as=0.49 pd=3.94 ps=3.94
-xnout fdiv q3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26                          ; matches the pfet pair
-xnoff fdiv off vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26
+* fdiv is s3n and on, so off high holds fdiv low whatever the stages hold
+xoffn on off low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoffp on off high high sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xzn z s3n zfoot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xzon zfoot on low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xzp z s3n high high sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+xzpon z on high high sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoutn fdiv z flow vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58                        ; slow edges keep fdiv's overshoot small
+xoutp fdiv z fhigh fhigh sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                          ; 20 fF and one gate at 184 MHz
 cwire_fdiv fdiv vss 3f                                       ; to the pin
+
+* LOCAL RAILS
+* The clocked devices push the first stage's nodes up to 120 mV past its rails when a latch
+* closes, and the drop follows the current, which is smallest at 0.9 GHz. 1.31 kohm and
+* 0.83 kohm keep every device under 1.96 V at ff_cold from 0.9 GHz on, while the first stage
+* still divides 1.6 GHz at ss_cold. fdiv is driven from taps part way along the rail resistors,
+* so it passes 90% of vdd at ss_cold while the stages keep their drop. A rail of its own would
+* carry too little current for a steady drop.
+xrhigha vdd fhigh vss sky130_fd_pr__res_high_po w=2.85 l=5.2   ; 736 ohm
+xrhighb fhigh high vss sky130_fd_pr__res_high_po w=2.85 l=4    ; 574 ohm
+xrlowa flow vss vss sky130_fd_pr__res_high_po w=2.85 l=3       ; 485 ohm
+xrlowb low flow vss sky130_fd_pr__res_high_po w=2.85 l=1.8    ; 341 ohm
+xcfhigh fhigh vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10        ; 0.2 pF
+xcflow flow vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xchigh high vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24          ; 1.2 pF
+xclow low vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 .ends vco_prescaler
 
-* FIRST DIVIDE-BY-TWO STAGE
-* A true single-phase clock (TSPC) flip-flop whose output feeds its own input, so q toggles on
-* every rising edge of ck. It needs one clock phase and four clocked gates, which keeps the
-* clock load and the power low. It toggles up to 2.4 GHz at ss_cold in
-* benches/blocks/vco_prescaler_tb.sp, 1.5 times the highest clock that the IP gives.
-.subckt vco_prescaler_fast ck q off vdd vss
+* FIRST STAGE LATCH
+* The divider's static latch scaled down for 1.6 GHz: clocked inverters with shared clock
+* devices, a keeper and a breaker. Every node is driven in both phases, so nothing floats and
+* no current flows with the clock stopped.
+.subckt vco_prescaler_latch1 clk clkb dp dn qp qn high low vss
 
-* SAMPLING STAGE
-* a follows not q while ck is low
-xp1 x q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26                          ; pair in series pulls a up in half a cycle at ss_cold
-xp2 a ck x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26
-xn1 a q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42                          ; minimum, alone against the pfet pair
+* INPUT STAGE
+xnip qn dp tail vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1
++ ad=0.365 as=0.365 pd=3.1 ps=3.1                          ; a quarter of the divider's, for half its rate
+xnin qp dn tail vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1
++ ad=0.365 as=0.365 pd=3.1 ps=3.1
+xntail tail clk low vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1
++ ad=0.731 as=0.731 pd=5.62 ps=5.62
+xpip qn dp head high sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1
++ ad=0.731 as=0.731 pd=5.62 ps=5.62
+xpin qp dn head high sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1
++ ad=0.731 as=0.731 pd=5.62 ps=5.62
+xphead head clkb high high sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=1
++ ad=1.46 as=1.46 pd=11.06 ps=11.06
 
-* PRECHARGED STAGE
-* b is precharged while ck is low and takes not a when ck rises
-xp3 b ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42                          ; minimum, precharge has the whole low phase
-xn2 b a y vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26                          ; evaluation sets the top frequency
-xn3 y ck vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26
+* KEEPER
+* long enough for the input stage to overcome at ss_cold, short enough to resolve a balanced
+* start within one phase
+xknp qn qp low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkpp qn qp high high sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xknn qp qn low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkpn qp qn high high sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* OUTPUT STAGE
-* q takes not b while ck is high and floats while ck is low
-xp4 q b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26                          ; drives the next stage's four clocked gates
-xn4 q ck z vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26
-xn5 z b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26
+* BREAKER
+* pulls qp up only while qp and qn are both low, as in the divider's latch
+xbreak1 break qn high high sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbreak2 qp qp break high sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbreakdummy qn high high high sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* POWER-DOWN CLAMP
-* With ck stopped low, q would drift on leakage into a level that draws current here and in the
-* next stage. off holds it low, so every node sits at a rail.
-xclamp q off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends vco_prescaler_latch1
 
-* STACK NODE CAPACITORS
-* The nodes inside the stacks float for part of each cycle and are bootstrapped beyond a rail by
-* the overlap capacitance of the gates beside them. These hold that down without slowing the
-* stage, which capacitors on a or b would.
-xcx x vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3              ; about 4 fF each
-xcy y vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
-xcz z vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+* LATER STAGE LATCH
+* At 0.8 GHz and below the latch is smaller, with keepers strong enough to settle a stage within
+* one phase, and it leaves every symmetric state on its own: the qn side of the input stage is
+* wider, and a second breaker pulls qn down while both nodes are high. With the first breaker
+* alone, one sizing held the third stage balanced near mid-rail through a 60-cycle run at
+* ss_cold, and another took about 20 ns to start dividing in the whole chain there.
+.subckt vco_prescaler_latch2 clk clkb dp dn qp qn high low vss
 
-.ends vco_prescaler_fast
+* INPUT STAGE
+xnip qn dp tail vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 nf=1
++ ad=0.319 as=0.319 pd=2.78 ps=2.78                        ; 20% over xnin, the designed imbalance
+xnin qp dn tail vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 nf=1
++ ad=0.261 as=0.261 pd=2.38 ps=2.38
+xntail tail clk low vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 nf=1
++ ad=0.392 as=0.392 pd=3.28 ps=3.28
+xpip qn dp head high sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 nf=1
++ ad=0.522 as=0.522 pd=4.18 ps=4.18
+xpin qp dn head high sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 nf=1
++ ad=0.522 as=0.522 pd=4.18 ps=4.18
+xphead head clkb high high sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 nf=1
++ ad=0.783 as=0.783 pd=5.98 ps=5.98
 
-* LATER DIVIDE-BY-TWO STAGES
-* the first stage's circuit at minimum width, clocked at half the rate or less; the last stage
-* holds its dynamic nodes for 2.2 ns at 0.9 GHz, which leakage at ff_hot does not upset
-.subckt vco_prescaler_slow ck q off vdd vss
+* KEEPER
+* With 0.3 um keepers the second stage toggled at random for 20 ns after a start with clk high
+* at ss_cold.
+xknp qn qp low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkpp qn qp high high sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xknn qp qn low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkpn qp qn high high sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* SAMPLING STAGE
-xp1 x q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp2 a ck x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn1 a q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
+* BREAKERS
+xbreak1 break qn high high sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbreak2 qp qp break high sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbreakdummy qn high high high sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbreak3 qn qn nbreak vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbreak4 nbreak qp low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbreakdummy2 qp low low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* PRECHARGED STAGE
-xp3 b ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn2 b a y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn3 y ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* OUTPUT STAGE
-xp4 q b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn4 q ck z vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn5 z b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* POWER-DOWN CLAMP
-xclamp q off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* NODE CAPACITORS
-* Speed is to spare here, so a and b carry capacitors too, smaller ones so that the second stage
-* keeps most of its speed.
-xca a vss sky130_fd_pr__cap_mim_m3_1 w=0.9 l=0.9              ; about 2 fF
-xcb b vss sky130_fd_pr__cap_mim_m3_1 w=0.9 l=0.9
-xcx x vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3              ; about 4 fF
-xcy y vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
-xcz z vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
-
-.ends vco_prescaler_slow
+.ends vco_prescaler_latch2
