@@ -5,22 +5,24 @@
 * The prescaler's supply carries its own current alone: the clock driver and the loads have theirs.
 vdd vdd 0 {supply}
 vss vss 0 0
-vdrive vdrive 0 {supply}
+vdrive vdrive 0 {supply-0.15}
 vload vload 0 {supply}
 
 * CLOCK
 * Stand-in for the divider's I output driver: two inverters from a pulse with 30 ps edges, the
-* last one about 1 kohm, loaded by the mixer's LO driver as the divider's I output is. The
-* control block sets the frequency and, for the power-down run, the number of pulses.
+* last one the size of the divider's output inverter on a rail 150 mV under the supply, as the
+* divider's driver rail sits, and loaded by the mixer's LO driver as the divider's I output is.
+* Its fast edges matter, because they set how far the clock input stage's first node overshoots.
+* The control block sets the frequency and, for the stopped-clock runs, the number of pulses.
 vclock clock_source 0 pulse(0 {supply} 100p 30p 30p 310p 680p)
-xdrive1n clock_bar clock_source 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-+ ad=0.15 as=0.15 pd=1.58 ps=1.58
-xdrive1p clock_bar clock_source vdrive vdrive sky130_fd_pr__pfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdrive2n clk clock_bar 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdrive2p clk clock_bar vdrive vdrive sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xdrive1n clock_bar clock_source 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrive1p clock_bar clock_source vdrive vdrive sky130_fd_pr__pfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrive2n clk clock_bar 0 0 sky130_fd_pr__nfet_01v8 w=5.5 l=0.15
++ ad=1.595 as=1.595 pd=12.08 ps=12.08
+xdrive2p clk clock_bar vdrive vdrive sky130_fd_pr__pfet_01v8 w=12 l=0.15
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmixer clk vload 0 divider_load
 vprobe clk clk_in 0
 

@@ -8,6 +8,9 @@ vco_qdiv latch candidates, static against current-mode: toggle range and power
 
 .include $ROOT/cells/vco_qdiv.spice
 .include $ROOT/cells/vco_clkin.spice
+.include $ROOT/cells/vco_prescaler.spice
+.include $ROOT/benches/fdiv_load.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/divider_load.spice
 
 * CURRENT-MODE CANDIDATE
@@ -21,11 +24,13 @@ xconvip mp mn cip vbias high vss cml_convert
 xconvin mn mp cin vbias high vss cml_convert
 xconvqp sp sn cqp vbias high vss cml_convert
 xconvqn sn sp cqn vbias high vss cml_convert
-xdrvip cip off ip high low vss vco_qdiv_driver
-xdrvin cin off in high low vss vco_qdiv_driver
-xdrvqp cqp off qp high low vss vco_qdiv_driver
-xdrvqn cqn off qn high low vss vco_qdiv_driver
-xdummy qp dummy high low vco_clkin
+xdrvip cip on ip high low dfoot vss vco_qdiv_driver
+xdrvin cin on in high low dfoot vss vco_qdiv_driver
+xdrvqp cqp on qp high low dfoot vss vco_qdiv_driver
+xdrvqn cqn on qn high low dfoot vss vco_qdiv_driver
+xdfoot dfoot on low vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdummy qp dummy vdd vss vco_clkin
+xdummyload dummy vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xoffn on off low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoffp on off high high sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfoot foot on vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -82,15 +87,17 @@ xckp_cml ckp_source ckp_cml vdd_clock 0 clock_chain
 xckn_cml ckn_source ckn_cml vdd_clock 0 clock_chain
 
 * CANDIDATES
-* each with the prescaler's input stage on ip and the mixer driver load on every output
+* each with the prescaler on ip and the mixer driver load on every output
 xstatic ckp_static ckn_static ip_static in_static qp_static qn_static off vdd_static 0 vco_qdiv
-xstatic_prescaler ip_static prescaler_static vdd_static 0 vco_clkin
+xstatic_prescaler ip_static fdiv_static off vdd_static 0 vco_prescaler
+xstatic_fdiv fdiv_static vdd_load 0 fdiv_load
 xstatic_ip ip_static vdd_load 0 divider_load
 xstatic_in in_static vdd_load 0 divider_load
 xstatic_qp qp_static vdd_load 0 divider_load
 xstatic_qn qn_static vdd_load 0 divider_load
 xcml ckp_cml ckn_cml ip_cml in_cml qp_cml qn_cml off vdd_cml 0 cml_qdiv
-xcml_prescaler ip_cml prescaler_cml vdd_cml 0 vco_clkin
+xcml_prescaler ip_cml fdiv_cml off vdd_cml 0 vco_prescaler
+xcml_fdiv fdiv_cml vdd_load 0 fdiv_load
 xcml_ip ip_cml vdd_load 0 divider_load
 xcml_in in_cml vdd_load 0 divider_load
 xcml_qp qp_cml vdd_load 0 divider_load

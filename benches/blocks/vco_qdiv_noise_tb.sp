@@ -7,6 +7,9 @@ vco_qdiv latch noise at its switching point, and the divider's phase-noise floor
 
 .include $ROOT/cells/vco_qdiv.spice
 .include $ROOT/cells/vco_clkin.spice
+.include $ROOT/cells/vco_prescaler.spice
+.include $ROOT/benches/fdiv_load.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/divider_load.spice
 
 * SUPPLIES
@@ -16,7 +19,7 @@ vload vdd_load 0 {supply}
 
 * SWITCHING DIVIDER
 * Clocked from pulses through two inverters a side, for the slew of the master latch's nodes as
-* they cross. It uses the whole divider with its loads, the prescaler's input stage on ip.
+* they cross. It uses the whole divider with its loads and the prescaler on ip.
 vckp ckp_source 0 pulse(0 {supply} 0 {edge} {edge} {0.5/frequency-edge} {1/frequency})
 vckn ckn_source 0 pulse({supply} 0 0 {edge} {edge} {0.5/frequency-edge} {1/frequency})
 xckp1 ckp_source ckp_mid vdd_clock 0 clock_inverter_small
@@ -25,7 +28,8 @@ xckn1 ckn_source ckn_mid vdd_clock 0 clock_inverter_small
 xckn2 ckn_mid ckn vdd_clock 0 clock_inverter
 voff off 0 0
 xdiv ckp ckn ip in qp qn off vdd 0 vco_qdiv
-xprescaler ip prescaler vdd 0 vco_clkin
+xprescaler ip fdiv off vdd 0 vco_prescaler
+xloadfdiv fdiv vdd_load 0 fdiv_load
 xloadip ip vdd_load 0 divider_load
 xloadin in vdd_load 0 divider_load
 xloadqp qp vdd_load 0 divider_load
@@ -52,10 +56,10 @@ vheld held_dp 0 dc 0.9 ac 1
 vtie held_dn held_dp 0
 xheld held_clk held_clkb held_dp held_dn held_qp held_qn vdd 0 0 vco_qdiv_latch
 xheld_next held_clk held_clkb held_qp held_qn next_qp next_qn vdd 0 0 vco_qdiv_latch
-xheld_drvp held_qp 0 held_yp vdd 0 0 vco_qdiv_driver
-xheld_drvn held_qn 0 held_yn vdd 0 0 vco_qdiv_driver
-xheld_drvp2 next_qp 0 next_yp vdd 0 0 vco_qdiv_driver
-xheld_drvn2 next_qn 0 next_yn vdd 0 0 vco_qdiv_driver
+xheld_drvp held_qp vdd held_yp vdd 0 0 0 vco_qdiv_driver
+xheld_drvn held_qn vdd held_yn vdd 0 0 0 vco_qdiv_driver
+xheld_drvp2 next_qp vdd next_yp vdd 0 0 0 vco_qdiv_driver
+xheld_drvn2 next_qn vdd next_yn vdd 0 0 0 vco_qdiv_driver
 
 .control
 set num_threads=1
