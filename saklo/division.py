@@ -86,6 +86,30 @@ def division_faults(time, waves, f_input, vdd, start, cycles):
     return faults
 
 
+def ratio_faults(time, output, source, f_input, vdd, start, cycles, ratio, name="fdiv"):
+    """Reasons why an output is not the source divided by ratio; empty when it is.
+
+    Inside the window the output must rise at least three times, the source (a differential input
+    around zero) must rise exactly ratio times between each pair of those edges, and the output
+    must pass 10% and 90% of vdd in each of its periods there.
+    """
+    stop = _window(time, start, cycles, f_input)
+    if len(output) != len(time) or len(source) != len(time):
+        raise MeasurementError(f"{name} or the input does not match the time axis")
+    edges = _edges(time, output, vdd / 2, True, start, stop)
+    if len(edges) < 3:
+        return [f"{name} rises {len(edges)} times in {cycles} input cycles, at least 3 needed"]
+    inputs = measure.crossings(time, source, 0.0, True)
+    counts = [int(np.sum((inputs >= first) & (inputs < second))) for first, second in zip(edges[:-1], edges[1:])]
+    faults = []
+    if any(count != ratio for count in counts):
+        faults.append(f"{name} periods hold {', '.join(str(count) for count in counts)} input cycles, "
+                      f"{ratio} expected")
+    if not measure.rail_to_rail(time, output, edges, vdd):
+        faults.append(f"{name} does not pass 10% and 90% of vdd in every period")
+    return faults
+
+
 def _lags(time, lead, lag, level, lead_rising, lag_rising, start, stop):
     """Delay from each edge of lead in the window to the next edge of lag.
 

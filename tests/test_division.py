@@ -197,18 +197,109 @@ def test_toggle_range_needs_every_point():
         division.toggle_range({}, NEEDED)
 
 
+# FDIV
+
+def fdiv_case(ratio=16, stop=40e-9, low=0.0, high=VDD, skip=None):
+    """Input sine and a square at the input divided by ratio, optionally missing one input edge."""
+    time = np.arange(0, stop, STEP)
+    source = np.sin(2 * np.pi * F_INPUT * time)
+    period = ratio / F_INPUT
+    output = square(time, period, 0.15e-9, low=low, high=high)
+    if skip is not None:
+        late = time >= skip
+        output[late] = square(time, period, 0.15e-9 + 1 / F_INPUT, low=low, high=high)[late]
+    return time, output, source
+
+
+def fdiv_faults(time, output, source, cycles=48):
+    return division.ratio_faults(time, output, source, F_INPUT, VDD, START, cycles, 16)
+
+
+def test_fdiv_at_a_sixteenth_divides():
+    time, output, source = fdiv_case()
+    assert fdiv_faults(time, output, source) == []
+
+
+@pytest.mark.parametrize("ratio, counts", [(8, "8, 8, 8, 8, 8"), (32, None)])
+def test_fdiv_at_another_ratio_is_refused(ratio, counts):
+    time, output, source = fdiv_case(ratio=ratio)
+    found = fdiv_faults(time, output, source)
+    if counts:
+        assert found == [f"fdiv periods hold {counts} input cycles, 16 expected"]
+    else:
+        assert found == ["fdiv rises 1 times in 48 input cycles, at least 3 needed"]
+
+
+def test_one_missed_input_cycle_is_seen():
+    time, output, source = fdiv_case(skip=9e-9)
+    found = fdiv_faults(time, output, source)
+    assert found == ["fdiv periods hold 17, 16 input cycles, 16 expected"], found
+
+
+def test_fdiv_short_of_the_rails_is_refused():
+    time, output, source = fdiv_case(low=0.25 * VDD, high=0.75 * VDD)
+    assert fdiv_faults(time, output, source) == ["fdiv does not pass 10% and 90% of vdd in every period"]
+
+
+def test_fdiv_window_too_short_for_two_periods():
+    time, output, source = fdiv_case()
+    assert fdiv_faults(time, output, source, cycles=16) == ["fdiv rises 1 times in 16 input cycles, at least 3 needed"]
+
+
+def test_fdiv_on_a_garbled_axis_fails():
+    time, output, source = fdiv_case()
+    with pytest.raises(MeasurementError, match="time axis"):
+        fdiv_faults(time, output[:-5], source)
+
+
+# SWING SEARCH
+
+SWINGS = (0.8, 1.0, 1.3, 2.0, 3.0)
+
+
+def search(dividing):
+    calls = []
+
+    def divides_at(swing):
+        calls.append(swing)
+        return swing in dividing
+
+    smallest, tried = divider.swing_search(divides_at, SWINGS, 1.3)
+    assert calls == tried
+    return smallest, tried
+
+
+def test_swing_search_walks_down_while_it_divides():
+    assert search({1.0, 1.3, 2.0, 3.0}) == (1.0, [1.3, 1.0, 0.8])
+    assert search({0.8, 1.0, 1.3, 2.0, 3.0}) == (0.8, [1.3, 1.0, 0.8])
+
+
+def test_swing_search_walks_up_until_it_divides():
+    assert search({2.0, 3.0}) == (2.0, [1.3, 2.0])
+    assert search({3.0}) == (3.0, [1.3, 2.0, 3.0])
+
+
+def test_swing_search_without_any_division():
+    assert search(set()) == (None, [1.3, 2.0, 3.0])
+
+
+def test_swing_search_from_a_swing_off_the_list_fails():
+    with pytest.raises(MeasurementError, match="not in"):
+        divider.swing_search(lambda swing: True, SWINGS, 1.2)
+
+
 # BENCH PLUMBING
 
-def test_points_of_each_transient_from_running_totals():
-    text = "Accepted timepoints = 1148\n...\nAccepted timepoints = 2300\nAccepted timepoints = 3000\n"
-    assert divider.transient_points(text, 3) == [1148, 1152, 700]
+def test_points_of_each_transient_are_read_directly():
+    text = "Accepted timepoints = 1148\n...\nAccepted timepoints = 2300\nAccepted timepoints = 700\n"
+    assert divider.transient_points(text, 3) == [1148, 2300, 700]
 
 
 def test_missing_transient_report_fails():
     with pytest.raises(SimulationError, match="2 transients reported where 3"):
         divider.transient_points("Accepted timepoints = 10\nAccepted timepoints = 20\n", 3)
-    with pytest.raises(SimulationError, match="do not add up"):
-        divider.transient_points("Accepted timepoints = 10\nAccepted timepoints = 10\n", 2)
+    with pytest.raises(SimulationError, match="no accepted time points"):
+        divider.transient_points("Accepted timepoints = 10\nAccepted timepoints = 0\n", 2)
 
 
 def write_wrdata(path, columns):
@@ -218,17 +309,23 @@ def write_wrdata(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def test_evaluate_reads_the_files_of_a_run(tmp_path):
-    point = divider.Point(2.5, 1.0)
+def run_files(folder, point, fdiv_ratio=16):
     time, waves = outputs(stop=point.end)
     columns = {"time": time}
     columns.update({f"v({name})": waves[name] for name in division.OUTPUTS})
+    columns["v(fdiv)"] = square(time, fdiv_ratio / F_INPUT, 0.15e-9)
+    columns["v(lp)"] = 0.85 + 0.3 * np.sin(2 * np.pi * F_INPUT * time)
+    columns["v(ln)"] = 0.85 - 0.3 * np.sin(2 * np.pi * F_INPUT * time)
     columns["v(ckp)"] = square(time, 1 / F_INPUT, 0.1e-9)
     columns["v(ckn)"] = VDD - columns["v(ckp)"]
     columns["i(vdivider)"] = np.full(len(time), -0.5e-3)
-    write_wrdata(tmp_path / f"wave_{point.name}.txt", columns)
-    write_wrdata(tmp_path / f"levels_{point.name}.txt", {"time": time, "v(ip)": waves["ip"], "v(in)": waves["in"]})
+    write_wrdata(folder / f"wave_{point.name}.txt", columns)
+    write_wrdata(folder / f"levels_{point.name}.txt", {"time": time, "v(ip)": waves["ip"], "v(in)": waves["in"]})
 
+
+def test_evaluate_reads_the_files_of_a_run(tmp_path):
+    point = divider.Point(2.5, 1.3)
+    run_files(tmp_path, point)
     devices = [("xdiv.x1", "nfet", ["ip", "in", "0", "0"])]
     divider.evaluate(tmp_path, point, VDD, devices, quadrature=True)
     assert point.divides, point.faults
@@ -236,6 +333,14 @@ def test_evaluate_reads_the_files_of_a_run(tmp_path):
     assert point.device_v == pytest.approx(VDD, abs=1e-6)
     assert point.quadrature_deg == pytest.approx(0, abs=0.05)
     assert point.clock == (pytest.approx(0), pytest.approx(VDD))
+
+
+def test_evaluate_refuses_fdiv_at_an_eighth(tmp_path):
+    point = divider.Point(2.5, 1.3)
+    run_files(tmp_path, point, fdiv_ratio=8)
+    divider.evaluate(tmp_path, point, VDD, [("xdiv.x1", "nfet", ["ip", "in", "0", "0"])])
+    assert not point.divides
+    assert any(fault.startswith("fdiv periods hold 8") for fault in point.faults), point.faults
 
 
 def test_evaluate_refuses_a_garbled_waveform(tmp_path):

@@ -37,21 +37,21 @@ def test_bench_lists_every_device_of_the_cells():
 
 
 def test_a_device_left_out_is_seen(tmp_path):
-    kept = [line for line in BENCH.read_text().splitlines() if "$terminals xdut.xdiv3.xn4 " not in line]
+    kept = [line for line in BENCH.read_text().splitlines() if "$terminals xdut.xm3.xnin " not in line]
     (tmp_path / "tb.sp").write_text("\n".join(kept))
     assert len(bench_devices(tmp_path / "tb.sp")) == len(cell_devices()) - 1
     assert sorted(bench_devices(tmp_path / "tb.sp")) != sorted(cell_devices())
 
 
 def test_swapped_terminals_are_seen(tmp_path):
-    text = BENCH.read_text().replace("$terminals xdut.xdiv1.xn2 xdut.xdiv1.b xdut.xdiv1.a",
-                                     "$terminals xdut.xdiv1.xn2 xdut.xdiv1.a xdut.xdiv1.b")
+    text = BENCH.read_text().replace("$terminals xdut.xm1.xnip xdut.m1n xdut.s1n xdut.xm1.tail",
+                                     "$terminals xdut.xm1.xnip xdut.s1n xdut.m1n xdut.xm1.tail")
     (tmp_path / "tb.sp").write_text(text)
     assert sorted(bench_devices(tmp_path / "tb.sp")) != sorted(cell_devices())
 
 
 def test_a_garbled_row_fails(tmp_path):
-    (tmp_path / "tb.sp").write_text("set terminals = ( $terminals xdut.xdiv1.xn1 xdut.xdiv1.a vss vss )\n")
+    (tmp_path / "tb.sp").write_text("set terminals = ( $terminals xdut.xm1.xnin xdut.m1p vss vss )\n")
     with pytest.raises(ValueError):
         bench_devices(tmp_path / "tb.sp")
 
