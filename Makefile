@@ -39,6 +39,8 @@ recorded: deps
 	  grep -E "^(v\(|supply_ua|vpp_|pgate_)" build/decks/$$run/$$run.log || true; done
 	$(PYTHON) -m saklo.hop build/decks/hop/hop.txt build/decks/hop_3_4/hop_3_4.txt
 	bash benches/recorded/powerup_slow_filter.sh
+	bash benches/run_deck.sh benches/recorded/pd_orders.sp
+	grep "^RESULT" build/decks/pd_orders/pd_orders.log
 
 # CROSSINGS
 # Sweep, start-up and the divider's sensitivity at all 24 crossings of the ranges, outside CI

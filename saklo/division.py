@@ -89,24 +89,25 @@ def division_faults(time, waves, f_input, vdd, start, cycles):
 def ratio_faults(time, output, source, f_input, vdd, start, cycles, ratio, name="fdiv"):
     """Reasons why an output is not the source divided by ratio; empty when it is.
 
-    Inside the window the output must rise at least three times, the source (a differential input
-    around zero) must rise exactly ratio times between each pair of those edges, and the output
-    must pass 10% and 90% of vdd in each of its periods there.
+    Inside the window the output must cross half the supply at least twice, the source (a
+    differential input around zero) must rise exactly ratio / 2 times between each two of those
+    crossings, and the output must pass 10% and 90% of vdd.
     """
     stop = _window(time, start, cycles, f_input)
     if len(output) != len(time) or len(source) != len(time):
         raise MeasurementError(f"{name} or the input does not match the time axis")
-    edges = _edges(time, output, vdd / 2, True, start, stop)
-    if len(edges) < 3:
-        return [f"{name} rises {len(edges)} times in {cycles} input cycles, at least 3 needed"]
+    edges = np.sort(np.concatenate([_edges(time, output, vdd / 2, rising, start, stop) for rising in (True, False)]))
+    if len(edges) < 2:
+        return [f"{name} crosses half the supply {len(edges)} times in {cycles} input cycles, at least 2 needed"]
     inputs = measure.crossings(time, source, 0.0, True)
     counts = [int(np.sum((inputs >= first) & (inputs < second))) for first, second in zip(edges[:-1], edges[1:])]
     faults = []
-    if any(count != ratio for count in counts):
-        faults.append(f"{name} periods hold {', '.join(str(count) for count in counts)} input cycles, "
-                      f"{ratio} expected")
-    if not measure.rail_to_rail(time, output, edges, vdd):
-        faults.append(f"{name} does not pass 10% and 90% of vdd in every period")
+    if any(count != ratio // 2 for count in counts):
+        faults.append(f"{name} half periods hold {', '.join(str(count) for count in counts)} input cycles, "
+                      f"{ratio // 2} expected")
+    inside = (time >= start) & (time <= stop)
+    if output[inside].min() > 0.1 * vdd or output[inside].max() < 0.9 * vdd:
+        faults.append(f"{name} does not pass 10% and 90% of vdd")
     return faults
 
 
@@ -217,30 +218,9 @@ def toggle_range(results, needed):
     return passing, top
 
 
-def prescaler_faults(time, fdiv, f_input, vdd, start, cycles):
-    """Reasons why fdiv is not at a sixteenth of the input over the window; empty when it is.
-
-    Every half period of fdiv inside the window, between two of its crossings of half the supply,
-    must last eight input cycles, at least one half period must be seen, and fdiv must pass 10%
-    and 90% of vdd.
-    """
-    stop = _window(time, start, cycles, f_input)
-    edges = np.sort(np.concatenate([_edges(time, fdiv, vdd / 2, rising, start, stop) for rising in (True, False)]))
-    if len(edges) < 2:
-        return [f"fdiv crosses half the supply {len(edges)} times in {cycles} input cycles, two or more needed"]
-    halves = np.diff(edges) * f_input
-    faults = []
-    if np.any(np.abs(halves - 8) > 0.5):
-        faults.append(f"fdiv half periods of {', '.join(f'{half:.2f}' for half in halves)} input cycles, 8 expected")
-    inside = (time >= start) & (time <= stop)
-    if fdiv[inside].min() > 0.1 * vdd or fdiv[inside].max() < 0.9 * vdd:
-        faults.append("fdiv does not pass 10% and 90% of vdd")
-    return faults
-
-
-def chain_faults(time, waves, f_input, vdd, start, cycles):
-    """Faults of the quadrature outputs and of fdiv over the same window of input cycles."""
+def chain_faults(time, waves, source, f_input, vdd, start, cycles):
+    """Faults of the quadrature outputs and of fdiv, a sixteenth of the source, over one window."""
     if "fdiv" not in waves:
         raise MeasurementError("no waveform for fdiv")
     return (division_faults(time, waves, f_input, vdd, start, cycles)
-            + prescaler_faults(time, waves["fdiv"], f_input, vdd, start, cycles))
+            + ratio_faults(time, waves["fdiv"], source, f_input, vdd, start, cycles, 16))

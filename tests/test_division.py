@@ -215,35 +215,41 @@ def fdiv_faults(time, output, source, cycles=48):
     return division.ratio_faults(time, output, source, F_INPUT, VDD, START, cycles, 16)
 
 
+def test_chain_needs_fdiv():
+    time, output, source = fdiv_case()
+    with pytest.raises(MeasurementError, match="no waveform for fdiv"):
+        division.chain_faults(time, {"ip": output}, source, F_INPUT, VDD, START, 16)
+
+
 def test_fdiv_at_a_sixteenth_divides():
     time, output, source = fdiv_case()
     assert fdiv_faults(time, output, source) == []
 
 
-@pytest.mark.parametrize("ratio, counts", [(8, "8, 8, 8, 8, 8"), (32, None)])
+@pytest.mark.parametrize("ratio, counts", [(8, "4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4"), (32, "16, 16")])
 def test_fdiv_at_another_ratio_is_refused(ratio, counts):
     time, output, source = fdiv_case(ratio=ratio)
     found = fdiv_faults(time, output, source)
-    if counts:
-        assert found == [f"fdiv periods hold {counts} input cycles, 16 expected"]
-    else:
-        assert found == ["fdiv rises 1 times in 48 input cycles, at least 3 needed"]
+    assert found == [f"fdiv half periods hold {counts} input cycles, 8 expected"]
 
 
 def test_one_missed_input_cycle_is_seen():
     time, output, source = fdiv_case(skip=9e-9)
     found = fdiv_faults(time, output, source)
-    assert found == ["fdiv periods hold 17, 16 input cycles, 16 expected"], found
+    assert found == ["fdiv half periods hold 8, 9, 8, 8, 8 input cycles, 8 expected"], found
 
 
 def test_fdiv_short_of_the_rails_is_refused():
     time, output, source = fdiv_case(low=0.25 * VDD, high=0.75 * VDD)
-    assert fdiv_faults(time, output, source) == ["fdiv does not pass 10% and 90% of vdd in every period"]
+    assert fdiv_faults(time, output, source) == ["fdiv does not pass 10% and 90% of vdd"]
 
 
-def test_fdiv_window_too_short_for_two_periods():
+def test_fdiv_window_too_short_for_a_half_period():
     time, output, source = fdiv_case()
-    assert fdiv_faults(time, output, source, cycles=16) == ["fdiv rises 1 times in 16 input cycles, at least 3 needed"]
+    # the output switches at 0.15 ns and every 3.2 ns after, so 4 cycles from 2 ns see one edge
+    assert fdiv_faults(time, output, source, cycles=4) == ["fdiv crosses half the supply 1 times in 4 input cycles, "
+                                                           "at least 2 needed"]
+    assert fdiv_faults(time, output, source, cycles=16) == []
 
 
 def test_fdiv_on_a_garbled_axis_fails():
@@ -340,7 +346,7 @@ def test_evaluate_refuses_fdiv_at_an_eighth(tmp_path):
     run_files(tmp_path, point, fdiv_ratio=8)
     divider.evaluate(tmp_path, point, VDD, [("xdiv.x1", "nfet", ["ip", "in", "0", "0"])])
     assert not point.divides
-    assert any(fault.startswith("fdiv periods hold 8") for fault in point.faults), point.faults
+    assert any(fault.startswith("fdiv half periods hold 4") for fault in point.faults), point.faults
 
 
 def test_evaluate_refuses_a_garbled_waveform(tmp_path):
