@@ -43,8 +43,7 @@ QUADRATURE_STEPS = 100
 QDIV_PORTS = ["ckp", "ckn", "ip", "in", "qp", "qn", "off", "vdd_div", "0"]
 PRESCALER_PORTS = ["ip", "fdiv", "off", "vdd_div", "0"]
 
-# The buffer's port line will gain power-down pins, so its instance is written here alone.
-BUFFER = "xbuffer lp ln ckp ckn vdd 0 vco_buffer"
+BUFFER = "xbuffer lp ln ckp ckn off on halt run vdd 0 vco_buffer"
 
 DECK = """\
 * SAKLO divider and prescaler driven through the buffer, {label}
@@ -67,8 +66,12 @@ rlp lp_source lp {ohms}
 rln ln_source ln {ohms}
 
 * POWER-DOWN HELD LOW
+* on, halt and run at the running levels that vco_pd and vco_tail give, about 3% inside the supply
 voff off_source 0 0
 roff off_source off 1k
+von on 0 {{0.967*vdd}}
+vhalt halt 0 {{0.033*vdd}}
+vrun run 0 {{0.967*vdd}}
 
 * DEVICES UNDER TEST
 {buffer}
