@@ -37,6 +37,7 @@ SAKLO power-down, supply current by block and bias recovery, ss_cold: ss, 1.62 V
 .include $ROOT/cells/vco_qdiv.spice
 .include $ROOT/cells/vco_clkin.spice
 .include $ROOT/cells/vco_prescaler.spice
+.include $ROOT/cells/vco_divheader.spice
 .include $ROOT/cells/vco_osc.spice
 .include $ROOT/cells/saklo_vco.spice
 .include $ROOT/benches/coil.spice

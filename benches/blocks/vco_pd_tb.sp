@@ -19,6 +19,7 @@ SAKLO power-down, supply current by block and bias recovery, tt, 1.8 V, 27 C
 .include $ROOT/cells/vco_qdiv.spice
 .include $ROOT/cells/vco_clkin.spice
 .include $ROOT/cells/vco_prescaler.spice
+.include $ROOT/cells/vco_divheader.spice
 .include $ROOT/cells/vco_osc.spice
 .include $ROOT/cells/saklo_vco.spice
 .include $ROOT/benches/coil.spice

@@ -18,6 +18,7 @@ SAKLO pd and en toggled in every order, supply current and output levels in each
 .include $ROOT/cells/vco_qdiv.spice
 .include $ROOT/cells/vco_clkin.spice
 .include $ROOT/cells/vco_prescaler.spice
+.include $ROOT/cells/vco_divheader.spice
 .include $ROOT/cells/vco_osc.spice
 .include $ROOT/cells/saklo_vco.spice
 .include $ROOT/benches/coil.spice

@@ -15,7 +15,7 @@ HEADER
 sed -e 's/ l=172$/ l=197.8/' -e 's/ w=36 l=36$/ w=38.61 l=38.61/' cells/vco_tail.spice > "$out/cells.spice"
 grep -c 'l=197.8\|w=38.61' "$out/cells.spice" | grep -qx 11 || { echo "filter not scaled" >&2; exit 1; }
 for cell in vco_core vco_bank vco_varactor vco_footer vco_cmhold vco_varbias vco_buffer vco_pd vco_qdiv vco_clkin \
-  vco_prescaler; do
+  vco_prescaler vco_divheader; do
   cat "cells/$cell.spice" >> "$out/cells.spice"
 done
 
