@@ -5,8 +5,8 @@ xosc vdd vss iref en pd vtune b3 b2 b1 b0 lp ln outp outn off vco_osc
 
 * QUADRATURE DIVIDER AND PRESCALER
 * on their own supply, so their switching current stays off the oscillator's, behind a header
-* that opens in power-down
-xdivsupply off vdd_div vdd_divider vss vco_divheader
+* that opens in power-down and holds the outputs on vss
+xdivsupply off vdd_div vdd_divider ip in qp qn fdiv vss vco_divheader
 xdiv outp outn ip in qp qn off vdd_divider vss vco_qdiv
 xpre ip fdiv off vdd_divider vss vco_prescaler
 

@@ -67,7 +67,7 @@ xc_core c_lp c_ln c_tail c_foot c_tail_s c_foot_s 0 vco_core
 xc_bank c_lp c_ln c_b3 c_b2 c_b1 c_b0 c_vdd_bank_pin 0 vco_bank
 xc_var c_lp c_ln c_vtune c_vgate c_vwell 0 vco_varactor
 xc_buf c_lp c_ln c_outp c_outn c_off c_on c_halt c_run c_vdd_buf 0 vco_buffer
-xc_divsupply c_off c_vdd_div c_vdd_divider 0 vco_divheader
+xc_divsupply c_off c_vdd_div c_vdd_divider c_ip c_in c_qp c_qn c_fdiv 0 vco_divheader
 xc_div c_outp c_outn c_ip c_in c_qp c_qn c_off c_vdd_divider 0 vco_qdiv
 xc_pre c_ip c_fdiv c_off c_vdd_divider 0 vco_prescaler
 cc_lp c_lp 0 40f

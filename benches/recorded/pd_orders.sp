@@ -55,7 +55,13 @@ rpd_bench pd_source pd {rpd}
 
 * DEVICE UNDER TEST
 xdut vdd vdd_div 0 iref en pd vtune b3 b2 b1 b0 lp ln ip in qp qn fdiv saklo_vco
-xcoil lp ln 0 coil_noisy
+xcoil lp ln 0 coil
+
+* KICK
+* The quiet coil, because the noisy one's breakpoints every 40 ps would cost millions of points
+* over 220 us. A short current kick 1 ns after each rise of en starts the tank.
+ikick lp ln pwl(0 0 {t_en1+1n} 0 {t_en1+1.05n} 0.5m {t_en1+1.25n} 0.5m {t_en1+1.3n} 0
++ {t_en3+1n} 0 {t_en3+1.05n} 0.5m {t_en3+1.25n} 0.5m {t_en3+1.3n} 0)
 xloadip ip vdd_load 0 divider_load
 xloadin in vdd_load 0 divider_load
 xloadqp qp vdd_load 0 divider_load
