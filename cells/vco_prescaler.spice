@@ -46,23 +46,25 @@ xm3 c3p c3n s3n s3p m3p m3n high low vss vco_prescaler_latch2
 xs3 c3n c3p m3p m3n s3p s3n high low vss vco_prescaler_latch2
 
 * OUTPUT DRIVER
-* fdiv is s3n and on, so off high holds fdiv low whatever the stages hold
+* fdiv is s3n and on, so off high holds fdiv low whatever the stages hold. Its rising and falling
+* edges are matched at tt. With a slow rise fdiv's duty read 53.5%, each half period 0.57 input
+* periods off 8, and the logic that counts fdiv should see its edges evenly spaced.
 xoffn on off low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoffp on off high high sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-xzn z s3n zfoot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
-xzon zfoot on low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xzn z s3n zfoot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                          ; stacked pair as fast as the pfet
+xzon zfoot on low vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 xzp z s3n high high sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 xzpon z on high high sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoutn fdiv z flow vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58                        ; slow edges keep fdiv's overshoot small
-xoutp fdiv z fhigh fhigh sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58                          ; 20 fF and one gate at 184 MHz
+xoutp fdiv z fhigh fhigh sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1
++ ad=0.725 as=0.725 pd=5.58 ps=5.58                        ; rises as fast as xoutn falls
 cwire_fdiv fdiv vss 3f                                       ; to the pin
 
 * LOCAL RAILS

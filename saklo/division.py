@@ -25,6 +25,30 @@ def _edges(time, wave, level, rising, start, stop):
     return edges[(edges >= start) & (edges < stop)]
 
 
+def _clear_window(time, waves, level, start, stop, f_input):
+    """The window, moved by a quarter input period when an output edge sits on one of its ends.
+
+    The outputs keep a fixed phase to the input, so an edge a fraction of a picosecond from the
+    start is found again a fraction of a picosecond from the stop, and a correct output can be
+    counted one edge short or one over. Edges of the four quadrature outputs are half an input
+    period apart, so a quarter-period move clears them. Outputs with edges at every placement
+    (a wrong ratio) keep the placement with the widest clearance, where their count fails anyway.
+    """
+    margin = 0.02 / f_input
+    edges = np.concatenate([measure.crossings(time, wave, level, rising) for wave in waves for rising in (True, False)])
+    placements = []
+    for shift in (0.0, 0.25 / f_input, -0.25 / f_input):
+        first, last = start + shift, stop + shift
+        if first < time[0] or last > time[-1] + 1e-3 / f_input:
+            continue
+        clearance = np.min(np.abs(np.concatenate([edges - first, edges - last]))) if len(edges) else np.inf
+        if clearance >= margin:
+            return first, last
+        placements.append((clearance, first, last))
+    _, first, last = max(placements)
+    return first, last
+
+
 def division_faults(time, waves, f_input, vdd, start, cycles):
     """Reasons why the outputs do not divide the input by two in quadrature; empty when they do.
 
@@ -40,6 +64,7 @@ def division_faults(time, waves, f_input, vdd, start, cycles):
             raise MeasurementError(f"no waveform for {name}")
     level = vdd / 2
     faults = []
+    start, stop = _clear_window(time, [waves[name] for name in OUTPUTS], level, start, stop, f_input)
 
     rising = {name: _edges(time, waves[name], level, True, start, stop) for name in OUTPUTS}
     falling = {name: _edges(time, waves[name], level, False, start, stop) for name in OUTPUTS}
@@ -89,9 +114,16 @@ def division_faults(time, waves, f_input, vdd, start, cycles):
 def ratio_faults(time, output, source, f_input, vdd, start, cycles, ratio, name="fdiv"):
     """Reasons why an output is not the source divided by ratio; empty when it is.
 
-    Inside the window the output must cross half the supply at least twice, the source (a
-    differential input around zero) must rise exactly ratio / 2 times between each two of those
-    crossings, and the output must pass 10% and 90% of vdd.
+    Inside the window the output must cross half the supply at least twice, every half period
+    between two of those crossings must last ratio / 2 periods of the source (a differential input
+    around zero, its period taken inside the window) to within half of one, and the output must
+    pass 10% and 90% of vdd.
+
+    Half periods are timed, not counted in input edges. The output's rising and falling edges
+    follow the input with different delays, so a correct output whose duty is a few percent off
+    50% puts ratio / 2 + 1 and ratio / 2 - 1 input edges into alternate half periods whenever an
+    input edge falls between the two delays. One input cycle gained or lost moves a half period
+    by a whole input period, and a duty outside 50% +- 100 / ratio % fails as well.
     """
     stop = _window(time, start, cycles, f_input)
     if len(output) != len(time) or len(source) != len(time):
@@ -99,11 +131,13 @@ def ratio_faults(time, output, source, f_input, vdd, start, cycles, ratio, name=
     edges = np.sort(np.concatenate([_edges(time, output, vdd / 2, rising, start, stop) for rising in (True, False)]))
     if len(edges) < 2:
         return [f"{name} crosses half the supply {len(edges)} times in {cycles} input cycles, at least 2 needed"]
-    inputs = measure.crossings(time, source, 0.0, True)
-    counts = [int(np.sum((inputs >= first) & (inputs < second))) for first, second in zip(edges[:-1], edges[1:])]
+    inputs = _edges(time, source, 0.0, True, start, stop)
+    if len(inputs) < 2:
+        raise MeasurementError(f"the input rises {len(inputs)} times in the window, at least 2 needed")
+    halves = np.diff(edges) / np.mean(np.diff(inputs))
     faults = []
-    if any(count != ratio // 2 for count in counts):
-        faults.append(f"{name} half periods hold {', '.join(str(count) for count in counts)} input cycles, "
+    if np.any(np.abs(halves - ratio / 2) >= 0.5):
+        faults.append(f"{name} half periods last {', '.join(f'{half:.2f}' for half in halves)} input periods, "
                       f"{ratio // 2} expected")
     inside = (time >= start) & (time <= stop)
     if output[inside].min() > 0.1 * vdd or output[inside].max() < 0.9 * vdd:

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from saklo import division, divider
+from saklo import division, measure, divider
 from saklo.measure import MeasurementError
 from saklo.runner import SimulationError, prepare, run_ngspice
 from saklo.waveform import WaveformError
@@ -104,6 +104,35 @@ def test_short_swing_is_refused():
     time, waves = outputs(low=0.3 * VDD, high=0.7 * VDD)
     found = faults(time, waves)
     assert any("ip does not pass 10% and 90%" in fault for fault in found), found
+
+
+def drifting_outputs(drift):
+    """An ideal divider whose period is off by drift per output period, with the ip fall that
+    lies nearest the window's start 0.3 ps early or late against it."""
+    time = np.arange(0, 12e-9, STEP)
+    period = 2 / F_INPUT + drift
+    start = START - np.sign(drift) * 0.3e-12 - 3 * period + period / 2
+    waves = {name: square(time, period, start + offset * period) for name, offset in
+             (("ip", 0), ("in", 0.5), ("qp", 0.25), ("qn", 0.75))}
+    return time, waves
+
+
+@pytest.mark.parametrize("drift", [0.1e-12, -0.1e-12])
+def test_edges_on_both_ends_of_the_window_are_counted_once(drift):
+    # The ip fall sits 0.3 ps on one side of the start and, 8 periods on, 0.5 ps on the other side
+    # of the stop, so a fixed window counts 7 or 9 falls of a correct divider.
+    time, waves = drifting_outputs(drift)
+    falls = measure.crossings(time, waves["ip"], VDD / 2, False)
+    stop = START + CYCLES / F_INPUT
+    assert np.sum((falls >= START) & (falls < stop)) == (7 if drift > 0 else 9)
+    assert faults(time, waves) == []
+
+
+def test_a_missed_edge_is_seen_after_the_window_moves():
+    time, waves = drifting_outputs(0.1e-12)
+    waves["ip"][(time > 4.5e-9) & (time < 5.3e-9)] = 0.0
+    found = faults(time, waves)
+    assert any("ip has 7 rising edges in 16 input cycles, 8 expected" in fault for fault in found), found
 
 
 def test_missing_output_fails():
@@ -226,17 +255,43 @@ def test_fdiv_at_a_sixteenth_divides():
     assert fdiv_faults(time, output, source) == []
 
 
-@pytest.mark.parametrize("ratio, counts", [(8, "4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4"), (32, "16, 16")])
-def test_fdiv_at_another_ratio_is_refused(ratio, counts):
+@pytest.mark.parametrize("ratio, halves", [(8, ", ".join(["4.00"] * 11)), (32, "16.00, 16.00")])
+def test_fdiv_at_another_ratio_is_refused(ratio, halves):
     time, output, source = fdiv_case(ratio=ratio)
     found = fdiv_faults(time, output, source)
-    assert found == [f"fdiv half periods hold {counts} input cycles, 8 expected"]
+    assert found == [f"fdiv half periods last {halves} input periods, 8 expected"]
 
 
 def test_one_missed_input_cycle_is_seen():
     time, output, source = fdiv_case(skip=9e-9)
     found = fdiv_faults(time, output, source)
-    assert found == ["fdiv half periods hold 8, 9, 8, 8, 8 input cycles, 8 expected"], found
+    assert found == ["fdiv half periods last 8.00, 9.00, 8.00, 8.00, 8.00 input periods, 8 expected"], found
+
+
+@pytest.mark.parametrize("duty", [0.47, 0.53])
+def test_fdiv_off_half_duty_divides_whatever_the_input_phase(duty):
+    # An input edge at 0.4 ns lies between the rise at 0.3 ns and the fall half a period plus
+    # 3% later, so half periods hold 9 and 7 input edges, and each lasts 8 +- 0.48 periods.
+    time = np.arange(0, 40e-9, STEP)
+    source = np.sin(2 * np.pi * F_INPUT * time)
+    output = square(time, 16 / F_INPUT, 0.3e-9, duty=duty)
+    assert fdiv_faults(time, output, source) == []
+
+
+@pytest.mark.parametrize("duty", [0.46, 0.54])
+def test_fdiv_duty_beyond_a_half_input_period_is_refused(duty):
+    time = np.arange(0, 40e-9, STEP)
+    source = np.sin(2 * np.pi * F_INPUT * time)
+    output = square(time, 16 / F_INPUT, 0.3e-9, duty=duty)
+    found = fdiv_faults(time, output, source)
+    assert len(found) == 1 and "7.36" in found[0] and "8.64" in found[0], found
+
+
+def test_fdiv_stuck_for_a_period_is_seen():
+    time, output, source = fdiv_case()
+    output[(time > 9e-9) & (time < 16e-9)] = VDD
+    found = fdiv_faults(time, output, source)
+    assert len(found) == 1 and "24.00" in found[0], found
 
 
 def test_fdiv_short_of_the_rails_is_refused():
@@ -250,6 +305,12 @@ def test_fdiv_window_too_short_for_a_half_period():
     assert fdiv_faults(time, output, source, cycles=4) == ["fdiv crosses half the supply 1 times in 4 input cycles, "
                                                            "at least 2 needed"]
     assert fdiv_faults(time, output, source, cycles=16) == []
+
+
+def test_fdiv_without_an_input_fails():
+    time, output, source = fdiv_case()
+    with pytest.raises(MeasurementError, match="input rises 0 times"):
+        fdiv_faults(time, output, np.full_like(source, -1.0))
 
 
 def test_fdiv_on_a_garbled_axis_fails():
@@ -346,7 +407,7 @@ def test_evaluate_refuses_fdiv_at_an_eighth(tmp_path):
     run_files(tmp_path, point, fdiv_ratio=8)
     divider.evaluate(tmp_path, point, VDD, [("xdiv.x1", "nfet", ["ip", "in", "0", "0"])])
     assert not point.divides
-    assert any(fault.startswith("fdiv half periods hold 4") for fault in point.faults), point.faults
+    assert any(fault.startswith("fdiv half periods last 4.00") for fault in point.faults), point.faults
 
 
 def test_evaluate_refuses_a_garbled_waveform(tmp_path):
