@@ -52,7 +52,7 @@ def deck(env, point, stop, injection, nodes=()):
     ics = "\n".join(f".ic v({node})={value:.6f}" for node, value in point.ics.items())
     names = " ".join(["v(lp)", "v(ln)"] + [f"v({node})" for node in nodes])
     text = bench.head(env, f"injection, code {point.code}, vtune {point.vtune:.3f} V", point.code, point.vtune, True)
-    return text + bench.TRANSIENT.format(injection=injection, ics=ics, nodes=names, stop=stop,
+    return text + bench.TRANSIENT.format(injection=injection, ics=ics, nodes=names, step=bench.STEP_PS, stop=stop,
                                          save_from=bench.SAVE_FROM_NS)
 
 

@@ -30,6 +30,8 @@ PHASES = (np.arange(6) + 0.5) * (math.pi / 2) / 6
 # The pass that lands there is also the reference of the injection run. A point that starts from
 # another point's corrected gate voltages skips the short pass.
 FIRST_PASS_NS = 8.0
+FIRST_STEP_PS = 8.0  # the gates' mean needs no accurate frequency
+STEP_PS = 4.0
 FIRST_CYCLES = 5
 PASS_NS = 24.0
 FREQUENCY_PASS_NS = 15.0  # a point with no kicked twin needs its last cycles only
@@ -85,7 +87,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save {nodes}
-tran 4p {stop}n {save_from}n
+tran {step}p {stop}n {save_from}n
 wrdata wave.txt {nodes}
 rusage all
 .endc
@@ -241,10 +243,10 @@ def pool_map(env, function, items):
 WAVES = ["v(lp)", "v(ln)", "v(xdut.xvar.gp)", "v(xdut.xvar.gn)", "v(xdut.vgate)", "v(xdut.vwell)", CORE_CURRENT]
 
 
-def transient_deck(env, point, stop, injection):
+def transient_deck(env, point, stop, injection, step=STEP_PS):
     ics = "\n".join(f".ic v({node})={value:.6f}" for node, value in point.ics.items())
     return head(env, f"transient, code {point.code}, vtune {point.vtune:.3f} V, pass {point.passes}",
-                point.code, point.vtune, True) + TRANSIENT.format(ics=ics, stop=stop, save_from=SAVE_FROM_NS,
+                point.code, point.vtune, True) + TRANSIENT.format(ics=ics, step=step, stop=stop, save_from=SAVE_FROM_NS,
                                                                   nodes=" ".join(WAVES), injection=injection)
 
 
@@ -262,7 +264,7 @@ def transient(env, point, kicks=True):
     stop = length if point.ics else FIRST_PASS_NS
     while True:
         point.passes += 1
-        text = transient_deck(env, point, stop, "")
+        text = transient_deck(env, point, stop, "", STEP_PS if stop == length else FIRST_STEP_PS)
         folder = run(env, f"{name}_p{point.passes}", text, "Accepted timepoints")
         wave = read_wrdata(folder / "wave.txt", WAVES)
         time = wave["time"]

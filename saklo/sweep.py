@@ -30,6 +30,7 @@ BUFFER_OUTPUTS = ("v(xdut.outp)", "v(xdut.outn)")
 BIAS_TOLERANCE = 2e-3
 MAX_PASSES = 4
 FIRST_PASS_NS = 8.0
+FIRST_STEP_PS = 8.0  # the gates' mean needs no accurate frequency
 FIRST_SAVE_FROM_NS = 3.0
 FIRST_CYCLES = 5
 
@@ -94,7 +95,7 @@ def device_list(header_netlist, root):
     return list(transistors(subcircuits, "saklo_vco", "xdut", ports))
 
 
-def write_deck(run, env, devices, bench="sweep", stop_ns=None, save_from_ns=None):
+def write_deck(run, env, devices, bench="sweep", stop_ns=None, save_from_ns=None, step_ps=STEP_PS):
     nets = sorted({net for _, _, pins in devices for net in pins if net != "0"})
     waves = (["v(lp)", "v(ln)", *BUFFER_OUTPUTS] + [f"v({node})" for pair in COUPLED for node in pair]
              + [f"v({name})" for name in DIVIDED])
@@ -105,7 +106,7 @@ def write_deck(run, env, devices, bench="sweep", stop_ns=None, save_from_ns=None
     supply = "" if run.vdd is None else f".param vdd={run.vdd:.4f} vdd_div={run.vdd:.4f}\n"
     deck = DECK.format(
         bench=bench, supply=supply, code=run.code, vtune=run.vtune, npass=run.passes, header=env["header"],
-        netlist=env["netlist"], root=env["root"], ics=ics, step=STEP_PS, stop=stop_ns or run.stop_ns,
+        netlist=env["netlist"], root=env["root"], ics=ics, step=step_ps, stop=stop_ns or run.stop_ns,
         save_from=save_from_ns or run.save_from_ns,
         saves=" ".join(dict.fromkeys(waves + [f"v({net})" for net in nets])),
         waves=" ".join(waves), device_nets=" ".join(f"v({net})" for net in nets),
@@ -200,7 +201,7 @@ def execute(run, env, devices, bench="sweep", tolerance=BIAS_TOLERANCE, most_pas
     prepare(run.folder)
     if run.first_pass_ns is not None:
         run.passes += 1
-        write_deck(run, env, devices, bench, run.first_pass_ns, FIRST_SAVE_FROM_NS)
+        write_deck(run, env, devices, bench, run.first_pass_ns, FIRST_SAVE_FROM_NS, FIRST_STEP_PS)
         simulate(run)
         first_pass(run, tolerance)
     while True:
