@@ -5,7 +5,7 @@ RUN_FOLDER ?= build/signoff/saklo
 BLOCK_BENCHES = $(wildcard benches/blocks/*.sp)
 LAYOUTS = vco_core vco_bank vco_varactor
 
-.PHONY: all deps sweep startup power powerup blocks recorded crossings layout pictures datasheet model pn-records isf pushing startup-margin pytest signoff test work clean
+.PHONY: all deps sweep startup power powerup divider quadrature blocks recorded crossings layout pictures datasheet model pn-records isf pushing startup-margin pytest signoff test work clean
 
 all: sweep
 
@@ -26,6 +26,12 @@ power: deps layout
 
 powerup: deps layout
 	signoff sim signoff/saklo.toml powerup --corner $(CORNER)
+
+divider: deps
+	signoff sim signoff/saklo.toml divider --corner $(CORNER)
+
+quadrature: deps
+	signoff sim signoff/saklo.toml quadrature --corner tt --samples 8
 
 # RECORDED RUNS
 blocks: deps
@@ -105,9 +111,11 @@ pushing: deps layout
 	$(PYTHON) -m saklo.pushing build/pushing doc/pushing.csv
 
 # DATASHEET
-# Tables and plots of doc/datasheet.rst from the folder that signoff run signoff/saklo.toml writes
+# Tables and plots of doc/datasheet.rst, the divided outputs' among them, from the folder that
+# signoff run signoff/saklo.toml writes
 datasheet: deps
 	$(PYTHON) -m saklo.datasheet $(RUN_FOLDER) doc
+	$(PYTHON) -m saklo.divplot $(RUN_FOLDER) doc/divided_tt.png
 
 # TESTS
 pytest: deps
