@@ -209,9 +209,8 @@ def evaluate(folder, point, vdd, devices, quadrature=False):
     point.clock = (float(clocks.min()), float(clocks.max()))
     point.faults = division.division_faults(time, outputs, point.frequency, vdd, point.start, point.cycles)
     if point.prescaler:
-        source = wave["v(lp)"] - wave["v(ln)"]
-        point.faults += division.ratio_faults(time, wave["v(fdiv)"], source, point.frequency, vdd, point.start,
-                                              point.cycles, 2 * PRESCALER_RATIO)
+        point.faults += division.ratio_faults(time, wave["v(fdiv)"], outputs["ip"], point.frequency, vdd,
+                                              point.start, point.cycles, PRESCALER_RATIO)
     point.divides = not point.faults
     if not point.divides:
         return point

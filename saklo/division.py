@@ -111,34 +111,34 @@ def division_faults(time, waves, f_input, vdd, start, cycles):
     return faults
 
 
-def ratio_faults(time, output, source, f_input, vdd, start, cycles, ratio, name="fdiv"):
-    """Reasons why an output is not the source divided by ratio; empty when it is.
+def ratio_faults(time, output, clock, f_input, vdd, start, cycles, ratio, name="fdiv"):
+    """Reasons why an output is not its clock divided by ratio; empty when it is.
 
-    Inside the window the output must cross half the supply at least twice, every half period
-    between two of those crossings must last ratio / 2 periods of the source (a differential input
-    around zero, its period taken inside the window) to within half of one, and the output must
-    pass 10% and 90% of vdd.
+    Both are rail to rail and judged at half the supply. Inside the window (of cycles of the
+    divider's own input, at f_input) the output must cross half the supply at least twice, every
+    half period between two of those crossings must last ratio / 2 periods of the clock to within
+    half of one, and the output must pass 10% and 90% of vdd.
 
-    Half periods are timed, not counted in input edges. The output's rising and falling edges
-    follow the input with different delays, so a correct output whose duty is a few percent off
-    50% puts ratio / 2 + 1 and ratio / 2 - 1 input edges into alternate half periods whenever an
-    input edge falls between the two delays. One input cycle gained or lost moves a half period
-    by a whole input period, and a duty outside 50% +- 100 / ratio % fails as well.
+    Half periods are timed, not counted in clock edges. The output's rising and falling edges
+    follow the clock with different delays, so a correct output whose duty is a few percent off
+    50% holds ratio / 2 + 1 and ratio / 2 - 1 clock edges in alternate half periods whenever a
+    clock edge falls between the two delays. A clock cycle gained or lost moves a half period by
+    a whole clock period, and a duty outside 50% +- 100 / (2 ratio) % fails as well.
     """
     stop = _window(time, start, cycles, f_input)
-    if len(output) != len(time) or len(source) != len(time):
-        raise MeasurementError(f"{name} or the input does not match the time axis")
+    if len(output) != len(time) or len(clock) != len(time):
+        raise MeasurementError(f"{name} or its clock does not match the time axis")
     edges = np.sort(np.concatenate([_edges(time, output, vdd / 2, rising, start, stop) for rising in (True, False)]))
     if len(edges) < 2:
         return [f"{name} crosses half the supply {len(edges)} times in {cycles} input cycles, at least 2 needed"]
-    inputs = _edges(time, source, 0.0, True, start, stop)
-    if len(inputs) < 2:
-        raise MeasurementError(f"the input rises {len(inputs)} times in the window, at least 2 needed")
-    halves = np.diff(edges) / np.mean(np.diff(inputs))
+    ticks = _edges(time, clock, vdd / 2, True, start, stop)
+    if len(ticks) < 2:
+        return [f"the clock of {name} rises {len(ticks)} times in the window, at least 2 needed"]
+    halves = np.diff(edges) / np.mean(np.diff(ticks))
     faults = []
     if np.any(np.abs(halves - ratio / 2) >= 0.5):
-        faults.append(f"{name} half periods last {', '.join(f'{half:.2f}' for half in halves)} input periods, "
-                      f"{ratio // 2} expected")
+        faults.append(f"{name} half periods last {', '.join(f'{half:.2f}' for half in halves)} clock periods, "
+                      f"{ratio / 2:g} expected")
     inside = (time >= start) & (time <= stop)
     if output[inside].min() > 0.1 * vdd or output[inside].max() < 0.9 * vdd:
         faults.append(f"{name} does not pass 10% and 90% of vdd")
@@ -252,9 +252,11 @@ def toggle_range(results, needed):
     return passing, top
 
 
-def chain_faults(time, waves, source, f_input, vdd, start, cycles):
-    """Faults of the quadrature outputs and of fdiv, a sixteenth of the source, over one window."""
+def chain_faults(time, waves, f_input, vdd, start, cycles):
+    """Faults of the quadrature outputs against the input, and of fdiv, an eighth of ip."""
     if "fdiv" not in waves:
         raise MeasurementError("no waveform for fdiv")
-    return (division_faults(time, waves, f_input, vdd, start, cycles)
-            + ratio_faults(time, waves["fdiv"], source, f_input, vdd, start, cycles, 16))
+    faults = division_faults(time, waves, f_input, vdd, start, cycles)
+    if faults:
+        return faults
+    return ratio_faults(time, waves["fdiv"], waves["ip"], f_input, vdd, start, cycles, 8)

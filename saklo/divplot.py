@@ -28,7 +28,7 @@ def judged(time, differential, outputs, vdd):
     """Input frequency and the window's start, refused when the run does not divide."""
     edges = measure.cycle_edges(time, differential, CYCLES)
     frequency = CYCLES / (edges[-1] - edges[0])
-    faults = division.chain_faults(time, outputs, differential, frequency, vdd, edges[0], CYCLES)
+    faults = division.chain_faults(time, outputs, frequency, vdd, edges[0], CYCLES)
     if faults:
         raise RecordError("the run does not divide: " + "; ".join(faults))
     return frequency, edges[0]

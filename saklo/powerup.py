@@ -215,8 +215,7 @@ def divided_faults(path, vdd):
     edges = measure.cycle_edges(time, wave["v(lp)"] - wave["v(ln)"], DIVIDED_CYCLES)
     frequency = DIVIDED_CYCLES / (edges[-1] - edges[0])
     waves = {name: wave[f"v({name})"] for name in OUTPUTS}
-    return division.chain_faults(time, waves, wave["v(lp)"] - wave["v(ln)"], frequency, vdd, edges[0],
-                                 DIVIDED_CYCLES)
+    return division.chain_faults(time, waves, frequency, vdd, edges[0], DIVIDED_CYCLES)
 
 
 def power_up(code, vtune, env):

@@ -167,7 +167,7 @@ def divided_faults(time, differential, wave, vdd_div):
         edges = measure.cycle_edges(time, differential, DIVIDED_CYCLES)
         frequency = DIVIDED_CYCLES / (edges[-1] - edges[0])
         waves = {name: wave[f"v({name})"] for name in DIVIDED}
-        return division.chain_faults(time, waves, differential, frequency, vdd_div, edges[0], DIVIDED_CYCLES)
+        return division.chain_faults(time, waves, frequency, vdd_div, edges[0], DIVIDED_CYCLES)
     except measure.MeasurementError as error:
         return [str(error)]
 

@@ -228,95 +228,102 @@ def test_toggle_range_needs_every_point():
 
 # FDIV
 
-def fdiv_case(ratio=16, stop=40e-9, low=0.0, high=VDD, skip=None):
-    """Input sine and a square at the input divided by ratio, optionally missing one input edge."""
+def fdiv_case(ratio=8, stop=40e-9, low=0.0, high=VDD, skip=None, duty=0.5):
+    """An ip clock at half the input and a square at ip divided by ratio, optionally missing one
+    ip edge."""
     time = np.arange(0, stop, STEP)
-    source = np.sin(2 * np.pi * F_INPUT * time)
-    period = ratio / F_INPUT
-    output = square(time, period, 0.15e-9, low=low, high=high)
+    clock_period = 2 / F_INPUT
+    clock = square(time, clock_period, 0.05e-9)
+    period = ratio * clock_period
+    output = square(time, period, 0.15e-9, duty=duty, low=low, high=high)
     if skip is not None:
         late = time >= skip
-        output[late] = square(time, period, 0.15e-9 + 1 / F_INPUT, low=low, high=high)[late]
-    return time, output, source
+        output[late] = square(time, period, 0.15e-9 + clock_period, duty=duty, low=low, high=high)[late]
+    return time, output, clock
 
 
-def fdiv_faults(time, output, source, cycles=48):
-    return division.ratio_faults(time, output, source, F_INPUT, VDD, START, cycles, 16)
+def fdiv_faults(time, output, clock, cycles=48):
+    return division.ratio_faults(time, output, clock, F_INPUT, VDD, START, cycles, 8)
 
 
 def test_chain_needs_fdiv():
-    time, output, source = fdiv_case()
+    time, output, clock = fdiv_case()
     with pytest.raises(MeasurementError, match="no waveform for fdiv"):
-        division.chain_faults(time, {"ip": output}, source, F_INPUT, VDD, START, 16)
+        division.chain_faults(time, {"ip": clock}, F_INPUT, VDD, START, 16)
 
 
-def test_fdiv_at_a_sixteenth_divides():
-    time, output, source = fdiv_case()
-    assert fdiv_faults(time, output, source) == []
+def test_chain_judges_fdiv_against_ip():
+    time, waves = outputs(stop=40e-9)
+    waves["fdiv"] = square(time, 16 / F_INPUT, 0.5e-9)
+    assert division.chain_faults(time, waves, F_INPUT, VDD, START, 16) == []
+    waves["fdiv"] = square(time, 8 / F_INPUT, 0.5e-9)
+    found = division.chain_faults(time, waves, F_INPUT, VDD, START, 16)
+    assert found == ["fdiv half periods last 2.00, 2.00, 2.00 clock periods, 4 expected"], found
 
 
-@pytest.mark.parametrize("ratio, halves", [(8, ", ".join(["4.00"] * 11)), (32, "16.00, 16.00")])
+def test_fdiv_at_an_eighth_of_ip_divides():
+    time, output, clock = fdiv_case()
+    assert fdiv_faults(time, output, clock) == []
+
+
+@pytest.mark.parametrize("ratio, halves", [(4, ", ".join(["2.00"] * 11)), (16, "8.00, 8.00")])
 def test_fdiv_at_another_ratio_is_refused(ratio, halves):
-    time, output, source = fdiv_case(ratio=ratio)
-    found = fdiv_faults(time, output, source)
-    assert found == [f"fdiv half periods last {halves} input periods, 8 expected"]
+    time, output, clock = fdiv_case(ratio=ratio)
+    found = fdiv_faults(time, output, clock)
+    assert found == [f"fdiv half periods last {halves} clock periods, 4 expected"]
 
 
-def test_one_missed_input_cycle_is_seen():
-    time, output, source = fdiv_case(skip=9e-9)
-    found = fdiv_faults(time, output, source)
-    assert found == ["fdiv half periods last 8.00, 9.00, 8.00, 8.00, 8.00 input periods, 8 expected"], found
+def test_one_missed_clock_cycle_is_seen():
+    time, output, clock = fdiv_case(skip=9e-9)
+    found = fdiv_faults(time, output, clock)
+    assert found == ["fdiv half periods last 4.00, 5.00, 4.00, 4.00, 4.00 clock periods, 4 expected"], found
 
 
-@pytest.mark.parametrize("duty", [0.47, 0.53])
-def test_fdiv_off_half_duty_divides_whatever_the_input_phase(duty):
-    # An input edge at 0.4 ns lies between the rise at 0.3 ns and the fall half a period plus
-    # 3% later, so half periods hold 9 and 7 input edges, and each lasts 8 +- 0.48 periods.
-    time = np.arange(0, 40e-9, STEP)
-    source = np.sin(2 * np.pi * F_INPUT * time)
-    output = square(time, 16 / F_INPUT, 0.3e-9, duty=duty)
-    assert fdiv_faults(time, output, source) == []
+@pytest.mark.parametrize("duty", [0.45, 0.55])
+def test_fdiv_off_half_duty_divides_whatever_the_clock_phase(duty):
+    # A clock edge at 0.85 ns lies between the rise at 0.15 ns plus two clock periods and the fall,
+    # so half periods hold 5 and 3 clock edges, and each lasts 4 +- 0.4 clock periods.
+    time, output, clock = fdiv_case(duty=duty)
+    assert fdiv_faults(time, output, clock) == []
 
 
-@pytest.mark.parametrize("duty", [0.46, 0.54])
-def test_fdiv_duty_beyond_a_half_input_period_is_refused(duty):
-    time = np.arange(0, 40e-9, STEP)
-    source = np.sin(2 * np.pi * F_INPUT * time)
-    output = square(time, 16 / F_INPUT, 0.3e-9, duty=duty)
-    found = fdiv_faults(time, output, source)
-    assert len(found) == 1 and "7.36" in found[0] and "8.64" in found[0], found
+@pytest.mark.parametrize("duty", [0.43, 0.57])
+def test_fdiv_duty_beyond_half_a_clock_period_is_refused(duty):
+    time, output, clock = fdiv_case(duty=duty)
+    found = fdiv_faults(time, output, clock)
+    assert len(found) == 1 and "3.44" in found[0] and "4.56" in found[0], found
 
 
 def test_fdiv_stuck_for_a_period_is_seen():
-    time, output, source = fdiv_case()
+    time, output, clock = fdiv_case()
     output[(time > 9e-9) & (time < 16e-9)] = VDD
-    found = fdiv_faults(time, output, source)
-    assert len(found) == 1 and "24.00" in found[0], found
+    found = fdiv_faults(time, output, clock)
+    assert len(found) == 1 and "12.00" in found[0], found
 
 
 def test_fdiv_short_of_the_rails_is_refused():
-    time, output, source = fdiv_case(low=0.25 * VDD, high=0.75 * VDD)
-    assert fdiv_faults(time, output, source) == ["fdiv does not pass 10% and 90% of vdd"]
+    time, output, clock = fdiv_case(low=0.25 * VDD, high=0.75 * VDD)
+    assert fdiv_faults(time, output, clock) == ["fdiv does not pass 10% and 90% of vdd"]
 
 
 def test_fdiv_window_too_short_for_a_half_period():
-    time, output, source = fdiv_case()
+    time, output, clock = fdiv_case()
     # the output switches at 0.15 ns and every 3.2 ns after, so 4 cycles from 2 ns see one edge
-    assert fdiv_faults(time, output, source, cycles=4) == ["fdiv crosses half the supply 1 times in 4 input cycles, "
-                                                           "at least 2 needed"]
-    assert fdiv_faults(time, output, source, cycles=16) == []
+    assert fdiv_faults(time, output, clock, cycles=4) == ["fdiv crosses half the supply 1 times in 4 input cycles, "
+                                                          "at least 2 needed"]
+    assert fdiv_faults(time, output, clock, cycles=16) == []
 
 
-def test_fdiv_without_an_input_fails():
-    time, output, source = fdiv_case()
-    with pytest.raises(MeasurementError, match="input rises 0 times"):
-        fdiv_faults(time, output, np.full_like(source, -1.0))
+def test_fdiv_with_a_stopped_clock_is_refused():
+    time, output, clock = fdiv_case()
+    assert fdiv_faults(time, output, np.zeros_like(clock)) == ["the clock of fdiv rises 0 times in the window, "
+                                                               "at least 2 needed"]
 
 
 def test_fdiv_on_a_garbled_axis_fails():
-    time, output, source = fdiv_case()
+    time, output, clock = fdiv_case()
     with pytest.raises(MeasurementError, match="time axis"):
-        fdiv_faults(time, output[:-5], source)
+        fdiv_faults(time, output[:-5], clock)
 
 
 # SWING SEARCH
@@ -407,7 +414,7 @@ def test_evaluate_refuses_fdiv_at_an_eighth(tmp_path):
     run_files(tmp_path, point, fdiv_ratio=8)
     divider.evaluate(tmp_path, point, VDD, [("xdiv.x1", "nfet", ["ip", "in", "0", "0"])])
     assert not point.divides
-    assert any(fault.startswith("fdiv half periods last 4.00") for fault in point.faults), point.faults
+    assert any(fault.startswith("fdiv half periods last 2.00") for fault in point.faults), point.faults
 
 
 def test_evaluate_refuses_a_garbled_waveform(tmp_path):
