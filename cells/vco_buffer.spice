@@ -5,26 +5,53 @@
 * under 10 fF and the gate still gets 0.75 of the tank swing.
 xcp lp inp sky130_fd_pr__cap_mim_m3_1 w=4 l=4                ; 34 fF
 xrfp inp feedp vss sky130_fd_pr__res_high_po w=0.35 l=60     ; 57k self-bias, 1 fF at each end
-xn1p midp inp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2
+xn1p midp inp low1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2
 + ad=0.58 as=0.58 pd=3.74 ps=3.74                          ; lvt for gain at ss_cold
-xp1p midp inp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2
+xp1p midp inp high1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2
 + ad=1.16 as=1.16 pd=5.74 ps=5.74
-xn2p outp midp vlowp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
-+ ad=1.16 as=1.16 pd=5.74 ps=5.74                          ; 2x the divider input
-xp2p outp midp voutp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
-+ ad=2.32 as=2.32 pd=9.74 ps=9.74
+xn2p sqp midp low2p vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.15 nf=1
++ ad=0.2 as=0.2 pd=1.98 ps=1.98                            ; small, so midp keeps its swing at ss_cold
+xp2p sqp midp high2p vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=2
++ ad=0.87 as=0.87 pd=4.74 ps=4.74                          ; 4x the nfet for equal edges at ss_cold
+xn3p gp sqp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1
++ ad=0.44 as=0.44 pd=3.58 ps=3.58
+xp3p gp sqp high3 high3 sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2
++ ad=1.45 as=1.45 pd=6.74 ps=6.74                          ; drives the output stage's 12 um of gates
+xn4p outp gp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2
++ ad=1.16 as=1.16 pd=5.74 ps=5.74                          ; lvt, so it turns on early in gp's rise
+xp4p outp gp highout highout sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
++ ad=2.32 as=2.32 pd=9.74 ps=9.74                          ; 27 fF of clock inputs and wire
+xcrossp outp outn highout highout sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2
++ ad=1.74 as=1.74 pd=7.74 ps=7.74
 
 * NEGATIVE SIDE
 xcn ln inn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xrfn inn feedn vss sky130_fd_pr__res_high_po w=0.35 l=60
-xn1n midn inn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2
+xn1n midn inn low1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2
 + ad=0.58 as=0.58 pd=3.74 ps=3.74
-xp1n midn inn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2
+xp1n midn inn high1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2
 + ad=1.16 as=1.16 pd=5.74 ps=5.74
-xn2n outn midn vlown vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
+xn2n sqn midn low2n vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.15 nf=1
++ ad=0.2 as=0.2 pd=1.98 ps=1.98
+xp2n sqn midn high2n vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=2
++ ad=0.87 as=0.87 pd=4.74 ps=4.74
+xn3n gn sqn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1
++ ad=0.44 as=0.44 pd=3.58 ps=3.58
+xp3n gn sqn high3 high3 sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2
++ ad=1.45 as=1.45 pd=6.74 ps=6.74
+xn4n outn gn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2
 + ad=1.16 as=1.16 pd=5.74 ps=5.74
-xp2n outn midn voutn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
+xp4n outn gn highout highout sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
 + ad=2.32 as=2.32 pd=9.74 ps=9.74
+xcrossn outn outp highout highout sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2
++ ad=1.74 as=1.74 pd=7.74 ps=7.74
+
+* OUTPUT STAGE
+* The second stage is lvt like the first, because it amplifies midp's partial swing and tracks the
+* first stage's trip point. From sqp on the swing is rail to rail, so standard devices follow, and
+* the four inversions keep outp in phase with lp. Each cross pfet holds its output on highout
+* while the output's own pfet turns off. At ff_cold that pfet's released channel charge otherwise
+* lifted the output about 100 mV over its rail, and with the cross pfets it is 40 to 60 mV.
 
 * POWER-DOWN
 * The self-bias switches sit at the resistors' mid ends, so the inputs see none of their
@@ -56,37 +83,47 @@ xupn inn on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1
 xdummyn inn vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* OUTPUT RAILS
-* Each output edge starts with a Miller bump of up to 80 mV beyond the rail it leaves (ff_cold),
-* which breaks the 1.98 V device limit when that rail is vdd or vss. The output stages run
-* between local rails inside the supply, about 0.1 V under vdd and 0.08 V over vss at ff, and
-* the outputs still clear 10% and 90% of vdd at ss_cold. Each stage has its own pair of rails,
-* each a resistor of twice the shared one's and half its capacitance, so that the rails can be
-* switched apart.
-xroutp vdd_outp voutp vss sky130_fd_pr__res_high_po w=2.85 l=7.8  ; about 1.2 kohm
-xcoutp voutp vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23             ; 1 pF
-xrlowp vlowp vss_lowp vss sky130_fd_pr__res_high_po w=2.85 l=6.4  ; about 1 kohm
-xclowp vlowp vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-xroutn vdd_outn voutn vss sky130_fd_pr__res_high_po w=2.85 l=7.8
-xcoutn voutn vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-xrlown vlown vss_lown vss sky130_fd_pr__res_high_po w=2.85 l=6.4
-xclown vlown vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+* LOCAL RAILS
+* Every node that swings to a rail overshoots it through Cgd at ff_cold, by up to 60 mV on the
+* outputs and 80 mV on sqp and gp, so each stage runs between rails that keep every device at or
+* under 1.96 V there. The lower rails of the third and output stages are vss, because their pfets
+* sit in wells on their own upper rails and the outputs only dip 30 mV under vss. The drops cost
+* speed at ss_cold, where the resistors are 30% higher and 3.2 GHz draws more current than 1.9 GHz
+* does at ff_cold. The first stage's rails carry its bias current, which is about three times
+* larger at ff_cold than at ss_cold, so they hold midp inside the supply at ff_cold and cost
+* little gain at ss_cold.
+xrhigh1 vdd high1 vss sky130_fd_pr__res_high_po w=2.85 l=1.5   ; 314 ohm
+xchigh1 high1 vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23          ; 1 pF
+xrlow1 low1 vss vss sky130_fd_pr__res_high_po w=2.85 l=0.5      ; 200 ohm
+xclow1 low1 vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xrhigh2p vdd_high2p high2p vss sky130_fd_pr__res_high_po w=2.85 l=24   ; 2.9 kohm
+xchigh2p high2p vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xrlow2p low2p vss_low2p vss sky130_fd_pr__res_high_po w=2.85 l=8       ; 1.05 kohm
+xclow2p low2p vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xrhigh2n vdd_high2n high2n vss sky130_fd_pr__res_high_po w=2.85 l=24
+xchigh2n high2n vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xrlow2n low2n vss_low2n vss sky130_fd_pr__res_high_po w=2.85 l=8
+xclow2n low2n vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xrhigh3 vdd high3 vss sky130_fd_pr__res_high_po w=2.85 l=12     ; 1.5 kohm
+xchigh3 high3 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20          ; 0.8 pF
+xrhighout vdd highout vss sky130_fd_pr__res_high_po w=5.73 l=5  ; 356 ohm
+xchighout highout vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32      ; 2 pF
 
 * HALT
-* With en low the first stages stay self-biased at their trip point, so both outputs would sit
-* near mid-supply, and the divider's latches, both half transparent, ran as a ring oscillator
-* and drew 0.3 mA from vdd_div. halt (the header gate, high while en is low) opens outp's upper
-* rail and run, its complement, outn's lower one, so outp falls and outn rises, the divider
-* holds, and the output stages draw no current. The switches sit at the resistors' far ends and
-* carry only the rails' mean current. The two rails that never open carry equal switches held
-* on from the other side's quiet rails, so both sides stay alike and no gate sits on a supply.
-xhaltp vdd_outp halt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
+* With en low the first stages stay self-biased at their trip point, so without a halt both
+* outputs would sit near mid-supply, and the divider's latches, both half transparent, ran as a
+* ring oscillator. halt (the header gate, high while en is low) opens the positive side's upper
+* second-stage rail and run, its complement, the negative side's lower one, so sqp falls and sqn
+* rises, outp is held low and outn high, the divider holds, and only the first stages draw
+* current. The two second-stage rails that never open carry equal switches held on from the other
+* side's quiet rails, so both sides stay alike and no gate sits on a supply.
+xhaltp vdd_high2p halt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
 + ad=2.32 as=2.32 pd=9.74 ps=9.74
-xkeepn vdd_outn vlowp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
+xkeepn vdd_high2n low2p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
 + ad=2.32 as=2.32 pd=9.74 ps=9.74
-xhaltn vss_lown run vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
+xhaltn vss_low2n run vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
 + ad=1.16 as=1.16 pd=5.74 ps=5.74
-xkeepp vss_lowp voutn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
+xkeepp vss_low2p high2n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
 + ad=1.16 as=1.16 pd=5.74 ps=5.74
 
 .ends vco_buffer

@@ -2,6 +2,7 @@ vco_buffer block testbench
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/cells/vco_buffer.spice
 .include $ROOT/cells/vco_pd.spice
+.include $ROOT/benches/divider_input.spice
 .param supply=1.8
 .temp 27
 
@@ -33,12 +34,10 @@ vrun run 0 {0.967*supply}
 xdut lp ln outp outn off on halt run vdd 0 vco_buffer
 
 * DIVIDER LOAD
-xloadnp dividerp outp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16
-xloadpp dividerp outp vddload vddload sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=5.16 ps=5.16
-cwirep outp 0 10f
-xloadnn dividern outn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16
-xloadpn dividern outn vddload vddload sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=5.16 ps=5.16
-cwiren outn 0 10f
+* the clock inputs of vco_qdiv and 50 um of wire per output, as in saklo_vco
+xclock outp outn vddload 0 divider_input
+cwirep outp 0 5f
+cwiren outn 0 5f
 
 .control
 set num_threads=1
@@ -63,6 +62,7 @@ foreach freq 1.9e9 2.9e9
   let tstep = period/100
   let tstop = 30*period
   tran $&tstep $&tstop 0 $&tstep
+  rusage all
   linearize
   let period = 1/$freq
   let omega = 2*pi*$freq
