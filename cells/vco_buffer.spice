@@ -20,7 +20,7 @@ xp3p gp sqp high3 high3 sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2
 xn4p outp gp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2
 + ad=1.16 as=1.16 pd=5.74 ps=5.74                          ; lvt, so it turns on early in gp's rise
 xp4p outp gp highout highout sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
-+ ad=2.32 as=2.32 pd=9.74 ps=9.74                          ; 27 fF of clock inputs and wire
++ ad=2.32 as=2.32 pd=9.74 ps=9.74                          ; 17 fF of clock inputs and 5 fF of wire
 xcrossp outp outn highout highout sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2
 + ad=1.74 as=1.74 pd=7.74 ps=7.74
 
@@ -52,6 +52,9 @@ xcrossn outn outp highout highout sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2
 * the four inversions keep outp in phase with lp. Each cross pfet holds its output on highout
 * while the output's own pfet turns off. At ff_cold that pfet's released channel charge otherwise
 * lifted the output about 100 mV over its rail, and with the cross pfets it is 40 to 60 mV.
+* Over mismatch the two sides' edges drift apart further than with a two-stage buffer, mostly
+* through xn3 and xp2, whose slow edges make them sensitive, and that skew is most of the
+* divider's quadrature error. Widening xn3 cuts it but stops the chain at 3.2 GHz at ss_cold.
 
 * POWER-DOWN
 * The self-bias switches sit at the resistors' mid ends, so the inputs see none of their
