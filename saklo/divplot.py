@@ -8,7 +8,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from saklo import division, measure  # noqa: E402
-from saklo.records import RecordError  # noqa: E402
+from saklo.records import RecordError, read_limits  # noqa: E402
 from saklo.waveform import WaveformError, read_wrdata  # noqa: E402
 
 QUADRATURE = ("ip", "qp", "in", "qn")
@@ -25,13 +25,13 @@ def read_run(folder, corner, code, vtune):
 
 
 def judged(time, differential, outputs, vdd):
-    """Input frequency and the window's start, refused when the run does not divide."""
+    """Input frequency over the last cycles, refused when the run does not divide there."""
     edges = measure.cycle_edges(time, differential, CYCLES)
     frequency = CYCLES / (edges[-1] - edges[0])
     faults = division.chain_faults(time, outputs, frequency, vdd, edges[0], CYCLES)
     if faults:
         raise RecordError("the run does not divide: " + "; ".join(faults))
-    return frequency, edges[0]
+    return frequency
 
 
 def plot(path, time, differential, outputs, frequency, title):
@@ -61,12 +61,14 @@ def main(arguments):
     if len(arguments) not in (2, 5):
         sys.exit("usage: python3 -m saklo.divplot RUN_FOLDER OUTPUT_PNG [CORNER CODE VTUNE]")
     folder, output = Path(arguments[0]), Path(arguments[1])
-    corner, code, vtune = (arguments[2], int(arguments[3]), float(arguments[4])) if len(arguments) == 5 else ("tt", 7, 0.2)
     try:
-        header = folder / "spec" / "sweep" / corner / "header.spice"
-        vdd = vdd_of(header)
+        corner, code, vtune = (arguments[2], int(arguments[3]), float(arguments[4])) if len(arguments) == 5 else ("tt", 7, 0.2)
+    except ValueError:
+        sys.exit(f"plot not written: code {arguments[3]!r} or vtune {arguments[4]!r} is not a number")
+    try:
+        vdd = supply_of(corner)
         source, time, differential, outputs = read_run(folder, corner, code, vtune)
-        frequency, _ = judged(time, differential, outputs, vdd)
+        frequency = judged(time, differential, outputs, vdd)
     except (RecordError, WaveformError, measure.MeasurementError, OSError) as error:
         sys.exit(f"plot not written: {error}")
     title = (f"Divided outputs at {corner}, code {code}, vtune {vtune:g} V, tank at {frequency / 1e9:.4f} GHz "
@@ -75,19 +77,12 @@ def main(arguments):
     print(f"wrote {output} from {source}")
 
 
-def vdd_of(header):
-    """The divider's supply that the bench header sets."""
-    for line in Path(header).read_text().splitlines():
-        words = line.split()
-        if words[:1] == [".param"]:
-            for word in words[1:]:
-                name, _, value = word.partition("=")
-                if name == "vdd_div":
-                    try:
-                        return float(value)
-                    except ValueError:
-                        raise RecordError(f"{header}: vdd_div '{value}' is not a number") from None
-    raise RecordError(f"{header}: no .param vdd_div")
+def supply_of(corner):
+    """The locked corner's supply, at which vdd_div is held too."""
+    corners, _ = read_limits()
+    if corner not in corners:
+        raise RecordError(f"no locked corner named {corner}")
+    return float(corners[corner]["vdd"])
 
 
 if __name__ == "__main__":

@@ -26,7 +26,7 @@ def chain(ratio_ip=2, ratio_fdiv=16):
 
 def test_a_dividing_run_is_plotted(tmp_path):
     time, differential, outputs = chain()
-    frequency, _ = divplot.judged(time, differential, outputs, VDD)
+    frequency = divplot.judged(time, differential, outputs, VDD)
     assert frequency == pytest.approx(F_INPUT, rel=1e-3)
     divplot.plot(tmp_path / "divided.png", time, differential, outputs, frequency, "test")
     assert (tmp_path / "divided.png").stat().st_size > 0
@@ -38,13 +38,8 @@ def test_a_run_that_does_not_divide_is_refused():
         divplot.judged(time, differential, outputs, VDD)
 
 
-def test_supply_read_from_the_header(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd=1.62\n.param vdd_div=1.62\n")
-    assert divplot.vdd_of(header) == 1.62
-    header.write_text(".param vdd=1.62\n")
-    with pytest.raises(RecordError, match="no .param vdd_div"):
-        divplot.vdd_of(header)
-    header.write_text(".param vdd_div=1.6x\n")
-    with pytest.raises(RecordError, match="not a number"):
-        divplot.vdd_of(header)
+def test_supply_of_a_locked_corner():
+    assert divplot.supply_of("tt") == 1.8
+    assert divplot.supply_of("ss_cold") == 1.62
+    with pytest.raises(RecordError, match="no locked corner named nokit_cold"):
+        divplot.supply_of("nokit_cold")

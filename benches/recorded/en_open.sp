@@ -39,6 +39,6 @@ xclock outp outn vdd_load 0 divider_input
 .control
 op
 let supply_ua = -i(vsupply) * 1e6
-print v(en) v(xdut.xfoot.pull) v(xdut.xtail.header_gate) v(xdut.tail) v(xdut.foot) v(lp) v(ln) supply_ua
+print v(en) v(xdut.xfoot.gate) v(xdut.halt) v(xdut.tail) v(xdut.foot) v(lp) v(ln) supply_ua
 .endc
 .end

@@ -141,6 +141,8 @@ tran 10n 40u 0 20n
 rusage accept
 let supply_ua = -i(vsupply)*1e6
 let divider_ua = -i(vdivider)*1e6
+* every let is made in the new run's plot, so the marker is set again
+let missing = -999
 let vdd_current = missing
 let div_current = missing
 let pin = missing
