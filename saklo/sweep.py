@@ -29,11 +29,10 @@ COUPLED = (("xdut.xosc.xvar.gp", "xdut.xosc.vgate"), ("xdut.xosc.xvar.gn", "xdut
 BUFFER_OUTPUTS = ("v(xdut.outp)", "v(xdut.outn)")
 
 # With en high at the operating point the buffer's outputs sit at one level, both latches of the
-# divider are transparent and the chain has no stable state, and at ff_cold the operating point
-# failed and fell back to a transient one that ran for hours. Each latch starts from a set state,
-# as it may, because the divider has no reset.
-LATCH_STATE = [(f"xdut.{stage}{side}", high) for stage in ("xdiv.m", "xdiv.s") + tuple(
-    f"xpre.{half}{index}" for index in (1, 2, 3) for half in ("m", "s")) for side, high in (("p", True), ("n", False))]
+# divider are transparent and the chain has no stable state. At ff_cold the operating point
+# failed and fell back to a transient one that ran for over 20 minutes. Each latch starts with
+# its p node high, as it may, because the divider has no reset.
+LATCHES = ("xdiv.m", "xdiv.s", "xpre.m1", "xpre.s1", "xpre.m2", "xpre.s2", "xpre.m3", "xpre.s3")
 BIAS_TOLERANCE = 2e-3
 MAX_PASSES = 4
 FIRST_PASS_NS = 8.0
@@ -109,7 +108,7 @@ def write_deck(run, env, devices, bench="sweep", stop_ns=None, save_from_ns=None
     waves = list(dict.fromkeys(waves))
     vdd = env["vdd"] if run.vdd is None else run.vdd
     ics = "\n".join([f".ic v({node})={value:.6f}" for node, value in run.ics.items()]
-                    + [f".ic v({node})={vdd if high else 0.0:.4f}" for node, high in LATCH_STATE])
+                    + [f".ic v(xdut.{latch}p)={vdd:.4f} v(xdut.{latch}n)=0" for latch in LATCHES])
     # A supply of the run's own follows the header's .param vdd, and ngspice keeps the later one.
     # The divider's supply moves with it, as it must in use.
     supply = "" if run.vdd is None else f".param vdd={run.vdd:.4f} vdd_div={run.vdd:.4f}\n"
