@@ -11,8 +11,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(lp) v(ln) v(en)
-* 8 ps steps, because start-up reads the envelope and checks the frequency against the same run
-tran 8p 125n
+* 8 ps steps, because start-up reads the envelope and checks the frequency against the same run.
+* The run ends 105 ns after en: the frequency check at en + 50 ns and the 50 ns over which the
+* envelope must have settled.
+tran 8p 110n
 wrdata startup_code0.txt v(lp) v(ln) v(en)
 alterparam bit3=1
 alterparam bit2=1
@@ -21,7 +23,7 @@ alterparam bit0=1
 alterparam vtune=1.6
 rusage accept
 reset
-tran 8p 125n
+tran 8p 110n
 wrdata startup_code15.txt v(lp) v(ln) v(en)
 rusage accept
 .endc

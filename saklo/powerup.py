@@ -139,7 +139,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(lp) v(ln) v(en){outputs}
-tran 8p 125n {uic}
+tran 8p 110n {uic}
 wrdata {wave}.txt v(lp) v(ln) v(en){outputs}
 rusage accept
 .endc
