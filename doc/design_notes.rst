@@ -759,8 +759,7 @@ The model took 23% more CPU with its kicked twins and the longer passes (47 CPU 
   settle, 62 s), and the target run is much like the start-up bench's own run of the same code,
   so one of the two could serve both if the decks were made the same.
 
-None of them is made yet. The divider and the logic add work to every whole-VCO deck, so these
-are the first places to look.
+Both were made later, with the divider (CI work with the divider, below).
 
 With the per-band core, ``.ci/run`` on a clean clone took 1711 s of wall time, and 1658 s in a
 second clean-clone run after two refactors of the measurement code, with the same figures. The
@@ -769,6 +768,121 @@ spec check of ``signoff/saklo.toml`` grew from 1108 to 1492 s (1451 s) and its f
 has 12 devices in place of 6, and the tail and footer gained switches, inverters and dividers.
 We have not broken the growth down by bench. CI stays under 30 minutes with about 5 to 6 minutes to spare, so the divider and the
 logic need the cuts of finding 35 before they land.
+
+CI work with the divider
+------------------------
+
+A clean-clone ``.ci/run`` on another 8-core machine of the same kind took 4268 s (design review,
+finding 39). The wall time follows the total simulation work, not the number of workers, so we
+count the work: ``make work`` prints the ngspice runs and accepted time points per bench and
+corner of the last runs (``saklo/work.py``, which reads every ngspice log under the run folders),
+and the wall time of one typical sweep run simulated again alone, which compares one machine
+with another. ``make test`` prints both at its end.
+
+The spec check and faults of that run, counted the same way:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Accepted points
+   * - model (four corners)
+     - 1139
+     - 1.80 M
+   * - powerup (four corners)
+     - 24
+     - 1.81 M
+   * - startup (four corners, eight samples)
+     - 12
+     - 1.50 M
+   * - sweep (four corners, every pass)
+     - 128 runs of two or three passes
+     - 0.96 M
+   * - power
+     - 1
+     - 0.01 M
+   * - planted model fault (model at tt)
+     - 303
+     - 0.48 M
+   * - total
+     -
+     - 6.56 M
+
+The review counted 0.48 M for the sweep, the last pass of each run. The start-up and power decks
+printed no counts then, and their figures here come from their decks run again with ``rusage``
+(125,046 points for a start-up run of both codes at tt).
+
+The cuts, each keeping its rows' checks:
+
+- The model's noise, drive and kick runs of all 16 band centres run at tt only, where
+  ``pn_flatness`` is read. At the other corners each centre gives its frequency from a 15 ns pass
+  for ``model_agreement``, and the 2.1 and 2.8 GHz points start from their centre's corrected
+  gates. ``make pn-records`` keeps the full model at the four corners outside CI.
+- The start-up coil's noise is held for 40 ps, not 10 ps, and the start-up runs step at 8 ps:
+  50,040 points for both codes, and t90 at tt moved from 4.232 and 6.277 ns to 4.251 and 6.307 ns.
+- The power-up settle takes 5 ns steps. Its end state matches the 1 ns run within 2.1 uV, at
+  20,213 points in place of 101,006. The target run from the operating point is gone: the
+  start-up after power-up is judged against its own end, as the start-up bench does, and the
+  bias at en against the operating point with en low.
+- The sweep finds the varactor gates' error from an 8 ns first pass, and the first passes of the
+  sweep and the model take 8 ps steps, because they only find that error. At tt the sweep went
+  from 219,137 to 187,169 points with the figures the same to the printed digit.
+
+After the cuts and with the divider in, the clean-clone ``.ci/run`` of this change counted
+(``make work``, printed at the end of ``make test``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Accepted points
+   * - model (16 codes in full at tt, frequencies and two points elsewhere)
+     - 838
+     - 1.13 M
+   * - sweep (four corners, whole IP)
+     - 285
+     - 0.72 M
+   * - startup (four corners, eight samples)
+     - 12
+     - 0.53 M
+   * - powerup (four corners, whole IP)
+     - 32
+     - 0.40 M
+   * - divider (four corners)
+     - 54
+     - 0.14 M
+   * - quadrature (eight samples)
+     - 8
+     - 0.08 M
+   * - power
+     - 1
+     - 0.01 M
+   * - buffer_loop (AC only)
+     - 16
+     - 0
+   * - planted faults (model at tt, quadrature, buffer loop)
+     - 350
+     - 0.55 M
+   * - total
+     - 1596
+     - 3.56 M
+
+That is 54% of the 6.56 M before the cuts, under the 60% aimed for. The band-selection logic's
+whole-circuit run, at most 150,000 points at each of four corners (design review, finding 31),
+would take it to 63%, so the logic needs more cuts before it lands. The two largest are the
+typical model, run twice (spec check and its planted fault, 0.47 M each), and the start-up's
+eight mismatch samples (0.35 M).
+
+The same run took 1907 s of wall time on this machine: the spec check 1561 s and its faults
+173 s. One typical sweep run simulated again alone took 14.3 s here (``make work``), against
+7.6 s on the review's machine for the sweep deck before the divider, so the two are not
+directly comparable. That is over the 30 minutes aimed for. A first clean-clone run of the same
+circuit with 125 ns start-up runs took 1885 s (spec 1551 s, faults 186 s, 3.66 M points), and
+ending the start-up runs 105 ns after en, as their checks need, cut 0.10 M points but not the
+wall time. The power-up bench, which signoff starts after the sweep, start-up, power and model
+benches and whose settles run in sequence, ends last, about 1465 s into the spec check.
 
 Varactor bias in short runs
 ---------------------------
@@ -787,7 +901,8 @@ table's ``bias_error_mv_by_pass`` column. No long transient was run to compare.
 Start-up and power-up
 ---------------------
 
-The start-up bench raises en at 5 ns from a settled operating point and runs 125 ns. The coil
+The start-up bench raises en at 5 ns from a settled operating point and runs to 110 ns (125 ns
+before the cuts of CI work with the divider). The coil
 there is ``coil_noisy``, which puts the thermal noise of the coil's own 4.52 ohm, at the run's
 temperature and with its tc1, in series with the winding as a seeded trrandom voltage sampled
 every 10 ps. Its figures are in the README.
@@ -857,8 +972,9 @@ read 0.42 mV, 0.32 mV and 0.936 V, and the 259 kohm, 10.4 pF filter 0.43 mV, 0.4
 
 With en left open (``en_open.sp``, tt, code 0, 0.2 V) the operating point has en at 0 V through
 the internal pull-down, the header gate at 1.8 V, the tank held at 0.713 V by the CM hold, and
-871 uA from vdd (884 uA on the last core), most of it in the self-biased buffer, which has no
-enable.
+871 uA from vdd (884 uA on the last core), most of it in the self-biased buffer, which had no
+enable. With the halt and the four-stage buffer the same deck reads 712 uA, the buffer's first
+stages still self-biased and its output stages halted.
 
 Band hop
 --------
@@ -978,6 +1094,133 @@ tail and footer dividers. en draws 24 uA. The sweep at the four corners
 (``signoff sim signoff/saklo.toml sweep --corner C``) reads the worst device at 1.9685 V at
 ff_cold (the buffer's output pull-down, code 7 at 1.6 V), 1.9368 V at ff_hot (the section
 inverter's pull-up), and 1.9047 V at tt and 1.9048 V at ss_cold (a varactor).
+
+Device voltage at the crossings
+-------------------------------
+
+``make crossings`` on the per-band core read the largest device voltage over 1.98 V at 8 of the
+12 crossings at 1.98 V, up to 2.0352 V on a varactor at code 0 (ss, 1.98 V, -40 C, passives
+low). The top band swings up to 3.7 Vpp there, and the varactor gate's negative peak passes
+1.98 V below vtune (at 1.6 V) or below the n-well (at 0.2 V). Raising the gate's level moves
+both apart, at the cost of the varactor's range at the low-frequency end. Each attempt below set
+the gate level through ``vco_varbias``'s divider (its two resistors' lengths in the brackets),
+ran ``signoff sim signoff/crossings.toml sweep`` at the crossings named and read the varactor's
+largest voltage at code 0 and 1.6 V from the run's device table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate level
+     - Varactor, ss, 1.98 V, -40 C, low
+     - Lowest band edge, ss, 1.62 V, -40 C, low
+     - Top band edge and overlap, ff, 1.98 V, -40 C, high
+   * - 0.27 V (92.5 / 24 um), before
+     - 2.0352 V
+     - 2.0814 GHz
+     - 2.8304 GHz, 118.4%
+   * - 0.34 V (86.3 / 30.2 um)
+     - 1.9736 V, the buffer 1.9829 V
+     - not run
+     - not run
+   * - 0.41 V (80.9 / 35.6 um)
+     - 1.9231 V
+     - 2.0900 GHz
+     - 2.8255 GHz, 74.9%
+   * - 0.37 V (84.2 / 32.3 um), kept
+     - 1.9534 V, the buffer 1.9828 V
+     - 2.0873 GHz
+     - 2.8270 GHz, 87.2%
+
+0.41 V left the bottom edge 0.5% from 2.1 GHz and cut the overlap at the fast cold crossing to
+75%, and 0.37 V keeps the varactor 27 mV under the limit with the edges where they were. These
+runs predate the divider. The worst device then was the old buffer's output stage near its local
+rails, at 1.9828 V.
+
+With the divider, the prescaler and the four-stage buffer in, the whole IP's sweep takes about
+30 CPU minutes per crossing, and the full ``make crossings`` (24 sweeps) did not fit beside the
+other runs of this change. We ran the sweep at the seven crossings where the earlier runs were
+tightest: the six at 1.98 V and -40 C, and ss, 1.62 V, -40 C with the passives low (``signoff sim
+signoff/crossings.toml sweep --corner ...``). The start-up and divider benches ran at all 24
+(``signoff sim signoff/crossings.toml startup divider``), and ``python3 -m saklo.crossings``
+tabulated both logs. The 17 crossings with no sweep are not covered for coverage, overlap,
+swing, function and the whole IP's device voltage. The divider bench's own device voltage (the
+buffer, divider and prescaler) stands in the table for them and reads at most 1.9534 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bottom edge
+     - Top edge
+     - Overlap
+     - Swing
+     - Device voltage
+     - Divides (sweep)
+   * - tt, 1.98 V, -40 C, low
+     - 2.0699 GHz
+     - 2.8632 GHz
+     - 199.8%
+     - 2.79 Vpp
+     - 1.9892 V
+     - 32
+   * - tt, 1.98 V, -40 C, high
+     - 1.9371 GHz
+     - 2.8458 GHz
+     - 90.4%
+     - 2.63 Vpp
+     - 1.9672 V
+     - 32
+   * - ss, 1.98 V, -40 C, low
+     - 2.0833 GHz
+     - 2.8853 GHz
+     - 196.0%
+     - 2.92 Vpp
+     - 2.0100 V
+     - 32
+   * - ss, 1.98 V, -40 C, high
+     - 1.9469 GHz
+     - 2.8674 GHz
+     - 92.2%
+     - 2.74 Vpp
+     - 1.9916 V
+     - 32
+   * - ff, 1.98 V, -40 C, low
+     - 2.0551 GHz
+     - 2.8435 GHz
+     - 200.2%
+     - 2.66 Vpp
+     - 1.9682 V
+     - 32
+   * - ff, 1.98 V, -40 C, high
+     - 1.9256 GHz
+     - 2.8269 GHz
+     - 87.0%
+     - 2.52 Vpp
+     - 1.9555 V
+     - 32
+   * - ss, 1.62 V, -40 C, low
+     - 2.0872 GHz
+     - 2.9685 GHz
+     - 196.0%
+     - 2.85 Vpp
+     - 1.8650 V
+     - 32
+
+Every one of the seven oscillates and divides at all 32 runs, with the edges 0.6% and 1.0% past
+2.1 and 2.8 GHz at the tightest. The varactor now holds at every one of them. The worst device
+is the buffer's negative second-stage nfet ``xn2n`` at code 7, 0.2 V: 2.0100 V at ss, 1.98 V,
+-40 C, low, 1.9916 V with the passives high and 1.9892 V at tt, 1.98 V, -40 C, low. Its drain
+sqn sits on a 1.85 V local rail, and when midn rises at 23 V/ns the gate-drain capacitance of
+the second stage lifts sqn 160 mV over that rail before the nfet pulls it down. At the four
+locked corners the same device reads at most 1.9682 V (ff_cold), so ``device_voltage`` holds
+there. A lower upper rail for the second stage, or a slower midn, is the next step, and the
+item stays in ``signoff/pending``.
+
+Start-up holds at all 24 (t90 at most 8.096 and 9.773 ns, ss, 1.62 V, -40 C, high). At the
+1.3 Vpp of the divider bench the chain divides all 5 points at 16 of the 24 crossings and 4 of 5
+at 7 (3.2 GHz fails, or 2.8 GHz at tt, 1.62 V, -40 C, high). The worst toggle margin is at ff,
+1.98 V, 105 C with the passives high: 3 of 5, dividing up to 2.5 GHz. The seven swept crossings
+divide at every code at the tank's own swing.
 
 Phase-noise model
 -----------------
@@ -1195,7 +1438,7 @@ third harmonic too. Finer steps do not move the sensitivity: at 1 ps the kicks l
 trajectory phases 4 degrees away from those at 4 ps, and the 4 ps fit evaluated at those phases
 agrees with the 1 ps readings within 0.5%.
 
-**On the per-band core.** ``make isf`` on the per-band core (fixed pair and 3.43 mA at code 0,
+**On the per-band core.** ``make isf`` on the per-band core (fixed pair and 3.55 mA at code 0,
 whole core and 3.0 mA at code 15, 8 ngspice at a time, run folder
 ``build/signoff/saklo.sim.isf``) reads:
 
@@ -1396,12 +1639,16 @@ switches in for codes 8 to 15:
      - Why
    * - 0 to 7 (b3 low)
      - fixed pair: PMOS 96/0.35, NMOS 48/0.15 per device
-     - 76 units, 3.43 mA
+     - 76 units, 3.55 mA
      - The tank loss is lowest here, and the full pair's noise conductance set F
    * - 8 to 15 (b3 high)
      - fixed pair and section (PMOS 64/0.35, NMOS 32/0.15): the old 160/80 pair
      - 64 units, 3.0 mA
      - The band's own loss needs the whole pair for a start-up margin of 2 at ff_hot
+
+The top-band current was first written here as 3.43 mA. The model bench reads 3.55 mA at code 0
+at tt, as 76 units of a mirror that gives 3.0 mA from 64 should, and the table and
+``vco_tail``'s comment now give that figure.
 
 The section's sources reach the tail and the foot through a PMOS switch in ``vco_tail`` and an
 NMOS switch in ``vco_footer``. The NMOS switch returns through the footer, so en low opens the
@@ -1580,7 +1827,7 @@ In MHz/V, last core and per-band core:
      - -17.4 / -18.0
      - -10.6 / -10.2
 
-The top band pays for its flatter phase noise with pushing. Its fixed pair on 3.4 mA swings
+The top band pays for its flatter phase noise with pushing. Its fixed pair on 3.55 mA swings
 further into the supply, so the swing and, through the AM-to-PM conversion, the frequency follow
 vdd, and at ss_cold the fixed pair's tail current is limited by the stack (start-up margin
 above). For the supply's noise through -104 MHz/V to stay under the -121 dBc/Hz of the Leeson
@@ -1612,6 +1859,370 @@ The other slips we considered were estimated by hand from the model's terms, not
 None of these reaches -108 dBc/Hz at 2.1 or 2.8 GHz, because the worst corner keeps about 10 dB
 of margin (ff_hot, -120.78 and -117.56 dBc/Hz with the measured impulse sensitivity). These
 estimates were made on the last circuit with the ideal tank's weighting and were not repeated.
+
+Quadrature divider
+------------------
+
+``vco_qdiv`` divides the buffer's clocks by two into ip, in, qp and qn. It is a master-slave pair
+of static latches, the master transparent while ckp is high and the slave while ckn is high, so
+I moves on ckp's rising edge and Q half an input period later. Each latch is a pair of clocked
+inverters that share their clock devices, an always-on keeper of a fifth of the input stage, and
+a breaker (below). Each output has a driver of two inverters for about 35 fF of load (the mixer's
+LO driver, its wire and, on ip, the prescaler's clock input). The latches and the drivers sit on
+local rails of their own (285 and 256 ohm for the latches, 422 and 214 ohm for the drivers, each
+with 1.8 pF), because the clocked devices push the latch nodes and the outputs 80 to 110 mV past
+their rails at ff_cold, which would put more than 1.98 V on a device.
+
+We chose the latch by its measured toggle range. ``benches/blocks/vco_qdiv_cml_tb.sp`` drives the
+static pair and a current-mode pair (resistor-loaded latches, a differential to single-ended
+stage per output and the same drivers) from the same clock source, at tt and with its corner
+lines set to ss, 1.62 V and -40 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Latch
+     - Divides at tt
+     - Divides at ss, 1.62 V, -40 C
+     - Power at tt, 2.8 GHz
+   * - static, clocked inverters
+     - 0.5 to 5.0 GHz
+     - 0.5 to 3.6 GHz
+     - 1.30 mW
+   * - current mode with level restore
+     - 0.5 to 5.5 GHz
+     - 0.5 to 3.6 GHz
+     - 2.50 mW
+
+Both cover 1.9 to 3.2 GHz at the slow corner with the same margin, and the static pair takes
+half the power and no bias, so it stays off with its clocks stopped. These figures are from the
+first cut of the latch, before the rails and the drivers took their final sizes.
+
+The prescaler's clock input loads ip and not qp. Behind a latch output of 0.6 to 1.2 kohm its
+12 fF would delay I by 2.5 to 5 degrees (design review, finding 32), so ``vco_qdiv`` carries a
+copy of the prescaler's input cell ``vco_clkin`` on qp, its output loaded by a 22 fF MIM like
+the prescaler's first stage. The whole-VCO decks that do not judge the divider (model, start-up,
+buffer loop) load the buffer with ``benches/divider_input.spice``, a copy of the two latches'
+clock devices, whose capacitance a pytest checks against the cell.
+
+The phase-noise floor of the divided outputs is an estimate: ``benches/blocks/vco_qdiv_noise_tb.sp``
+runs ``.noise`` on one latch held at its trip point and turns the output noise into phase noise
+through the edge's slope. It gives about -142 dBc/Hz at 1 MHz and -158 dBc/Hz far out at tt, so
+at the divided outputs the VCO's phase noise less 6 dB dominates at every offset the
+specification names.
+
+Every divider row is judged with the buffer between the source and the divider:
+
+- ``divider_toggle``: the divider bench drives the buffer with a 1.3 Vpp differential sine
+  through 150 ohm per side, 10% under the smallest tank swing of any corner or crossing
+  (1.45 Vpp), at 1.9, 2.2, 2.5, 2.8 and 3.2 GHz, and counts the points at which ip, in, qp, qn
+  and fdiv divide. It also prints the highest frequency up to which every point divides and the
+  smallest swing that still divides 3.2 GHz.
+- ``divider_function``: inside the sweep, at every code and both tuning ends of the whole IP.
+- ``quadrature_mismatch`` and ``duty_mismatch``: 8 fixed-seed mismatch samples at tt, at 2.1,
+  2.45 and 2.8 GHz at the tank's running swing.
+
+A window of input cycles judges the outputs. Each output must rise once per two input cycles,
+ip and in (qp and qn) must be complementary within a quarter input period, qp must rise a
+quarter of the output period after ip, every output must pass 10% and 90% of vdd in every cycle,
+and each half period of fdiv must last 4 periods of ip, its own clock, to within half of one. The
+window moves
+by a quarter input period when an output edge sits on one of its ends, since the outputs keep a
+fixed phase to the input and such an edge would be counted at both ends or at neither.
+
+Prescaler
+---------
+
+``vco_prescaler`` divides ip by eight into fdiv, three static divide-by-two stages in a ripple
+chain behind ``vco_clkin``. The first stage is a scaled copy of the divider's latch, and each
+later stage is clocked by inverters from the stage before, because the first stage's outputs
+cross slowly at ss_cold and used directly as clocks they left both latches of the next stage half
+open (the stage toggled at random for about 15 ns after start-up). The stages sit on local rails
+(736 plus 574 ohm and 485 plus 341 ohm) that keep every device under 1.96 V at ff_cold from
+0.9 GHz on, and fdiv is driven from taps part way along them, so it still passes 90% of vdd at
+ss_cold. ``off`` holds fdiv low.
+
+fdiv's duty is not part of the plan, since the band-selection counter and a PLL use its rising
+edges, but its edges are matched at tt. With the first driver (a 1 um pfet against a 0.5 um nfet,
+behind a stacked pair of 0.42 um) fdiv rose in 670 ps and fell in 400 ps, and its duty read 53.5%
+at tt (sweep at tt, code 1, 0.2 V). The driver's pfet is now 2.5 um and the stack 1 um, and the
+same run reads 50.0%, ff_cold 49.8% at 2.8 GHz (divider bench). At ss_cold the third stage's own
+outputs rise 0.29 ns slower than they fall, and the duty reads up to 54% in the upper bands of
+the sweep there.
+
+Buffer into the divider
+-----------------------
+
+The buffer was sized for the bench load (an inverter of 2 and 4 um plus 10 fF per output). With
+the divider in, each output drives the divider's clock inputs (about 17 fF) and 5 fF of wire,
+and with the power-down switches and the halt the output stage sat between resistor rails of
+1.2 and 1 kohm. The divider bench at ss_cold then divided 1 of its 5 points (only 1.9 GHz), and
+the sweep at ss_cold found the outputs short of the rails at codes 0 to 8 (``function`` 16 of 32
+runs), a row that the earlier buffer met.
+
+The buffer now has four inverting stages per side, so outp stays in phase with lp:
+
+- the first stage as before, an lvt inverter self-biased through 57 kohm, on rails of 314 and
+  200 ohm with 1 pF each, which hold midp inside the supply at ff_cold, where its bias current
+  is about three times that of ss_cold;
+- a small lvt second stage (0.7 um nfet, 3 um pfet at L 0.35) that loads midp little and
+  amplifies its partial swing, on rails of its own per side (2.9 kohm and 1.05 kohm);
+- a third stage (1.5 and 5 um) on a 1.5 kohm upper rail that drives the output stage's 12 um of
+  gates;
+- an output stage (4 um lvt nfet, 8 um pfet) on a 356 ohm upper rail with 2 pF, and a
+  cross-coupled pfet pair that holds each output on its rail while its own pfet turns off. At
+  ff_cold the released channel charge lifted an output about 100 mV over its rail without the
+  pair, and 40 to 60 mV with it.
+
+The halt moved to the second stage: halt opens the positive side's upper second-stage rail and
+run the negative side's lower one, so sqp falls, sqn rises, outp is held low, outn high, and
+only the first stages draw current while en is low.
+
+We compared it with the previous buffer on the same benches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Previous buffer
+     - Four stages
+   * - divider bench at ss_cold, points that divide
+     - 1 of 5
+     - 4 of 5
+   * - clocks at 3.2 GHz and 1.3 Vpp, ss_cold
+     - up to 0.27 V
+     - -0.05 to 1.51 V
+   * - sweep at ss_cold, runs with rail-to-rail outputs
+     - 16 of 32
+     - 32 of 32
+   * - quadrature error, 8 samples at tt
+     - 0.33 to 1.96 deg
+     - 1.59 to 3.06 deg
+   * - duty error, 8 samples at tt
+     - 1.78 to 2.55%
+     - 1.02 to 1.63%
+   * - input capacitance per side, block bench
+     - 8.97, 8.92 fF
+     - 9.28, 9.01 fF
+   * - buffer power at tt and 2.9 GHz, block bench
+     - 0.95 mW
+     - 1.61 mW
+   * - self-bias loop margin at ss_cold
+     - 60.8 deg
+     - 62.6 deg
+
+The divider bench was ``signoff sim signoff/saklo.toml divider --corner C``, the quadrature
+``signoff sim signoff/saklo.toml quadrature --corner tt --samples 8``, the sweep ``signoff sim
+signoff/saklo.toml sweep --corner ss_cold`` and the loop ``buffer_loop``. The buffer block bench
+is ``benches/blocks/vco_buffer_tb.sp`` with the divider's clock inputs and 5 fF per output as its
+load. The two sides of the loop differ (68.5 and 62.6 deg at ss_cold), because the loop bench
+holds en low and the halt opens a different second-stage rail on each side.
+
+The four-stage buffer trades quadrature for drive. Its two sides differ in timing by 1.38 degrees
+(one standard deviation over 16 scratch mismatch samples) against 0.58 for the previous buffer,
+mostly at the slow edges of the third-stage nfet and the second-stage pfet. Widening the third
+stage's nfet to 4 um took that to about 0.8 degrees but stopped I and Q at ss_cold (2.8 GHz at
+the running swing, or 3.2 GHz). Cross-coupling the two sides and a larger output stage both made
+it worse. A divider with larger latch and driver devices read 2.33 degrees with this buffer and
+1.80 with the previous one, and failed I and Q at ss_cold at 2.8 and 3.2 GHz. The
+``quadrature_mismatch`` row stays in ``signoff/pending``.
+
+The attempts on the divider's toggle range at ss_cold:
+
+#. The divider and prescaler with the buffer of the bench load: 3 of 5 points at ss_cold.
+#. The buffer with power-down switches, the halt and the real divider load: 1 of 5.
+#. The four-stage buffer, with fdiv judged against ip: 4 of 5. The quadrature outputs divide at
+   every point, and 3.2 GHz fails in the prescaler's first stage, which runs at 1.6 GHz on local
+   rails that sit 0.2 V inside the 1.62 V supply (1.41 and 0.14 V).
+#. The prescaler's rail resistors halved (368 plus 287 ohm and 243 plus 170 ohm): 3.2 GHz
+   divides, but 2.8 GHz stalls with the third stage at its balance point, and the divider bench at
+   ff_cold reads 2.027 V on a device. Reverted.
+
+The 3.2 GHz point lies 10% over the top band at ss_cold (2.946 GHz in the sweep there), and the
+sweep at ss_cold divides at every code and both tuning ends at the tank's own swing. The
+``divider_toggle`` row stays in ``signoff/pending`` with 4 of 5 at ss_cold. A first stage with
+rails that follow its current at ss_cold but hold the device voltage at ff_cold (a clamp rather
+than a resistor) is the next step.
+
+Power-down
+----------
+
+The pin ``pd`` (high = off) is pulled to vdd by 540 kohm of res_high_po inside ``vco_pd``, so an
+open pin powers the IP down and a pin driven low draws 3.3 uA at tt. ``vco_pd`` turns pd into
+``off`` and ``on``. While the IP runs, ``on`` sits about 70 mV under vdd and ``off`` about 60 mV
+over vss, each set by a divider of about 1 Mohm that carries no current in power-down, because
+with full-rail levels every switch on these lines would see exactly vdd and any ripple coupled
+onto them would pass 1.98 V at ff. In power-down:
+
+- the reference diode and the filter are cut from iref by a transmission gate (the pin sits
+  near 0.7 to 1.1 V while the IP runs, and the gate drops 8 to 27 mV), iref is clamped to vss by
+  an nfet, and pgate is pulled to vdd, so the tail mirror, the varactor bias leg and the CM hold
+  leg are off. The bench keeps sinking 50 uA at iref, and iref reads -12.7 mV at tt, -15.1 mV
+  at ff_hot and -10.9 mV at ss_cold, against about -16 V had the diode alone been opened
+  (design review, finding 33);
+- a 400 um pfet header opens the bank's mid-supply divider (5.9 mV of drop at ss_cold, code 15);
+- an 80 um header opens the tail's inverter rails;
+- the buffer's self-bias resistors are opened at their mid ends by transmission gates, inp is
+  pulled to vss and inn to vdd, so outp sits low and outn high and the divider's clocks are
+  static. An nfet alone as the switch failed twice: a standard one was 30 Mohm at ss_cold and
+  took the loop's unity gain to 0.6 MHz, and any nfet alone clipped the feed node, which pulled
+  the input bias 0.15 V low and put 1.999 V on the first stage at ff_cold;
+- an 800 um, 0.5 um long pfet header opens vdd_div for the divider and prescaler
+  (``vco_divheader``), and five small nfets hold ip, in, qp, qn and fdiv on vss.
+
+The gate dividers on en and on the band bits (about 12 uA from each high pin) draw from those
+pins and stay as they are.
+
+Supply current with pd high and en low, from the transient of ``benches/blocks/vco_pd_tb.sp``
+(``make blocks``) over 240 to 250 us, about 90 us after pd rose, before the divider's header
+was added. Each block's share comes from a copy of the top cell built from the same blocks with
+an ammeter in each block's supply, and the deck fails if the copy's total differs from the top
+cell's by more than 1%:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt
+     - ff_hot
+     - ss_cold
+   * - buffer
+     - 18.4 nA
+     - 3.06 uA
+     - 0.031 nA
+   * - tail
+     - 0.19 nA
+     - 9.9 nA
+     - 0.045 nA
+   * - bank
+     - 0.024 nA
+     - 9.2 nA
+     - 0.004 nA
+   * - vco_pd, CM hold, varactor bias
+     - under 0.05 nA
+     - under 0.05 nA
+     - under 0.05 nA
+   * - oscillator, total
+     - 18.6 nA
+     - 3.08 uA
+     - 0.087 nA
+
+The buffer's share is mostly the n-side first-stage lvt pfet, which stands off vdd so that outn
+can be held high. With the four-stage buffer the same deck at tt reads 21.6 nA with en low and 36.1 nA
+with en high. The ff_hot and ss_cold decks were not run again, and the power-up bench's
+``pd_current`` row gives the whole IP's current at every corner. With en high during power-down the tail's share rises to 1.31 uA at ff_hot,
+the enable inverter's pfet leaking. The divider and prescaler then drew 7.9 uA at ff_hot from
+vdd_div with their clocks stopped, which took the power-up bench to 10.09 uA at ff_hot, over the
+10 uA budget. With the header on vdd_div the same bench reads 2.49 uA
+(``signoff sim signoff/saklo.toml powerup --corner ff_hot``). The header first left the
+divider's own output drivers without a supply, so the outputs floated at the leakage balance,
+0.073 V at ff_hot and 0.11 V with pd open at tt; the five hold nfets take them to a few nV.
+
+After pd falls, every bias recovers as it does after power-up. The time to come within 1 mV of
+the operating point, from the same deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - tt, after pd falls / after power-up
+     - ff_hot
+     - ss_cold
+   * - pgate
+     - 100.4 / 100.8 us
+     - 82.5 / 82.8 us
+     - 119.7 / 120.3 us
+   * - vgate
+     - 122 / 122 us
+     - 99 / 99 us
+     - 145 / 144 us
+   * - bank mid
+     - 0.06 us
+     -
+     -
+   * - tank common mode
+     - 84 / 97 us
+     -
+     -
+
+vwell is still 71 mV off at en time after pd falls, against 68 mV after power-up (tt), and 184
+against 181 mV at ss_cold. The start-up rows after the 100 us wait hold at every corner (power-up
+bench), so the wait that the datasheet states stays 100 us after pd falls.
+
+Halt while en is low
+--------------------
+
+With en low and pd low the core is off but the bias runs, and the buffer's self-biased first
+stages sit at their trip point. Both outputs then sat near 0.76 V at tt, both latches of the
+divider were half transparent, and the pair ran as a ring oscillator: ip toggled rail to rail
+and vdd_div drew 0.31 mA (a scratch deck of the whole IP at tt, en low, 20 ns). It also made
+the 100 us power-up settle crawl. The buffer now halts while en is low. The tail's header gate
+(``halt``, high while en is low) opens the positive side's upper second-stage rail, and its
+complement ``run`` opens the negative side's lower one, so sqp falls and sqn rises, outp is held
+low and outn high, the divider holds a state, and only the first stages draw current (186 uA at
+tt, the divider 34 nA, a scratch run of the buffer and divider). The switches sit at the far
+ends of the rail resistors and carry only the rails' mean current. The two second-stage rails
+that never open carry matched switches held on from the other side's quiet rails, so both sides
+stay alike. The first cut halted the output stages the same way, and its outputs then sat
+between resistor rails of 1.2 and 1 kohm that the real divider load could not afford (buffer
+into the divider, above).
+
+Orders of pd and en
+-------------------
+
+``benches/recorded/pd_orders.sp`` (``make recorded``) runs the whole IP at tt, code 0, vtune 0.9 V,
+through every order of pd and en: pd low and en low from the ramp, en high, pd high with en
+high, en low with pd high, en high again with pd high, pd low with en still high, en low, pd high
+with en low, and a second run with pd left open. The coil there is quiet, and a kick at each
+rise of en starts the core. The running states last 300 ns, the others 20 us or more. Supply
+current over the last 5 us of each state (the last 100 ns of a running one) and the outputs'
+levels over the same window:
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - vdd
+     - vdd_div
+     - ip, in, qp, qn, fdiv
+   * - pd low, en low (from the ramp)
+     - 712 uA
+     - 0.010 uA
+     - static: ip and qp at 1.8 V, in, qn and fdiv under 3 uV
+   * - en high
+     - 4935 uA
+     - 1202 uA
+     - running, 0.03 to 1.69 V
+   * - pd high, en still high
+     - 0.037 uA
+     - 0.0002 uA
+     - under 1 uV
+   * - en low, pd high
+     - 0.021 uA
+     - 0.0002 uA
+     - under 1 uV
+   * - en high again, pd high
+     - 0.036 uA
+     - 0.0002 uA
+     - under 1 uV
+   * - pd falls, en still high (300 ns later)
+     - 751 uA
+     - 740 uA
+     - toggling, 0.006 to 1.73 V
+   * - en low, then pd high
+     - 0.019 uA
+     - 0.0004 uA
+     - within 0.3 mV of vss
+   * - pd left open, en low (second run)
+     - 0.021 uA
+     - 0.0001 uA
+     - under 0.1 uV
+
+With pd high the IP draws 19 to 37 nA at tt whatever en does, and every output sits on vss. The
+one order to avoid is pd falling while en is high. The bias then recovers over its 100 us with
+the core off, the buffer is not halted, its self-biased outputs sit near mid-supply, and the
+divider's latches run as a ring oscillator that draws 0.74 mA from vdd_div. The datasheet keeps
+en low for 100 us after pd falls, as after power-up.
 
 Design failures
 ---------------
@@ -1732,6 +2343,38 @@ Design failures
   ``en_open.sp`` probes, so it is two halves.
 - **Core implants.** The redrawn core's two NMOS rings left their p-tap implants 0.35 um apart,
   under the 0.38 um of psdm.1. The gap is filled with psdm.
+- **TSPC prescaler.** The first prescaler had three true single-phase clock stages on one local
+  rail. At the ss, 1.98 V, -40 C crossing with the passives low its stages put 2.19 V across a
+  device (sweep there), since a dynamic node driven by the clock overshoots with nothing to hold
+  it, and with the clock stopped in power-down its dynamic nodes floated. The stages are static
+  latches on rails of their own now.
+- **Clocked hold in the divider latch.** A latch whose cross-coupled hold stage was clocked let
+  the divider lock at 2.5 GHz at tt with both nodes of each latch equal, master low and slave
+  high, and never toggle. The keeper is always on now, a fifth of the input stage, and a breaker
+  tips the latch out of a state with both nodes equal.
+- **Ring oscillation while en is low.** With the core off the buffer's self-biased outputs sat
+  near mid-supply, both divider latches were half transparent, and the pair ran as a ring
+  oscillator that drew 0.31 mA from vdd_div. The buffer halts its outputs while en is low
+  (halt while en is low, above).
+- **Floating outputs behind the header.** The header that opens vdd_div in power-down also took
+  the supply of the divider's own output drivers, and the outputs floated at 0.073 V at ff_hot
+  and 0.11 V with pd open at tt. Five small nfets now hold them on vss.
+- **fdiv counted in half periods.** The first fdiv check counted the tank's rising edges between
+  two of fdiv's edges and wanted 8. fdiv's duty read 53.5% at tt, so a correct fdiv held 9 and 7
+  edges in alternate half periods whenever a tank edge fell between its two delays, and the sweep
+  at tt refused 10 of 32 runs that divided correctly, which stopped ``make sweep`` in CI. Timing
+  each half period against the tank's period and wanting 8 within half of one still refused the
+  upper bands at ss_cold, where the duty reads up to 54%. The check now times fdiv's half periods
+  against ip, the prescaler's own clock, and wants 4 within half of one (a duty within 50 +- 6%),
+  which still refuses a clock cycle lost or gained.
+- **Operating point at ff_cold.** With en high at the operating point the buffer's outputs sit at
+  one level, both divider latches are transparent, and the divider and prescaler together have no
+  stable state. At ff_cold ngspice's gmin and source stepping failed and the transient operating
+  point ran for over 20 minutes per run. Starting the sweep with en low converged in 3 s, but the
+  en edge then kicked the tail's gate rails (33 kohm and 4 pF each, a time constant near 130 ns),
+  which put 1.992 V on the section inverter, and the varactor gates of 12 runs were still 6 to
+  31 mV off their bias after four passes. The sweep and pushing runs now set every latch's state with ``.ic``, and the operating
+  point converges in about 6 s.
 
 Buffer self-bias loop
 ---------------------
@@ -1843,8 +2486,8 @@ The offset is below the solver's 1 uV voltage tolerance, so the self-bias has se
 before en. The outputs reach the rails before the tank reaches 90% of its swing, because the
 two stages have gain to spare.
 
-Planted circuit fault
----------------------
+Planted circuit faults
+----------------------
 
 ``tests/faults/vco_buffer_wide_output.patch`` types the positive side's output nfet ``xn2p`` at
 w=40 in place of w=4. Its gate then loads the first stage's output and moves that pole down,
@@ -1890,3 +2533,47 @@ voltage, but the stack of header, tail, core pair and footer limits the core. Th
 rose from 4.06 to 7.96 mA at code 15, and the power stayed 1.7 mW under its limit, so the power
 row does not catch this slip. The single extra zero on ``xn2p`` is the plainest slip that the
 loop row catches with a margin, and it was chosen over the pair of edits.
+
+The four-stage buffer (buffer into the divider, above) has no ``xn2p`` of w=4, so that patch no
+longer applies. Its first stage now drives only the small second stage, and the same kind of slip
+was sought there, each on a patched clone with ``signoff sim signoff/saklo.toml buffer_loop
+--corner ss_cold`` (the figure is the worse side, and the unpatched buffer reads 68.45 deg on the
+positive side and 62.61 deg on the negative one):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Result
+   * - ``xn2p`` at w=7 for w=0.7
+     - 58.66 deg
+   * - ``xp2p`` at w=30 for w=3
+     - 51.85 deg
+   * - ``xrfp`` at l=6 (5.7 kohm)
+     - 62.6 deg, the negative side unchanged
+   * - ``xn1p`` at w=20 for w=2
+     - 62.34 deg
+   * - ``xrhigh1`` at l=15 (3.1 kohm)
+     - 56.02 deg
+   * - ``xchigh1`` at 10 fF for 1 pF
+     - 62.43 deg
+   * - ``xn2n`` at w=7 for w=0.7
+     - 58.22 deg
+   * - ``xp2n`` at w=30 for w=3
+     - 38.51 deg, chosen
+
+``tests/faults/vco_buffer_wide_second_stage.patch`` is the last. The negative side's second-stage
+pfet sits on the rail that the halt leaves connected while en is low, which is the state of the
+loop bench, so that pfet conducts there and its gate, with its Miller capacitance, loads midn.
+
+Planted divider fault
+---------------------
+
+``tests/faults/vco_qdiv_weak_driver.patch`` types the nfet of the divider drivers' output
+inverter at w=2.5 for w=5.5. The falling edges of every quadrature output then slow against
+their rising ones, and ``signoff sim signoff/saklo.toml quadrature --corner tt`` on a patched clone
+read the duty error at 3.99 to 4.67% over the 8 samples (the quadrature error at 1.56 to
+3.36 deg), so the ``[[fault]]`` entry expects ``spec:duty_mismatch`` to fail. The run takes
+78,200 time points. We tried the slave latch wired to the master's clock phase first: the divider
+bench at tt divided none of its 5 points, but ``divider_toggle`` already misses at ss_cold
+(``signoff/pending``), and a fault must turn a passing row into a failing one.

@@ -294,7 +294,7 @@ circuit or block not built yet, the status says so, and the matching rows stand 
        cycle and 3.9914 dB with 24, so model detail moved the row across its limit. F ran from
        4.6 (code 15) to 9.8 (code 0), 15.0 at ff_cold, because the core's noise conductance is
        4 to 9 times the tank loss, and the three recorded attempts changed only filters.
-     - Per-band core strength: a fixed 60% pair with 3.43 mA for codes 0 to 7, and b3 switching
+     - Per-band core strength: a fixed 60% pair with 3.55 mA for codes 0 to 7, and b3 switching
        in the rest of the pair on 3.0 mA for codes 8 to 15 (design notes, per-band core
        strength, with the four attempts that chose it).
      - ``pn_flatness`` in CI; ``make pn-records``; ``make isf`` on the new core; the planted
@@ -321,16 +321,19 @@ circuit or block not built yet, the status says so, and the matching rows stand 
    * - 32
      - The prescaler loads I but not Q: 12 fF behind a 0.6 to 1.2 kohm latch output delays I by
        2.5 to 5 degrees at 1.47 GHz, against a 2 degree limit.
-     - An identical dummy input stage on Q inside the divider.
-     - Quadrature error over 8 mismatch samples.
-     - open: divider not built, in ``signoff/pending``
+     - An identical dummy input stage on Q inside the divider: the prescaler's own
+       ``vco_clkin`` on qp, its output loaded like the prescaler's first stage.
+     - ``quadrature_mismatch`` over 8 mismatch samples at tt.
+     - dummy built; the row stays in ``signoff/pending`` at 3.06 deg, set by the clock buffer's
+       side-to-side mismatch (design notes, buffer into the divider)
    * - 33
      - In power-down with the reference still sunk, the opened diode lets the filter and the
        bench pull iref to about -16 V, and with the diode connected vdd supplies the 50 uA
        against a 1 uA limit.
      - In power-down the diode and the filter are opened at iref and iref is clamped to vss.
-     - Power-down current row, read from a transient with the reference on.
-     - open: power-down comes with the divider
+     - ``pd_current_typ`` and ``pd_current``, read from the power-up bench's transient with
+       50 uA still sunk at iref; ``pd_outputs``; ``make recorded`` (every order of pd and en).
+     - met: 0.0217 uA at tt and 4.102 uA at ff_hot (clean-clone ``.ci/run``); iref sits 12.7 mV below vss at tt
    * - 34
      - With the bank switch mended, the footer (gate at en = vdd, foot ringing below vss) still
        exceeds 1.98 V at ff_cold.
@@ -358,8 +361,8 @@ circuit or block not built yet, the status says so, and the matching rows stand 
        2.8 uA/um at ff, 105 C.
      - vdd_div is held at the level of vdd, as every locked corner sets it, and the datasheet
        states it.
-     - Datasheet operating conditions.
-     - open: divider not built
+     - Datasheet pins and operating conditions; every bench ties vdd_div to the corner's vdd.
+     - met: stated in the datasheet and the README's port table
    * - 38
      - The model missed the AM-to-PM conversion. The impulse sensitivity of the extracted VCO,
        measured by charge injection at 32 phases, is 1.05 cos(theta) - 0.92 sin(theta)
@@ -370,3 +373,34 @@ circuit or block not built yet, the status says so, and the matching rows stand 
      - ``make isf`` (32 phases at codes 0 and 15 against the model, within 0.5 dB);
        ``tests/test_isf.py``; ``pn_flatness``, ``pn_2g1``, ``pn_2g8``.
      - fixed: model within 0.07 dB of 32 phases, 0.17 dB on the per-band core
+   * - 39
+     - CI's work outgrew the machines. A clean-clone ``.ci/run`` on another 8-core machine took
+       4268 s. The wall time follows the total work, not the pool size, and the divider adds a
+       quarter to every whole-VCO deck.
+     - CI prints its ngspice runs and accepted time points per bench and corner, and the wall
+       time of one sweep run alone. The model's noise, drive and kick runs at tt only; start-up
+       noise held 40 ps and 8 ps steps; the power-up settle at 5 ns steps and no separate target
+       run; the sweep's and model's tuned points from their centres' gates; first passes at 8 ps
+       (design notes, CI work with the divider).
+     - ``make work`` at the end of ``make test``; the clean-clone wall time beside the lone-run
+       time.
+     - work met: the spec check and faults take 3.56 M accepted points, 54% of the 6.56 M before
+       the cuts; the clean-clone ``.ci/run`` took 1907 s, over 30 minutes on this machine (lone
+       sweep run 14.3 s), and the band-selection logic's 0.6 M would take the work to 63%
+   * - 40
+     - The device voltage passed 1.98 V at 8 of the 12 crossings at 1.98 V, up to 2.0352 V on a
+       varactor at code 0.
+     - The varactor gate level raised from 0.27 to 0.37 V (three levels tried, design notes,
+       device voltage at the crossings).
+     - ``make crossings``; ``device_voltage`` at every locked corner.
+     - varactor mended: it holds at the seven crossings swept. The item stays in
+       ``signoff/pending``, because the four-stage buffer's second stage reads 2.0100 V at ss,
+       1.98 V, -40 C, passives low, and 17 crossings were not swept
+   * - 41
+     - Supply noise sets the top band's phase noise: through -301 MHz/V at ss_cold, 30 nV/rtHz
+       at 1 MHz adds about -104 dBc/Hz.
+     - The datasheet gives, per corner, code and tuning end, the supply noise at which pushing
+       equals the VCO's own phase noise, tightest first.
+     - ``make pushing`` and ``make pn-records``, the datasheet's supply-noise table.
+     - met: the datasheet's supply-noise table, tightest at ss_cold, code 0, 0.2 V
+       (-300.9 MHz/V)
