@@ -403,4 +403,4 @@ circuit or block not built yet, the status says so, and the matching rows stand 
        equals the VCO's own phase noise, tightest first.
      - ``make pushing`` and ``make pn-records``, the datasheet's supply-noise table.
      - met: the datasheet's supply-noise table, tightest at ss_cold, code 0, 0.2 V
-       (-300.9 MHz/V)
+       (-300.9 MHz/V, 3.7 nV/rtHz at 1 MHz)
