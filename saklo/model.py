@@ -112,6 +112,20 @@ def pushing(offset, gain, current_noise):
     return frequency_modulation(offset, gain ** 2 * current_noise)
 
 
+def step_gain(low, high, step):
+    """Gain from a figure read with an input step of -step and +step: (high - low) / (2 step)."""
+    if step <= 0:
+        raise ModelError("a step must be positive")
+    return (high - low) / (2 * step)
+
+
+def gain_error_pct(gain, reference):
+    """Error of a gain against a reference gain of the same sign, in percent of the reference."""
+    if reference == 0:
+        raise ModelError("a reference gain of zero gives no relative error")
+    return 100 * (gain / reference - 1)
+
+
 def dbc(*terms):
     """Sum of phase-noise terms (1/Hz) in dBc/Hz."""
     total = sum(terms)

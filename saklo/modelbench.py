@@ -209,11 +209,13 @@ class Point:
     gate_bias: float = math.nan
     well_bias: float = math.nan
     passes: int = 0
+    pass_ns: float = math.nan
     bias_errors: list = field(default_factory=list)
     ics: dict = field(default_factory=dict)
     harmonics: dict = field(default_factory=dict)
     kicks: dict = field(default_factory=dict)
     results: dict = field(default_factory=dict)
+    steps: dict = field(default_factory=dict)
     noise_folder: Path = None
 
 
@@ -288,6 +290,7 @@ def transient(env, point, kicks=True):
             point.common_mode = mean((wave["v(lp)"] + wave["v(ln)"]) / 2)
             point.well_bias = mean(wave["v(xdut.vwell)"])
             point.results["core_power_mw"] = 1e3 * env["vdd"] * mean(wave[CORE_CURRENT])
+            point.pass_ns = stop
             if kicks:
                 point.kicks = injection_response(env, point, f"{name}_p{point.passes}_kicked", time, differential)
             return point
@@ -325,6 +328,34 @@ def injection_response(env, point, name, time, differential):
     recovery = isf.amplitude_response(time, differential, twin_time, twin, kicks[last] + KICK_WIDTH, time[-1])
     return {"charge": charge, "thetas": thetas, "sensitivities": sensitivities, "scatter": max(scatters),
             "dfda": recovery.dfda, "tau": recovery.tau}
+
+
+def tail_step(env, point, current):
+    """Frequency and fundamental amplitude of the point's converged pass run again with a DC current
+    added into the tail node, the free-running VCO's own response to its tail."""
+    if current not in point.steps:
+        name = f"tran_{point.label}_c{point.code:02d}_v{point.vtune:.3f}_tail{current * 1e6:+.0f}u"
+        text = transient_deck(env, point, point.pass_ns, f"itail vdd xdut.tail dc {current:.6e}")
+        folder = run(env, name, text, "Accepted timepoints")
+        wave = read_wrdata(folder / "wave.txt", ["v(lp)", "v(ln)"])
+        time, differential = wave["time"], wave["v(lp)"] - wave["v(ln)"]
+        if not measure.is_steady(measure.cycle_swings(time, differential, CYCLES)):
+            raise BenchError(f"{name}: swing not steady over the last {CYCLES} cycles")
+        edges = measure.cycle_edges(time, differential, CYCLES)
+        amplitude = harmonics(time, wave["v(lp)"], wave["v(ln)"], edges)[0]
+        point.steps[current] = (measure.frequency(time, differential, CYCLES), amplitude)
+    return point.steps[current]
+
+
+def pushing_check(env, points):
+    """Error of the model's pushing gain against the free-running VCO's, from TAIL_STEP added into
+    and taken from the tail node, at each point given."""
+    pool_map(env, lambda job: tail_step(env, *job), [(point, sign * TAIL_STEP) for point in points for sign in (1, -1)])
+    for point in points:
+        up, down = point.steps[TAIL_STEP][0], point.steps[-TAIL_STEP][0]
+        point.results["k_push_free"] = model.step_gain(down, up, TAIL_STEP)
+        point.results["push_error_pct"] = model.gain_error_pct(point.results["k_push"], point.results["k_push_free"])
+    return max(abs(point.results["push_error_pct"]) for point in points)
 
 
 # DRIVES
@@ -666,7 +697,7 @@ def tuned_point(env, centre, target, label, tables, coil, ends, with_tail=False)
     return point
 
 
-def figures(env, centre, reached, tail):
+def figures(env, centre, reached, tail, push_error):
     """The model's figures, the tables behind them, and the records of phase noise against offset.
 
     Centre points that were given their frequency alone (every corner but the typical one) count
@@ -695,12 +726,13 @@ def figures(env, centre, reached, tail):
         figures[f"fom_{label}_db"] = model.figure_of_merit(worst.results["pn_total"], target, OFFSET,
                                                            worst.results["core_power_mw"])
     figures["flicker_corner_khz"] = noisy[0].results["flicker_corner"] / 1e3
+    figures["push_error_pct"] = push_error
 
     with open(folder / "model_table.csv", "w", newline="") as out:
         writer = csv.writer(out)
         writer.writerow(["point", "code", "vtune_v", "f_model_ghz", "f_transient_ghz", "error_pct", "amplitude_v",
                          "common_mode_v", "c_large_ff", "rp_ohm", "q", "noise_factor", "flicker_corner_khz",
-                         "k_tune_mhz_per_v", "k_push_mhz_per_ma", "core_power_mw", "pn_leeson_dbc",
+                         "k_tune_mhz_per_v", "k_push_mhz_per_ma", "k_push_free_mhz_per_ma", "push_error_pct", "core_power_mw", "pn_leeson_dbc",
                          "pn_bias_fm_dbc", "pn_pushing_dbc", "pn_total_dbc", "pn_tuning_source_dbc", "pn_with_source_dbc",
                          "swing_vpp", "balance_ms", "transient_passes", "noise_factor_ideal_tank", "isf_c1", "isf_s1",
                          "isf_c3", "isf_s3", "dfda_mhz_per_v", "amplitude_tau_ns", "kick_scatter"])
@@ -731,7 +763,7 @@ def table_row(point):
             f"{model.frequency_error_pct(r['f0'], point.frequency):.3f}", f"{point.amplitude:.4f}",
             f"{point.common_mode:.4f}", value("capacitance", 1e15, 1), value("rp", digits=1), value("q", digits=2),
             value("factor"), value("flicker_corner", 1e-3, 1), value("k_tune", 1e-6, 1), value("k_push", 1e-9),
-            value("core_power_mw"), value("pn_leeson", digits=2), value("pn_bias_fm", digits=2),
+            value("k_push_free", 1e-9), value("push_error_pct", digits=2), value("core_power_mw"), value("pn_leeson", digits=2), value("pn_bias_fm", digits=2),
             value("pn_pushing", digits=2), value("pn_total", digits=2), value("pn_tuning_source", digits=2),
             value("pn_with_source", digits=2), value("swing_vpp", digits=4), value("balance", 1e3), point.passes,
             value("factor_ideal"), *isf_terms, value("dfda", 1e-6, 2), value("amplitude_tau", 1e9),
@@ -781,7 +813,13 @@ def main():
     reached = {label: [point for job, point in zip(jobs, points) if job[0] == label] for label, _ in TARGETS}
     tail = tail_noise(centre[0].noise_folder if full else points[0].noise_folder)
 
-    results = figures(env, centre, reached, tail)
+    # PUSHING AGAINST THE FREE-RUNNING VCO
+    # Code 0 at 0.9 V, where its noise is modelled, and every 2.8 GHz point, where the top band's
+    # pushing is largest
+    checked = [point for point in centre if point.code == 0 and "factor" in point.results] + reached["2g8"]
+    push_error = pushing_check(env, checked)
+
+    results = figures(env, centre, reached, tail, push_error)
     print("phase noise below is an estimate of the Leeson-Scherer model with extracted parameters")
     for name, value in results.items():
         print(f"{name} = {value:.6g}")

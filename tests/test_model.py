@@ -47,6 +47,20 @@ def test_frequency_modulation_and_pushing():
     assert model.pushing(1e6, -1e10, 1e-18) == pytest.approx(5e-11)
 
 
+def test_step_gain_and_its_error():
+    # -37.7 MHz/mA read from 100 uA either way
+    assert model.step_gain(2.8e9 + 3.77e6, 2.8e9 - 3.77e6, 100e-6) == pytest.approx(-37.7e9)
+    assert model.step_gain(2.8e9 - 3.77e6, 2.8e9 + 3.77e6, 100e-6) == pytest.approx(37.7e9)
+    # a quarter of the reference is 75% short, twice it 100% over, and the sign counts
+    assert model.gain_error_pct(-9.4e9, -37.6e9) == pytest.approx(-75.0)
+    assert model.gain_error_pct(-75.2e9, -37.6e9) == pytest.approx(100.0)
+    assert model.gain_error_pct(37.6e9, -37.6e9) == pytest.approx(-200.0)
+    with pytest.raises(model.ModelError):
+        model.step_gain(1.0, 2.0, 0.0)
+    with pytest.raises(model.ModelError):
+        model.gain_error_pct(1e9, 0.0)
+
+
 # TANK
 def test_resonance_of_an_ideal_coil():
     frequencies = np.linspace(2e9, 4e9, 41)
