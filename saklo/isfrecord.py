@@ -72,20 +72,20 @@ def kick_charge(point):
     return bench.KICK_SHARE * point.amplitude / ((2 * math.pi * point.frequency) ** 2 * bench.COIL_ESTIMATE)
 
 
-def settled(env, code, vtune, tables, coil, with_tail=False):
+def settled(env, code, vtune, tables, coil):
     point = bench.transient(env, Point(code, vtune, "isf"))
-    bench.evaluate(env, point, tables, coil, with_tail)
+    bench.evaluate(env, point, tables, coil)
     return point
 
 
-def leeson(point, factor, tail, temperature):
+def leeson(point, factor, temperature):
     results = dict(point.results, factor=factor)
     probe = dataclasses.replace(point, results=results)
-    return bench.phase_noise(probe, [OFFSET], tail, temperature)[1][0]["leeson"]
+    return bench.phase_noise(probe, [OFFSET], temperature)[1][0]["leeson"]
 
 
 # 32 PHASES
-def phase_sweep(env, point, tail):
+def phase_sweep(env, point):
     """Sensitivity at PHASE_COUNT phases, its fit, and the Leeson term it gives against the model's."""
     tag = f"c{point.code:02d}"
     reference = simulate(env, f"isf_{tag}_reference", deck(env, point, STOP_NS, ""))
@@ -113,10 +113,10 @@ def phase_sweep(env, point, tail):
     coefficients = isf.fit(thetas, gammas, FIT_HARMONICS)
     residual = float(np.sqrt(np.mean((gammas - isf.gamma(coefficients, thetas)) ** 2)))
 
-    model_leeson = leeson(point, point.results["factor"], tail, env["temp"])
+    model_leeson = leeson(point, point.results["factor"], env["temp"])
     measured_factor = bench.weighted_factor(point.results["densities"], point.results["conductance"], env["temp"],
                                             coefficients)
-    measured_leeson = leeson(point, measured_factor, tail, env["temp"])
+    measured_leeson = leeson(point, measured_factor, env["temp"])
     rms = float(np.sqrt(np.mean(gammas ** 2)))
     return {
         "code": point.code, "f0": point.results["f0"], "amplitude": point.amplitude, "charge": charge,
@@ -127,7 +127,7 @@ def phase_sweep(env, point, tail):
         "model_fit": point.results["isf"], "model_factor": point.results["factor"],
         "ideal_factor": point.results["factor_ideal"], "measured_factor": measured_factor,
         "model_leeson": model_leeson, "measured_leeson": measured_leeson,
-        "ideal_leeson": leeson(point, point.results["factor_ideal"], tail, env["temp"]),
+        "ideal_leeson": leeson(point, point.results["factor_ideal"], env["temp"]),
     }
 
 
@@ -323,12 +323,10 @@ def main():
     tables = bench.loss_tables(env, sorted({code for code, _ in ATTRIBUTION}), vtunes)
     env["coil"] = tables[(0, VTUNE)]
 
-    points = bench.pool_map(env, lambda job: settled(env, job[0], job[1], tables, env["coil"], job == (0, VTUNE)),
-                            ATTRIBUTION)
+    points = bench.pool_map(env, lambda job: settled(env, job[0], job[1], tables, env["coil"]), ATTRIBUTION)
     points = dict(zip(ATTRIBUTION, points))
-    tail = bench.tail_noise(env["folder"] / f"noise_isf_c00_v{VTUNE:.3f}")
 
-    sweeps = bench.pool_map(env, lambda code: phase_sweep(env, points[(code, VTUNE)], tail), CODES)
+    sweeps = bench.pool_map(env, lambda code: phase_sweep(env, points[(code, VTUNE)]), CODES)
     trace = follow(env, points[(0, VTUNE)], sweeps[0])
     parts = bench.pool_map(env, lambda job: attribution(env, points[job], f"am_c{job[0]:02d}_v{job[1]:.3f}"),
                            ATTRIBUTION)

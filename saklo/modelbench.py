@@ -61,8 +61,14 @@ HARMONICS = 4
 GATE_STEP = 0.02
 WELL_STEP = 0.02
 TUNE_STEP = 0.05
-AMPLITUDE_STEP = 0.03
-TAIL_STEP = 100e-6
+AMPLITUDE_STEP = 0.03  # dC/dA of the AM-to-PM record (make isf)
+
+# Pushing: the converged transient run again with this current added into and taken from the
+# tail node. Drives at the held waveform read a quarter to a sixth of the gain, because they hold
+# the amplitude and common mode that the tail current moves. The row's check uses a step twice
+# as large.
+TAIL_STEP = 50e-6
+CHECK_STEP = 100e-6
 
 # The footer carries the whole core current, and it stays schematic, so its name is stable.
 CORE_CURRENT = "@m.xdut.xfoot.xfooter.msky130_fd_pr__nfet_01v8[id]"
@@ -101,7 +107,6 @@ rusage all
 # instruments, not part of the VCO.
 DRIVE = """\
 {sources}
-itail vdd xdut.tail dc {tail}
 {ics}
 .control
 set wr_singlescale
@@ -215,8 +220,6 @@ class Point:
     harmonics: dict = field(default_factory=dict)
     kicks: dict = field(default_factory=dict)
     results: dict = field(default_factory=dict)
-    steps: dict = field(default_factory=dict)
-    noise_folder: Path = None
 
 
 def head(env, what, code, vtune, enabled):
@@ -333,27 +336,30 @@ def injection_response(env, point, name, time, differential):
 def tail_step(env, point, current):
     """Frequency and fundamental amplitude of the point's converged pass run again with a DC current
     added into the tail node, the free-running VCO's own response to its tail."""
-    if current not in point.steps:
-        name = f"tran_{point.label}_c{point.code:02d}_v{point.vtune:.3f}_tail{current * 1e6:+.0f}u"
-        text = transient_deck(env, point, point.pass_ns, f"itail vdd xdut.tail dc {current:.6e}")
-        folder = run(env, name, text, "Accepted timepoints")
-        wave = read_wrdata(folder / "wave.txt", ["v(lp)", "v(ln)"])
-        time, differential = wave["time"], wave["v(lp)"] - wave["v(ln)"]
-        if not measure.is_steady(measure.cycle_swings(time, differential, CYCLES)):
-            raise BenchError(f"{name}: swing not steady over the last {CYCLES} cycles")
-        edges = measure.cycle_edges(time, differential, CYCLES)
-        amplitude = harmonics(time, wave["v(lp)"], wave["v(ln)"], edges)[0]
-        point.steps[current] = (measure.frequency(time, differential, CYCLES), amplitude)
-    return point.steps[current]
+    name = f"tran_{point.label}_c{point.code:02d}_v{point.vtune:.3f}_tail{current * 1e6:+.0f}u"
+    text = transient_deck(env, point, point.pass_ns, f"itail vdd xdut.tail dc {current:.6e}")
+    folder = run(env, name, text, "Accepted timepoints")
+    wave = read_wrdata(folder / "wave.txt", ["v(lp)", "v(ln)"])
+    time, differential = wave["time"], wave["v(lp)"] - wave["v(ln)"]
+    if not measure.is_steady(measure.cycle_swings(time, differential, CYCLES)):
+        raise BenchError(f"{name}: swing not steady over the last {CYCLES} cycles")
+    edges = measure.cycle_edges(time, differential, CYCLES)
+    amplitude = harmonics(time, wave["v(lp)"], wave["v(ln)"], edges)[0]
+    return measure.frequency(time, differential, CYCLES), amplitude
+
+
+def step_pair(env, point, step):
+    """Frequency and amplitude gains of the free-running VCO for a tail current of plus and minus step."""
+    up, down = pool_map(env, lambda current: tail_step(env, point, current), (step, -step))
+    return model.step_gain(down[0], up[0], step), model.step_gain(down[1], up[1], step)
 
 
 def pushing_check(env, points):
-    """Error of the model's pushing gain against the free-running VCO's, from TAIL_STEP added into
+    """Error of the model's pushing gain against the free-running VCO's, from CHECK_STEP added into
     and taken from the tail node, at each point given."""
-    pool_map(env, lambda job: tail_step(env, *job), [(point, sign * TAIL_STEP) for point in points for sign in (1, -1)])
-    for point in points:
-        up, down = point.steps[TAIL_STEP][0], point.steps[-TAIL_STEP][0]
-        point.results["k_push_free"] = model.step_gain(down, up, TAIL_STEP)
+    gains = pool_map(env, lambda point: step_pair(env, point, CHECK_STEP)[0], points)
+    for point, gain in zip(points, gains):
+        point.results["k_push_free"] = gain
         point.results["push_error_pct"] = model.gain_error_pct(point.results["k_push"], point.results["k_push_free"])
     return max(abs(point.results["push_error_pct"]) for point in points)
 
@@ -362,7 +368,6 @@ def pushing_check(env, points):
 def drive(env, point, frequency, kind="base"):
     """Large-signal conductance and capacitance of everything but the coil, in the running state."""
     scale = 1 + AMPLITUDE_STEP if kind == "amplitude" else 1.0
-    amplitude = point.amplitude * scale
     vtune = point.vtune + {"tune_up": TUNE_STEP, "tune_down": -TUNE_STEP}.get(kind, 0.0)
     ics = []
     if kind in ("gate", "well"):
@@ -373,11 +378,11 @@ def drive(env, point, frequency, kind="base"):
     stop = (SETTLE_CYCLES + DRIVE_CYCLES) / frequency
     name = f"drive_{point.label}_c{point.code:02d}_v{point.vtune:.3f}_{kind}_f{frequency / 1e6:.0f}"
     text = head(env, f"drive, code {point.code}, vtune {vtune:.3f} V, {kind}", point.code, vtune, True) + DRIVE.format(
-        sources=drive_sources(point, frequency, scale), tail=f"{TAIL_STEP if kind == 'tail' else 0.0:.6e}", ics="\n".join(ics),
+        sources=drive_sources(point, frequency, scale), ics="\n".join(ics),
         stop=f"{stop:.6e}")
     folder = run(env, name, text, "Accepted timepoints")
     wave = read_wrdata(folder / "drive.txt", ["i(vdp)", "i(vdn)"])
-    return admittance(wave["time"], (wave["i(vdn)"] - wave["i(vdp)"]) / 2, amplitude, frequency)
+    return admittance(wave["time"], (wave["i(vdn)"] - wave["i(vdp)"]) / 2, point.amplitude * scale, frequency)
 
 
 def harmonics(time, lp, ln, edges):
@@ -402,7 +407,7 @@ def harmonics(time, lp, ln, edges):
     return abs(fundamental), result
 
 
-def drive_sources(point, frequency, scale):
+def drive_sources(point, frequency, scale=1.0):
     lines = []
     for node in ("lp", "ln"):
         side = "dp" if node == "lp" else "dn"
@@ -517,7 +522,7 @@ def spectrum_plot(index):
     return f"noise{2 * index + 1}"
 
 
-def noise_run(env, point, f0, gains, with_tail):
+def noise_run(env, point, f0, gains):
     phases = []
     for index, theta in enumerate(PHASES):
         half = point.amplitude * math.sin(theta) / 2
@@ -527,14 +532,14 @@ def noise_run(env, point, f0, gains, with_tail):
     text = head(env, f"noise, code {point.code}, vtune {point.vtune:.3f} V", point.code, point.vtune, True) + NOISE.format(
         cm=f"{point.common_mode:.6f}", k_gate=f"{gains['gate'] / 2:.6e}", k_well=f"{gains['well']:.6e}",
         k_tune=f"{gains['tune']:.6e}", phases="".join(phases), offsets=RECORD_OFFSETS,
-        fm_plot=spectrum_plot(len(PHASES)), tail=TAIL.format(plot=spectrum_plot(len(PHASES) + 1)) if with_tail else "")
+        fm_plot=spectrum_plot(len(PHASES)), tail=TAIL.format(plot=spectrum_plot(len(PHASES) + 1)))
     return run(env, f"noise_{point.label}_c{point.code:02d}_v{point.vtune:.3f}", text, "")
 
 
 # ONE OPERATING POINT
 def derivatives(env, point, f0, coil):
-    """The drives around a point: capacitance, tuning gains and pushing gain of the model."""
-    kinds = ("base", "tune_up", "tune_down", "gate", "well", "amplitude", "tail")
+    """The drives around a point: capacitance and tuning gains of the model."""
+    kinds = ("base", "tune_up", "tune_down", "gate", "well")
     values = dict(zip(kinds, pool_map(env, lambda kind: drive(env, point, f0, kind), kinds)))
 
     def frequency(capacitance):
@@ -548,21 +553,7 @@ def derivatives(env, point, f0, coil):
         "well": (frequency(values["well"][1]) - f_base) / WELL_STEP,
     }
 
-    # Pushing: the tail current moves C directly and through the amplitude that balances G.
-    step_a = point.amplitude * AMPLITUDE_STEP
-    dg_da = (values["amplitude"][0] - base_g) / step_a
-    dc_da = (values["amplitude"][1] - base_c) / step_a
-    dg_di = (values["tail"][0] - base_g) / TAIL_STEP
-    dc_di = (values["tail"][1] - base_c) / TAIL_STEP
-    if dg_da <= 0:
-        raise BenchError(f"code {point.code}, {point.vtune:.3f} V: conductance does not rise with amplitude, "
-                         "so the amplitude has no stable balance")
-    da_di = -dg_di / dg_da
-    dc_total = dc_di + dc_da * da_di
-    step_c = base_c * 1e-3
-    df_dc = (frequency(base_c + step_c) - f_base) / step_c
-    gains["push"] = df_dc * dc_total
-    return base_g, base_c, f_base, gains, da_di
+    return base_g, base_c, f_base, gains
 
 
 def first_frequency(env, point, tables, coil):
@@ -581,13 +572,14 @@ def centre_frequency(env, point, tables, coil):
     point.results.update(f0=model.resonance(coil["frequency"], coil["b_coil"], capacitance), capacitance=capacitance)
 
 
-def evaluate(env, point, tables, coil, with_tail=False):
+def evaluate(env, point, tables, coil):
     """Frequency and phase-noise parameters of the model at one transient-measured point."""
     f_first = first_frequency(env, point, tables, coil)
-    base_g, capacitance, f0, gains, da_di = derivatives(env, point, f_first, coil)
+    base_g, capacitance, f0, gains = derivatives(env, point, f_first, coil)
     conductance = loss_at(tables, point.code, point.vtune, f0)
     q = model.loaded_q(f0, capacitance, coil["frequency"], coil["b_coil"], conductance)
-    folder = noise_run(env, point, f0, gains, with_tail)
+    folder = noise_run(env, point, f0, gains)
+    k_push, da_di = step_pair(env, point, TAIL_STEP)
 
     densities = []
     for index in range(len(PHASES)):
@@ -614,10 +606,11 @@ def evaluate(env, point, tables, coil, with_tail=False):
         f0=f0, capacitance=capacitance, conductance=conductance, q=q, rp=1 / conductance, factor=factor,
         factor_ideal=ideal, isf=coefficients, densities=densities, isf_scale=scale, dfda=point.kicks["dfda"], amplitude_tau=point.kicks["tau"],
         kick_scatter=point.kicks["scatter"] / point.kicks["charge"] * scale,
-        balance=base_g + float(np.interp(f0, coil["frequency"], coil["g_coil"])), da_di=da_di,
-        k_tune=gains["tune"], k_gate=gains["gate"], k_well=gains["well"], k_push=gains["push"],
+        balance=base_g + float(np.interp(f0, coil["frequency"], coil["g_coil"])),
+        k_tune=gains["tune"], k_gate=gains["gate"], k_well=gains["well"],
+        k_push=k_push, da_di=da_di,
+        tail=tail_noise(folder),
         fm_offsets=fm["frequency"], fm_density=own, tuning_source_density=source)
-    point.noise_folder = folder
     return folder
 
 
@@ -640,10 +633,10 @@ def tail_noise(folder):
     return columns["frequency"], total, flicker
 
 
-def phase_noise(point, offsets, tail, temperature):
-    """Each term and the total (dBc/Hz) of the model at the given offsets."""
+def phase_noise(point, offsets, temperature):
+    """Each term and the total (dBc/Hz) of the model at the given offsets, with the point's own tail noise."""
     results = point.results
-    frequencies, current, flicker = tail
+    frequencies, current, flicker = results["tail"]
     corner = model.flicker_corner(frequencies, flicker, current - flicker)
     rows = []
     for offset in np.atleast_1d(offsets):
@@ -672,7 +665,7 @@ def core_off_frequency(tables, coil, point):
     return model.resonance(coil["frequency"], coil["b_coil"], capacitance)
 
 
-def tuned_point(env, centre, target, label, tables, coil, ends, with_tail=False):
+def tuned_point(env, centre, target, label, tables, coil, ends):
     """The point of one band that the model tunes to the target frequency.
 
     Its transient starts from the band centre's corrected varactor gate voltages.
@@ -693,11 +686,11 @@ def tuned_point(env, centre, target, label, tables, coil, ends, with_tail=False)
     if vtune is None:
         raise BenchError(f"code {code} does not reach {target / 1e9:.1f} GHz on its tuning grid")
     point = transient(env, Point(code, round(vtune, 3), label, ics=dict(centre.ics)))
-    evaluate(env, point, tables, coil, with_tail)
+    evaluate(env, point, tables, coil)
     return point
 
 
-def figures(env, centre, reached, tail, push_error):
+def figures(env, centre, reached, push_error):
     """The model's figures, the tables behind them, and the records of phase noise against offset.
 
     Centre points that were given their frequency alone (every corner but the typical one) count
@@ -709,8 +702,10 @@ def figures(env, centre, reached, tail, push_error):
     rows = centre + [point for points in reached.values() for point in points]
     noisy = [point for point in rows if "factor" in point.results]
     for point in noisy:
-        corner, records = phase_noise(point, point.results["fm_offsets"], tail, temperature)
-        at_offset = phase_noise(point, [OFFSET], tail, temperature)[1][0]
+        corner, records = phase_noise(point, point.results["fm_offsets"], temperature)
+        at_offset = phase_noise(point, [OFFSET], temperature)[1][0]
+        frequencies, current, _ = point.results["tail"]
+        point.results["tail_noise"] = math.sqrt(float(np.interp(math.log10(OFFSET), np.log10(frequencies), current)))
         point.results.update(flicker_corner=corner, records=records, **{f"pn_{key}": value
                                                                         for key, value in at_offset.items()})
 
@@ -725,14 +720,15 @@ def figures(env, centre, reached, tail, push_error):
         figures[f"pn_{label}_dbc"] = model.worst(point.results["pn_total"] for point in reached[label])
         figures[f"fom_{label}_db"] = model.figure_of_merit(worst.results["pn_total"], target, OFFSET,
                                                            worst.results["core_power_mw"])
-    figures["flicker_corner_khz"] = noisy[0].results["flicker_corner"] / 1e3
+    figures["flicker_corner_khz"] = max(point.results["flicker_corner"] for point in noisy) / 1e3
     figures["push_error_pct"] = push_error
 
     with open(folder / "model_table.csv", "w", newline="") as out:
         writer = csv.writer(out)
         writer.writerow(["point", "code", "vtune_v", "f_model_ghz", "f_transient_ghz", "error_pct", "amplitude_v",
                          "common_mode_v", "c_large_ff", "rp_ohm", "q", "noise_factor", "flicker_corner_khz",
-                         "k_tune_mhz_per_v", "k_push_mhz_per_ma", "k_push_free_mhz_per_ma", "push_error_pct", "core_power_mw", "pn_leeson_dbc",
+                         "k_tune_mhz_per_v", "k_push_mhz_per_ma", "k_push_free_mhz_per_ma", "push_error_pct",
+                         "amplitude_per_ma_v", "tail_noise_pa_rthz", "core_power_mw", "pn_leeson_dbc",
                          "pn_bias_fm_dbc", "pn_pushing_dbc", "pn_total_dbc", "pn_tuning_source_dbc", "pn_with_source_dbc",
                          "swing_vpp", "balance_ms", "transient_passes", "noise_factor_ideal_tank", "isf_c1", "isf_s1",
                          "isf_c3", "isf_s3", "dfda_mhz_per_v", "amplitude_tau_ns", "kick_scatter"])
@@ -763,7 +759,8 @@ def table_row(point):
             f"{model.frequency_error_pct(r['f0'], point.frequency):.3f}", f"{point.amplitude:.4f}",
             f"{point.common_mode:.4f}", value("capacitance", 1e15, 1), value("rp", digits=1), value("q", digits=2),
             value("factor"), value("flicker_corner", 1e-3, 1), value("k_tune", 1e-6, 1), value("k_push", 1e-9),
-            value("k_push_free", 1e-9), value("push_error_pct", digits=2), value("core_power_mw"), value("pn_leeson", digits=2), value("pn_bias_fm", digits=2),
+            value("k_push_free", 1e-9), value("push_error_pct", digits=2), value("da_di", 1e-3, 4),
+            value("tail_noise", 1e12, 2), value("core_power_mw"), value("pn_leeson", digits=2), value("pn_bias_fm", digits=2),
             value("pn_pushing", digits=2), value("pn_total", digits=2), value("pn_tuning_source", digits=2),
             value("pn_with_source", digits=2), value("swing_vpp", digits=4), value("balance", 1e3), point.passes,
             value("factor_ideal"), *isf_terms, value("dfda", 1e-6, 2), value("amplitude_tau", 1e9),
@@ -785,7 +782,7 @@ def main():
     coil = tables[(0, CENTRE)]
     centre = pool_map(env, lambda code: transient(env, Point(code, CENTRE, "centre"), kicks=full), CODES)
     if full:
-        pool_map(env, lambda point: evaluate(env, point, tables, coil, with_tail=point.code == 0), centre)
+        pool_map(env, lambda point: evaluate(env, point, tables, coil), centre)
     else:
         pool_map(env, lambda point: centre_frequency(env, point, tables, coil), centre)
 
@@ -808,10 +805,8 @@ def main():
         if not codes:
             raise BenchError(f"no band of the model reaches {target / 1e9:.1f} GHz from {GRID[0]} to {GRID[-1]} V")
         jobs += [(label, target, code) for code in codes]
-    points = pool_map(env, lambda job: tuned_point(env, centre[job[2]], job[1], job[0], tables, coil, ends,
-                                                   with_tail=not full and job == jobs[0]), jobs)
+    points = pool_map(env, lambda job: tuned_point(env, centre[job[2]], job[1], job[0], tables, coil, ends), jobs)
     reached = {label: [point for job, point in zip(jobs, points) if job[0] == label] for label, _ in TARGETS}
-    tail = tail_noise(centre[0].noise_folder if full else points[0].noise_folder)
 
     # PUSHING AGAINST THE FREE-RUNNING VCO
     # Code 0 at 0.9 V, where its noise is modelled, and every 2.8 GHz point, where the top band's
@@ -819,7 +814,7 @@ def main():
     checked = [point for point in centre if point.code == 0 and "factor" in point.results] + reached["2g8"]
     push_error = pushing_check(env, checked)
 
-    results = figures(env, centre, reached, tail, push_error)
+    results = figures(env, centre, reached, push_error)
     print("phase noise below is an estimate of the Leeson-Scherer model with extracted parameters")
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
