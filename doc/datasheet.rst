@@ -409,29 +409,35 @@ tank at the oscillation's own waveform, the excess noise factor from .noise of t
 over the cycle weighted by the VCO's own impulse sensitivity (charge kicks at four phases in a
 transient of each operating point), the flicker corner from the tail current's .noise, and the amplitude from its
 own transients of the extracted VCO. It adds the FM term of the varactor bias network and the
-pushing term of the tail. Every phase-noise figure of this datasheet is an estimate.
+pushing term of the tail, with the tail current's noise from .noise at each operating point and
+the pushing gain from the running VCO: each point's transient is run again with 50 uA added
+into and taken from the tail node. Every phase-noise figure of this datasheet is an estimate.
 
-The figures count the IP's own devices. The benches drive vtune through 1 kohm, and that
-resistor's noise through the tuning gain would take the worst 2.8 GHz figure from -118.5 to
--116.7 dBc/Hz (ff_hot, code 0). A loop filter that drives vtune adds its own noise in the same
-way. The spread over the codes is 2.98 dB at tt against 4 dB, and at most 3.93 dB at the other
-corners (ss_cold). The figure of merit, -PN + 20 log(f0 / 1 MHz) - 10 log(P / 1 mW) with the
-core's own power, is 179.0 to 184.7 dB at 2.1 GHz and 178.8 to 184.6 dB at 2.8 GHz over the
-corners.
+The worst corner is ff_cold at both frequencies, and there the tail current's noise through the
+pushing gain is the largest term at every operating point (at 2.8 GHz, code 0: -112.7 dBc/Hz
+of pushing against -120.5 dBc/Hz from the Leeson term, ``make pn-records``). Most of that noise
+is the thermal noise of the tail filter's 518 kohm. The figures count the IP's own devices. The
+benches drive vtune through 1 kohm, and that resistor's noise through the tuning gain would take
+the worst 2.8 GHz figure from -111.9 to -111.8 dBc/Hz (ff_cold, code 0). A loop filter that
+drives vtune adds its own noise in the same way. The spread over the codes is 3.74 dB at tt
+against 4 dB. At the other corners, where no flatness is specified, it is 4.25 to 5.01 dB
+(ff_cold). The figure of merit, -PN + 20 log(f0 / 1 MHz) - 10 log(P / 1 mW) with the core's own
+power, is 176.0 to 181.6 dB at 2.1 GHz and 171.0 to 184.4 dB at 2.8 GHz over the corners.
 
-The VCO converts amplitude into frequency: df/dA is -196 MHz/V at code 0 and -101 MHz/V at
-code 15 (tt, 0.9 V, ``model_table.csv``), so its impulse sensitivity carries a sin(theta) part
-that an ideal tank lacks. ``make isf`` measures it at 32 phases and the model's four kicks follow
-it within 0.17 dB of Leeson term at codes 0 and 15:
+The VCO converts amplitude into frequency: df/dA is -209 MHz/V at code 0 and -106 MHz/V at
+code 15 (tt, 0.9 V, ``model_table.csv`` of ``make pn-records``), so its impulse sensitivity
+carries a sin(theta) part that an ideal tank lacks. ``make isf`` measures it at 32 phases and
+the model's four kicks follow it within 0.17 dB of Leeson term at codes 0 and 15:
 
 .. figure:: isf.png
 
    Impulse sensitivity at tt, 0.9 V, in units of the ideal tank's cos(theta), from ``make isf``.
 
-Below 300 kHz the FM term leads. At 100 kHz the model gives -86 dBc/Hz at 2.8 GHz (tt) against
--100 dBc/Hz from the Leeson term, and 40% of the FM there is the noise of the varactor bias's
-mirror leg (two thirds of it flicker), which the n-well filter only divides by the offset over
-its 14 kHz corner. A PLL around SAKLO suppresses this inside its bandwidth.
+Below about 2 MHz the pushing term leads. At 100 kHz the model gives -78.9 dBc/Hz at 2.8 GHz
+(tt, code 1) against -100.9 dBc/Hz from the Leeson term and -99.2 dBc/Hz from the FM term, and
+98% of the tail current's noise there comes from the tail filter's 518 kohm, which the filter
+divides only by the offset over its 12 kHz corner. A PLL around SAKLO suppresses this inside its
+bandwidth.
 
 ``make pn-records`` runs the model bench at the four corners outside CI and plots phase noise
 against offset at 2.1 and 2.8 GHz (the worse code of each) and at 1 MHz against code:

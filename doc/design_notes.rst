@@ -884,6 +884,31 @@ ending the start-up runs 105 ns after en, as their checks need, cut 0.10 M point
 wall time. The power-up bench, which signoff starts after the sweep, start-up, power and model
 benches and whose settles run in sequence, ends last, about 1465 s into the spec check.
 
+With the model's pushing gain taken from the running VCO (phase-noise budget, design failures of
+the model runs), every point with a noise figure runs two more 24 ns transients, and each point
+that ``pushing_agreement`` checks two more. The clean-clone ``.ci/run`` of that change counted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Accepted points
+   * - model (tt 0.74 M, ss_cold 0.30 M, ff_hot 0.30 M, ff_cold 0.24 M)
+     - 854
+     - 1.58 M
+   * - planted faults (the model at tt 0.74 M)
+     - 356
+     - 0.82 M
+   * - total, spec check and faults
+     - 1618
+     - 4.28 M
+
+The model's tail steps added 0.72 M, and the work is 65% of the 6.56 M, over the 60% aimed
+for. The run took 3341 s of wall time (spec check 2763 s, faults 287 s). One typical sweep run
+alone took 24.5 s on the machine that day against 14.3 s for the 1907 s run above, so the two
+wall times are not directly comparable. No cut was made for it.
+
 Varactor bias in short runs
 ---------------------------
 
@@ -1275,19 +1300,26 @@ The inputs, all at the corner being judged:
   Gamma the fitted impulse sensitivity, and F = w + S / (4 k T G), where w is the weight's mean
   (1 for an ideal tank, whose weight is 2 cos^2 theta). The same deck checks that every
   res_high_po body lists a noise contribution above zero, and fails if not.
-- **Flicker corner.** ``.noise`` of the tail current into a node held at its operating point,
-  where the tail devices' 1/f part equals the rest. It is under 1.14 kHz at every corner (under
-  1 kHz, the sweep's lowest point, at three of them), so Scherer's term adds under 0.01 dB at
-  1 MHz.
+- **Tail noise and flicker corner.** ``.noise`` of the tail current into a node held at its
+  operating point, in each point's own noise deck, so each point has its own b3 setting. At
+  1 MHz it reads 44.5 to 49.5 pA/rtHz at tt, 24 to 34 at ss_cold, 51.5 to 58.7 at ff_hot and
+  51.2 to 58.5 at ff_cold, higher for codes 0 to 7. The flicker corner, where the tail devices'
+  1/f part equals the rest, is 1.14 kHz at ff_cold and under 1 kHz (the sweep's lowest point)
+  at the other corners, so Scherer's term adds under 0.01 dB at 1 MHz.
 - **FM term.** ``.noise`` at the tank's balance point of a noiseless sum of the varactor's control
   nodes (both gates, the n-well and vtune), each weighted by its tuning gain. The gains come from
   drives with the gates or the n-well held 20 mV off their bias, and with vtune 50 mV either
   side, so S_f is in Hz^2/Hz. Only the IP's devices count. The bench's 1 kohm vtune source is
   listed apart (``pn_tuning_source_dbc`` in the table), because its noise belongs to whatever
-  drives vtune; with it included the worst 2.8 GHz figure is -115.70 dBc/Hz (ff_hot).
-- **Pushing.** Drives with 100 uA injected into the tail node and with the amplitude 3% up give
-  dC/dI, dC/dA and the conductance G(A, I). The amplitude follows the balance G = 0, so
-  dA/dI = -(dG/dI) / (dG/dA), and the pushing gain is df/dC (dC/dI + dC/dA dA/dI).
+  drives vtune; with it included the worst 2.8 GHz figure is -111.78 dBc/Hz (ff_cold).
+- **Pushing.** The point's converged transient is run again with 50 uA added into the tail
+  node and again with 50 uA taken from it, and the pushing gain is the central difference of
+  the two frequencies over their last 10 cycles. The same runs give the fundamental's step
+  (``amplitude_per_ma_v``). A one-sided step, the converged pass against 100 uA more, reads 5%
+  low at code 0 (tt), because the gain falls as the current rises. The project row
+  ``pushing_agreement`` holds the gain within 10% of a step of 100 uA either way, at code 0 at
+  0.9 V and at every point tuned to 2.8 GHz. The DC gain is taken for the gain at 1 MHz
+  offset; no run here modulated the tail current at the offset.
 
 The first model drove each node with a pure sinusoid at the common mode. It read the frequency
 1.9% high at code 0 and 0.15% at code 15 (tt), because the voltage-limited top band carries a
@@ -1296,9 +1328,12 @@ With the transient's harmonics in the drive the error is 0.52% at code 0, and th
 conductance balances the coil's loss within 0.07 mS (0.021 mS at tt) of the tank's 1.4 to
 4.0 mS, so the reproduced waveform is the one that the circuit keeps up.
 
-Figures of ``make pn-records`` (``signoff sim signoff/saklo.toml model --corner
+Figures of an earlier ``make pn-records`` (``signoff sim signoff/saklo.toml model --corner
 tt,ss_cold,ff_hot,ff_cold -j 4`` with SAKLO_JOBS=2, 6 min 50 s, 47 CPU minutes), drawn core
-extracted, with the impulse sensitivity measured at each point:
+extracted, with the impulse sensitivity measured at each point. They were made on the core
+before the per-band change and with the pushing gain of held drives, a quarter to a sixth of
+the VCO's own (design failures, below). The model's figures on the present circuit are under
+phase-noise budget.
 
 .. list-table::
    :header-rows: 1
@@ -1553,12 +1588,85 @@ most. What remains at 1.6 V belongs to the core and its swing.
 Phase-noise budget
 ------------------
 
-At tt, code 0 at 0.9 V, the terms at 1 MHz are -118.80 dBc/Hz (Leeson), -130.75 (FM of the bias
-network) and -129.29 (pushing), -118.18 in all (``make model``). The core's noise sets F: at the
-zero crossing the pair's noise current is that of about 13 mS of conductance, about 7 times the
-tank's own loss, which follows from the start-up margin of 4.7 and a channel-noise factor near
-1.5. The measured impulse sensitivity raises F from 9.8 to 16.8 at code 0, because it weights
-the densities near the peaks of the cycle, where the core is in triode and noisiest.
+Figures of ``make pn-records`` on the present circuit (run folder ``build/model_records``,
+14 min 18 s and 105 CPU minutes on 8 cores), drawn core extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f error, worst code
+     - PN at 2.1 GHz
+     - PN at 2.8 GHz
+     - Spread over codes
+     - F over codes
+     - Loaded Q
+     - FOM at 2.1 / 2.8 GHz
+     - Pushing against the VCO
+   * - tt
+     - 0.41%
+     - -119.97 (code 14, 1.10 V)
+     - -115.79 (code 1, 0.60 V)
+     - 3.74 dB
+     - 5.9 to 12.8
+     - 7.5 to 10.3
+     - 179.0 / 176.6 dB
+     - 0.49%
+   * - ss_cold
+     - 0.24%
+     - -122.21 (code 12, 1.24 V)
+     - -121.87 (code 0, 1.43 V)
+     - 4.25 dB
+     - 8.2 to 14.1
+     - 9.4 to 13.4
+     - 181.6 / 184.4 dB
+     - 2.88%
+   * - ff_hot
+     - 0.42%
+     - -119.58 (code 15, 1.17 V)
+     - -113.63 (code 1, 0.63 V)
+     - 4.76 dB
+     - 4.1 to 8.6
+     - 6.0 to 7.9
+     - 178.0 / 174.0 dB
+     - 0.18%
+   * - ff_cold
+     - 0.49%
+     - -118.26 (code 15, 1.30 V)
+     - -111.94 (code 0, 1.03 V)
+     - 5.01 dB
+     - 15.9 to 29.9
+     - 10.7 to 13.1
+     - 176.0 / 171.0 dB
+     - 0.52%
+
+Phase noise is in dBc/Hz at 1 MHz, the worse of the codes that reach the frequency, and the FOM
+uses the core's own power (4.4 to 9.9 mW). The last column is ``push_error_pct``, the largest
+error of the model's pushing gain against the 100 uA step of the VCO itself. The worst corner
+is ff_cold at both frequencies, 10.3 and 3.9 dB inside the -108 dBc/Hz of the specification.
+Only the spread at tt is a row.
+
+The tail current's noise through the pushing gain is the largest term at 19 of the 21 points
+at tt, 9 of 20 at ss_cold, 10 of 20 at ff_hot and every point at ff_cold. At tt, code 0 at
+0.9 V, the terms at 1 MHz are -120.86 dBc/Hz (Leeson), -133.49 (FM of the bias network) and
+-117.79 (pushing), -115.97 in all. At code 15 they are -123.83, -141.08 and -121.90, -119.71 in
+all. At the ff_cold 2.8 GHz point they are -120.53, -131.63 and -112.65.
+
+- **Pushing gain.** At tt it runs from -16.9 MHz/mA (code 12 at 1.54 V) to -39.2 MHz/mA (code 1
+  at 0.60 V), and at ff_cold from -25.5 to -60.8 MHz/mA (code 0 at 0.9 V). The fundamental
+  rises 0.16 V per mA at code 0 and 0.21 V per mA at code 15 (tt), and through the AM-to-PM
+  conversion (df/dA of -209 and -106 MHz/V there) that gives about 90% of the gain. At ss_cold,
+  where the fixed pair's tail current is limited by the stack (start-up margin per band, below),
+  the top band's amplitude moves only 0.05 V per mA and its gain is -10.6 to -15.6 MHz/mA.
+- **Tail noise.** At tt it is 48.6 pA/rtHz at code 0 and 44.7 pA/rtHz at code 15. The tail
+  filter's three res_high_po set 69% and 64% of its power, even 80 times past the filter's
+  corner, and the tail devices most of the rest. At ff_cold the filter's share at code 0 is
+  77%, and from 10 to 100 kHz it sets 92 to 98% (tt, code 1 at 0.60 V), where the filter
+  divides its noise only by the offset over its 12 kHz corner. A larger filter capacitance
+  would lower the pushing term at 1 MHz, and no such change was made.
+- **Noise factor.** The core's noise sets F. The measured impulse sensitivity raises F at code
+  0 from 8.3 (the ideal tank's weighting) to 12.8 at tt, because it weights the densities near
+  the peaks of the cycle, where the core is in triode and noisiest.
 
 Design failures of the model runs:
 
@@ -1571,7 +1679,24 @@ Design failures of the model runs:
   en + 50 ns -0.19% and +0.02% from settled).
 - **Tail filter noise.** Above its 40 kHz corner the tail filter's own 259 kohm set 91% of the
   tail current's noise at 1 MHz, and pushing put code 0 at -123.3 dBc/Hz. The filter is now
-  518 kohm and 20.8 pF (corner near 12 kHz, 13 us), and the pushing term is -129.3 dBc/Hz.
+  518 kohm and 20.8 pF (corner near 12 kHz, 13 us). Both pushing figures were read with the
+  drive-based gain of the next item.
+- **Pushing gain from held drives.** The pushing gain came from drives that held each tank node
+  on the transient's waveform and common mode, with 100 uA added at the tail and with the
+  amplitude 3% up, and the amplitude was taken to follow G = 0 of those held drives. The
+  running VCO lets its amplitude and common mode follow the tail current, and its frequency
+  moves 4.1 times as far at tt, code 0, 0.9 V (-9.28 against -37.69 MHz/mA from a step of
+  100 uA either way) and 6.4 times as far at the ff_cold 2.8 GHz point (code 0, 1.032 V,
+  -8.88 against -56.67 MHz/mA). The tail's noise was also read at one point
+  and applied to every point, across both settings of b3. The documented phase noise was 3 to
+  8 dB optimistic, and a pushing term of -129 to -136 dBc/Hz was taken as small. ``make isf``
+  had checked the impulse sensitivity against injection, but no bench had held the pushing
+  gain against the VCO itself. The gain now comes from the running VCO, each point reads its
+  own tail noise (inputs of the model, above), and ``pushing_agreement`` holds the gain within
+  10% of the VCO's. With ``signoff sim signoff/saklo.toml model`` that row read 77.69% at tt and
+  84.33% at ff_cold before the change and 0.49% and 0.07% after. pn_2g8 went from -120.42 to
+  -115.79 dBc/Hz at tt and from -119.76 to -111.94 at ff_cold, pn_2g1 from -123.05 to -119.97
+  and from -123.54 to -118.26, and the spread at tt from 3.08 to 3.74 dB.
 - **Sinusoid drive.** See above.
 - **Ideal-tank weighting.** 2 cos^2 theta left out the VCO's AM-to-PM conversion, and the
   Leeson term at code 0 read 2.4 dB optimistic at tt (impulse sensitivity above).
@@ -1586,13 +1711,25 @@ Design failures of the model runs:
 Flatness
 --------
 
-The spread of phase noise over the 16 codes at 0.9 V misses the 4 dB of the specification at tt:
-5.25 dB with the measured impulse sensitivity, and 4.0019 dB with the ideal tank's weighting,
-against which the attempts below were made. Code 0 is always the worst and code 15 the best. With a fixed coil the Leeson term
-goes as (G + Gn) f0^4 / A^2, where Gn is the core's noise conductance: f0 moves by a factor of
-1.38 over the codes (5.6 dB in f0^4), and the top band's voltage-limited amplitude gains back
-only 2.3 dB of it, so the Leeson term alone spreads 3.74 dB. The FM and pushing terms fall with
-f0 faster still, and every dB they keep adds to the spread.
+With the per-band core (below) and the VCO's own pushing gain, the spread of phase noise over
+the 16 codes at 0.9 V is 3.74 dB at tt (``make pn-records``), 0.26 dB inside the 4 dB of the
+specification. Code 0 is the worst (-115.97 dBc/Hz) and code 15 the best (-119.71). The Leeson
+term alone spreads 2.97 dB. The pushing term adds the rest, because the top band has both the
+larger gain (-37.5 against -25.5 MHz/mA) and, on its 3.55 mA, the larger tail noise (48.6
+against 44.7 pA/rtHz). With the bench's 1 kohm vtune source counted, the spread reads 3.9985 dB.
+The other corners read 4.25 dB (ss_cold, where code 8 is the worst), 4.76 dB (ff_hot) and
+5.01 dB (ff_cold). The specification states flatness at typical, so only tt is a row, and the
+other three are printed by ``make pn-records`` alone.
+
+The first circuit missed the 4 dB at tt: 5.25 dB with the measured impulse sensitivity, and
+4.0019 dB with the ideal tank's weighting, against which the attempts below were made. Every
+phase-noise figure from here to the end of the per-band core's tables was read with the
+drive-based pushing gain (design failures of the model runs, above). Code 0 was the worst and
+code 15 the best. With a fixed coil the Leeson term goes as (G + Gn) f0^4 / A^2, where Gn is
+the core's noise conductance: f0 moved by a factor of 1.38 over the codes (5.6 dB in f0^4), and
+the top band's voltage-limited amplitude gained back only 2.3 dB of it, so the Leeson term alone
+spread 3.74 dB. The FM and pushing terms fall with f0 faster still, and every dB they keep adds
+to the spread.
 
 Three recorded attempts, each a full model run at tt (``signoff sim signoff/saklo.toml model
 --corner tt``) with the harmonic drive and with the bench's vtune source counted apart:
@@ -1688,9 +1825,9 @@ list cut in a scratch copy. Every other run covers all 16 codes.
      - -120.52 / -123.35
      - The design, before the fixed MIM pair was dropped (band centring below)
 
-The top-band group lowered code 0 by 1.3 dB and moved code 15 by 0.07 dB. The final circuit, at the four
-locked corners with ``make pn-records`` (``build/model_records``), against the same record of
-the last circuit (one 3.0 mA tail and the full pair):
+The top-band group lowered code 0 by 1.3 dB and moved code 15 by 0.07 dB. The per-band circuit, at the four
+locked corners with an earlier ``make pn-records``, against the same record of the last circuit
+(one 3.0 mA tail and the full pair):
 
 .. list-table::
    :header-rows: 1
@@ -1727,8 +1864,9 @@ the last circuit (one 3.0 mA tail and the full pair):
      - 181.4, 176.3 / 181.3, 178.9
 
 Phase noise is in dBc/Hz at 1 MHz, F is the model's excess noise factor with the measured
-impulse sensitivity, and the FOM uses the core's power. The spread meets the 4 dB of the
-specification at every corner, with 1.0 dB of margin at tt. df/dA at 0.9 V falls from -238 to
+impulse sensitivity, and the FOM uses the core's power. With that model the spread met the 4 dB
+of the specification at every corner. With the VCO's own pushing gain it meets it at tt alone
+(flatness, above). df/dA at 0.9 V falls from -238 to
 -196 MHz/V at code 0 and stays near -100 MHz/V at code 15 (tt).
 
 **Start-up margin per band.** ``make startup-margin`` runs the core on its own tail, footer and
@@ -1856,9 +1994,11 @@ The other slips we considered were estimated by hand from the model's terms, not
 - the n-well decaps at w=l=3.6: the well keeps 1.0 Mohm into 1.3 pF, and the FM term stays near
   -119 dBc/Hz.
 
-None of these reaches -108 dBc/Hz at 2.1 or 2.8 GHz, because the worst corner keeps about 10 dB
-of margin (ff_hot, -120.78 and -117.56 dBc/Hz with the measured impulse sensitivity). These
-estimates were made on the last circuit with the ideal tank's weighting and were not repeated.
+These estimates were made on an earlier circuit with the ideal tank's weighting and with the
+drive-based pushing gain, and were not repeated. The VCO's own pushing gain is 4.1 times that
+gain at tt, code 0 (12 dB), so by the same hand count the two filter slips would put the
+pushing term near -104 and -106 dBc/Hz there, past the -108 dBc/Hz of the specification. None of
+these slips was simulated.
 
 Quadrature divider
 ------------------
@@ -2306,6 +2446,9 @@ Design failures
   dBc/Hz at code 0. Fixed with 1.0 Mohm and 10.4 pF on the well (phase-noise model above).
 - **Tail filter noise.** The 259 kohm filter resistor's own noise set the pushing term at
   -123.3 dBc/Hz. Fixed with 518 kohm and 20.8 pF.
+- **Pushing gain from held drives.** The model's pushing gain came from drives that held the
+  amplitude and common mode, and read a quarter to a sixth of the running VCO's, and the tail's
+  noise came from one point. Both now come from each point's own runs (phase-noise budget).
 - **Sinusoid drive.** Driving the tank with a pure sinusoid read the top band 1.9% high. The
   drive now carries the transient's harmonics.
 - **A node named like a parameter.** A node ``vtune`` in a polynomial E source was read as the

@@ -112,7 +112,7 @@ Findings
      - minor
      - Budget updated.
      - ``pn_2g1`` at ff_hot.
-     - met: -120.84 dBc/Hz at ff_hot (model, estimate)
+     - met: -118.26 dBc/Hz, worst at ff_cold (model, estimate)
    * - 15
      - Bank code changes settle through the terminal bias resistors.
      - minor
@@ -244,7 +244,7 @@ previous clean-clone CI run.
        tt, code 0, 1 MHz, past the -108 dBc/Hz limit.
      - 1.0 Mohm and 10.4 pF on the n-well in ``vco_varbias``.
      - ``pn_2g8`` at every corner; power-up at ss_cold for the slower well.
-     - fixed: FM term -130.7 dBc/Hz
+     - fixed: FM term -133.5 dBc/Hz at tt, code 0
    * - 25
      - A pure sinusoidal drive read the top band 1.9% high against the transient, because the
        voltage-limited swing carries a 7% third harmonic.
@@ -255,7 +255,8 @@ previous clean-clone CI run.
      - The tail filter resistor's own noise set the pushing term at -123.3 dBc/Hz at code 0.
      - Filter at 518 kohm and 20.8 pF.
      - ``pn_2g8``; power-up at ss_cold.
-     - fixed: -129.3 dBc/Hz
+     - fixed: -129.3 dBc/Hz with the drive-based pushing gain; the filter still sets 69% of the
+       tail noise, and pushing reads -117.8 dBc/Hz at tt, code 0 (finding 42)
    * - 27
      - The phase-noise spread over the codes has a floor of 3.74 dB in the Leeson term alone,
        from f0^4 of a fixed coil against the supply-limited top band.
@@ -299,7 +300,8 @@ circuit or block not built yet, the status says so, and the matching rows stand 
        strength, with the four attempts that chose it).
      - ``pn_flatness`` in CI; ``make pn-records``; ``make isf`` on the new core; the planted
        model fault, now caught by ``signoff run``.
-     - met: 2.98 dB at tt, at most 3.93 dB at the four corners
+     - met: 3.74 dB at tt; 4.25 to 5.01 dB at the other corners, where no flatness is
+       specified
    * - 30
      - The pair cannot simply be cut. The core's start-up row (4.74) is read against a fixed
        452 ohm tank, but the bottom band's own loss at ff_hot is 248 ohm, so its real margin is
@@ -384,9 +386,9 @@ circuit or block not built yet, the status says so, and the matching rows stand 
        (design notes, CI work with the divider).
      - ``make work`` at the end of ``make test``; the clean-clone wall time beside the lone-run
        time.
-     - work met: the spec check and faults take 3.56 M accepted points, 54% of the 6.56 M before
-       the cuts; the clean-clone ``.ci/run`` took 1907 s, over 30 minutes on this machine (lone
-       sweep run 14.3 s), and the band-selection logic's 0.6 M would take the work to 63%
+     - work not met: the spec check and faults take 4.28 M accepted points, 65% of the 6.56 M
+       before the cuts, after the model's tail steps (finding 42) added 0.72 M; the clean-clone
+       ``.ci/run`` took 3341 s with a lone sweep run of 24.5 s (1907 s and 14.3 s before them)
    * - 40
      - The device voltage passed 1.98 V at 8 of the 12 crossings at 1.98 V, up to 2.0352 V on a
        varactor at code 0.
@@ -403,4 +405,10 @@ circuit or block not built yet, the status says so, and the matching rows stand 
        equals the VCO's own phase noise, tightest first.
      - ``make pushing`` and ``make pn-records``, the datasheet's supply-noise table.
      - met: the datasheet's supply-noise table, tightest at ss_cold, code 0, 0.2 V
-       (-300.9 MHz/V, 3.7 nV/rtHz at 1 MHz)
+       (-300.9 MHz/V, 3.9 nV/rtHz at 1 MHz)
+   * - 42
+     - Pushing gain from drives holding amplitude and common mode was a quarter to a sixth of the
+       VCO's own, so phase noise read 3 to 8 dB optimistic.
+     - Gain from each point's tail step.
+     - ``pushing_agreement``
+     - fixed: pn_2g8 -111.95 dBc/Hz, ff_cold

@@ -48,11 +48,11 @@ Every figure below comes from the `signoff run signoff/saklo.toml` that `.ci/run
 | startup_code15_mismatch, 8 fixed-seed samples | at most 50 ns | 6.636 ns | tt | extracted | startup | met |
 | swing: smallest differential tank swing | at least 1.0 Vpp | 1.771 Vpp | ff_hot | extracted | sweep | met |
 | power: core, bias and buffer from vdd | at most 16 mW | 8.516 mW | tt | extracted | power | met |
-| pn_2g1: phase noise at 1 MHz, 2.1 GHz (estimate) | at most -108 dBc/Hz | -120.64 dBc/Hz | ff_hot | model | model | met |
-| pn_2g8: phase noise at 1 MHz, 2.8 GHz (estimate) | at most -108 dBc/Hz | -118.58 dBc/Hz | ff_hot | model | model | met |
-| pn_flatness: spread over the 16 codes at 0.9 V (estimate) | at most 4 dB | 3.076 dB | tt | model | model | met |
+| pn_2g1: phase noise at 1 MHz, 2.1 GHz (estimate) | at most -108 dBc/Hz | -118.26 dBc/Hz | ff_cold | model | model | met |
+| pn_2g8: phase noise at 1 MHz, 2.8 GHz (estimate) | at most -108 dBc/Hz | -111.95 dBc/Hz | ff_cold | model | model | met |
+| pn_flatness: spread over the 16 codes at 0.9 V (estimate) | at most 4 dB | 3.741 dB | tt | model | model | met |
 | model_agreement: model frequency against the transient | at most 1.5% | 0.47% | ff_cold | model | model | met |
-| pn_2g1_stretch, pn_2g8_stretch (stretch, estimate) | at most -114 dBc/Hz | -123.05, -120.42 dBc/Hz | tt | model | model | met |
+| pn_2g1_stretch, pn_2g8_stretch (stretch, estimate) | at most -114 dBc/Hz | -119.97, -115.79 dBc/Hz | tt | model | model | met |
 | top_fast_stretch (stretch) | at least 2.9 GHz | 2.8774 GHz | ff_hot | extracted | sweep | missed |
 | device_voltage (project row and goal) | at most 1.98 V | 1.9682 V | ff_cold | extracted | sweep | met |
 | startup_powerup_code0: en 100 us after pd falls (project row) | at most 50 ns | 8.114 ns | ss_cold | extracted | powerup | met |
@@ -60,6 +60,7 @@ Every figure below comes from the `signoff run signoff/saklo.toml` that `.ci/run
 | buffer_bias_powerup: first-stage offset before en (project row) | at most 1000 uV | 2.718 uV | ff_hot | extracted | powerup | met |
 | buffer_rail_powerup: en to rail-to-rail outputs (project row) | at most 50 ns | 18.62 ns | ss_cold | extracted | powerup | met |
 | buffer_loop_pm: phase margin of the buffer's self-bias loop (project row) | at least 45 deg | 62.61 deg | ss_cold | extracted | buffer_loop | met |
+| pushing_agreement: the model's pushing gain against the VCO's own tail step of 100 uA either way (project row) | at most 10% | 1.92% | ss_cold | model | model | met |
 | divider_function: I, Q at f/2 and fdiv at f/16 at every code and tuning end (project row) | at least 32 runs | 32 | all | extracted | sweep | met |
 | divider_toggle: 1.9 to 3.2 GHz at 1.3 Vpp through the buffer (project row) | 5 points | 4 | ss_cold | schematic | divider | missed, pending |
 | quadrature_mismatch, 8 fixed-seed samples (project row) | at most 2 deg | 3.06 deg | tt | schematic | quadrature | missed, pending |
@@ -70,9 +71,9 @@ Every figure below comes from the `signoff run signoff/saklo.toml` that `.ci/run
 | pd_outputs: highest output with pd high (project row) | at most 100 mV | 0.0004 mV | ff_hot | extracted | powerup | met |
 | afc_bench, afc_reset, afc_route, afc_setup_slack, afc_hold_slack, afc_count | see the limits | | | | | not built, pending |
 
-The same run signed off each drawn block against its own configuration (`SIGNOFF PASS` for `signoff/vco_core.toml`, `vco_varactor.toml` and `vco_bank.toml`: zero DRC errors in the KLayout and Magic decks, LVS match, C extraction and the rows on the block alone), and caught the planted layout fault of the bank. It caught all three planted faults of the VCO: the buffer's negative second-stage pfet typed ten times too wide fails `buffer_loop_pm`, the divider drivers' output nfet typed w=2.5 for 5.5 fails `duty_mismatch`, and the n-well filter resistor of the varactor bias typed a hundred times too short fails `pn_flatness`. `.ci/run` took 1907 s of wall time, over the 30 minutes aimed for, on this machine, where one typical sweep run simulated again alone takes 14.3 s. Its spec check ran 1246 ngspice runs with 3.01 M accepted time points and its faults 350 runs with 0.55 M, 54% of the 6.56 M before the cuts (design notes, CI work with the divider).
+The same run signed off each drawn block against its own configuration (`SIGNOFF PASS` for `signoff/vco_core.toml`, `vco_varactor.toml` and `vco_bank.toml`: zero DRC errors in the KLayout and Magic decks, LVS match, C extraction and the rows on the block alone), and caught the planted layout fault of the bank. It caught all three planted faults of the VCO: the buffer's negative second-stage pfet typed ten times too wide fails `buffer_loop_pm` (38.51 deg), the divider drivers' output nfet typed w=2.5 for 5.5 fails `duty_mismatch` (4.67%), and the n-well filter resistor of the varactor bias typed a hundred times too short fails `pn_flatness` (4.89 dB). `.ci/run` took 3341 s of wall time, over the 30 minutes aimed for, on this machine, where one typical sweep run simulated again alone took 24.5 s (14.3 s on the machine of the last clean-clone run, which took 1907 s). Its spec check ran 1262 ngspice runs with 3.46 M accepted time points and its faults 356 runs with 0.82 M, 65% of the 6.56 M before the cuts. The model's tail steps added 0.72 M of that (design notes, CI work with the divider).
 
-The model reads the frequency of every code within 0.47% of a transient of the same netlist, and gives the figure of merit (-PN + 20 log(f0 / 1 MHz) - 10 log(P / 1 mW), with the core's own power) as 179.0 to 184.7 dB at 2.1 GHz and 178.7 to 184.6 dB at 2.8 GHz over the corners (`make pn-records`). It weights the core's noise by the VCO's own impulse sensitivity, measured at each operating point by charge kicks at four phases of the cycle, and agrees within 0.17 dB with a 32-phase injection run at codes 0 and 15 on this core (`make isf`). Its phase noise counts the IP's own devices. The bench's 1 kohm vtune source is listed apart in the model table, and with it the spread at tt reads 3.74 dB. The spread over the codes is 3.08 dB at tt and at most 3.92 dB at the other corners (ss_cold, `make pn-records`), because the core's strength follows the band: the top eight codes run a fixed 60% of the pair on 3.55 mA, and b3 adds the rest of the pair for the lower eight on 3.0 mA (design notes, per-band core strength). The top band pays for it with supply pushing, -101.8 MHz/V at code 0 and 0.2 V at tt and -300.9 MHz/V at ss_cold (`make pushing`, datasheet). `make pn-records` runs the model at the four corners outside CI and plots phase noise against offset and against code:
+The model reads the frequency of every code within 0.47% of a transient of the same netlist, and gives the figure of merit (-PN + 20 log(f0 / 1 MHz) - 10 log(P / 1 mW), with the core's own power) as 176.0 to 181.6 dB at 2.1 GHz and 171.0 to 184.4 dB at 2.8 GHz over the corners (`make pn-records`). It weights the core's noise by the VCO's own impulse sensitivity, measured at each operating point by charge kicks at four phases of the cycle, and agrees within 0.17 dB with a 32-phase injection run at codes 0 and 15 on this core (`make isf`). It takes the tail's pushing gain from the running VCO, each operating point's own transient run again with 50 uA added into and taken from the tail node, and the tail current's noise from `.noise` at each point. The project row `pushing_agreement` holds that gain within 10% of the VCO's step for 100 uA either way. The tail's noise through the pushing gain is the largest term at most operating points, most of it from the tail filter's 518 kohm, and ff_cold is the worst corner at both frequencies (design notes, phase-noise budget). Its phase noise counts the IP's own devices. The bench's 1 kohm vtune source is listed apart in the model table, and with it the spread at tt reads 3.9985 dB. The spread over the codes is 3.74 dB at tt, where the specification states it, and 4.25 to 5.01 dB at the other corners (ff_cold, `make pn-records`). It stays that low at tt because the core's strength follows the band: the top eight codes run a fixed 60% of the pair on 3.55 mA, and b3 adds the rest of the pair for the lower eight on 3.0 mA (design notes, per-band core strength). The top band pays for it with supply pushing, -101.8 MHz/V at code 0 and 0.2 V at tt and -300.9 MHz/V at ss_cold (`make pushing`, datasheet). `make pn-records` runs the model at the four corners outside CI and plots phase noise against offset and against code:
 
 ![Phase noise against offset](doc/pn_offset.png)
 
