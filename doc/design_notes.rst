@@ -905,9 +905,13 @@ that ``pushing_agreement`` checks two more. The clean-clone ``.ci/run`` of that 
      - 4.28 M
 
 The model's tail steps added 0.72 M, and the work is 65% of the 6.56 M, over the 60% aimed
-for. The run took 3341 s of wall time (spec check 2763 s, faults 287 s). One typical sweep run
-alone took 24.5 s on the machine that day against 14.3 s for the 1907 s run above, so the two
-wall times are not directly comparable. No cut was made for it.
+for. Two clean-clone runs of the change took 3341 s (spec check 2763 s, faults 287 s, lone
+sweep run 24.5 s) and 3193 s (2661 s, 261 s, 14.9 s), with the same figures and counts. Against
+the 1907 s run above (lone sweep run 14.3 s) the wall time grew by about two thirds for a fifth
+more work. In the 3193 s run the sweep, start-up and power benches, which the change does not
+touch, ran for about the first 1280 s of the spec check before the model started, and we have no
+such timeline of the 1907 s run, so the growth was not split between the change and the
+machine. No cut was made for it.
 
 Varactor bias in short runs
 ---------------------------

@@ -388,7 +388,7 @@ circuit or block not built yet, the status says so, and the matching rows stand 
        time.
      - work not met: the spec check and faults take 4.28 M accepted points, 65% of the 6.56 M
        before the cuts, after the model's tail steps (finding 42) added 0.72 M; the clean-clone
-       ``.ci/run`` took 3341 s with a lone sweep run of 24.5 s (1907 s and 14.3 s before them)
+       ``.ci/run`` took 3193 s with a lone sweep run of 14.9 s (1907 s and 14.3 s before them)
    * - 40
      - The device voltage passed 1.98 V at 8 of the 12 crossings at 1.98 V, up to 2.0352 V on a
        varactor at code 0.
