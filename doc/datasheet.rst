@@ -79,7 +79,9 @@ Pins of saklo_vco
      - static input
      - CMOS level
      - High turns the core on. An open en is held low inside the IP by two dividers of
-       154 kohm, which draw 24 uA at 1.8 V.
+       154 kohm, which draw 24 uA at 1.8 V. Its edge charges the footer switch's gate and the
+       header inverter's input through series resistors, so a driver weaker than the benches'
+       (100 ohm, 100 ps edges) lengthens start-up.
    * - pd
      - static input
      - CMOS level
@@ -275,7 +277,10 @@ The figures are defined as follows.
 - Start-up runs from en crossing vdd/2 until the differential envelope last enters 90% of its
   final value, the mean over the last 20 ns of a run that ends 105 ns after en. The start-up
   bench puts the coil's own thermal noise, seeded, in series with the winding. The mismatch rows
-  are 8 fixed-seed samples at tt.
+  are 8 fixed-seed samples at tt. The benches drive en from a source with 100 ps edges through
+  100 ohm. en charges the footer switch's gate (nfet_01v8 320/0.15) and the header inverter's
+  input, each through a res_high_po w=0.35 l=4, so a weaker driver, such as a small standard
+  cell, lengthens start-up.
 - Start-up after power-up is judged against the end of the same run, as the start-up bench
   is. The frequency row gives the error 50 ns after en.
 - Thin-oxide device voltage is the largest voltage across any two terminals of a thin-oxide
