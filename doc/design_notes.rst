@@ -14,7 +14,7 @@ Core headroom at ss_cold
 
 The cross-coupled pair uses nfet_01v8_lvt and pfet_01v8_lvt, and so does the buffer's first
 stage. The specification names nfet_01v8 and pfet_01v8 for the core, but with the standard
-flavours the stack does not fit in the supply at ss_cold. We ran the core's DC operating point
+flavours the stack does not fit in the supply at ss_cold. The core's DC operating point was run
 with both flavours at ss, 1.62 V, -40 C, res and cap high, with the real tail, header and footer
 (``cd benches/blocks && ngspice -b vco_core_headroom_tb.sp``):
 
@@ -143,7 +143,7 @@ vtune and that its range fell to about 55 fF at 1.98 V and -40 C, under the bank
 bands left gaps. Both the gate level and the n-well followed vdd, and the n-well's back bias
 at high vdd moved the knee of the C-V curve above the tuning range.
 
-We tried three n-well connections in a large-signal bench of the varactor pair (0.4 and 0.65 V
+Three n-well connections were tried in a large-signal bench of the varactor pair (0.4 and 0.65 V
 peak per side at 2.2 GHz, a scratch deck that was not kept):
 
 - n-well on vtune made the capacitance U-shaped with vtune, because the device then goes from
@@ -339,7 +339,7 @@ passives (res and cap both low or both high), 24 in all, from ``signoff/crossing
 The table now carries the largest device voltage of each sweep as well.
 
 Coverage, overlap, swing, oscillation and start-up hold their limits at every crossing. Two
-figures miss what we aim for:
+figures miss what the project aims for:
 
 - The bottom edge reads 2.0814 GHz at ss, 1.62 V, -40 C with the passives low, under 2.1 GHz but
   0.1% short of the 1% margin. The per-band core's bands span 2.0485 to 2.8476 GHz at the locked
@@ -766,15 +766,15 @@ second clean-clone run after two refactors of the measurement code, with the sam
 spec check of ``signoff/saklo.toml`` grew from 1108 to 1492 s (1451 s) and its faults from 116 to
 140 s (133 s). The core now
 has 12 devices in place of 6, and the tail and footer gained switches, inverters and dividers.
-We have not broken the growth down by bench. CI stays under 30 minutes with about 5 to 6 minutes to spare, so the divider and the
+The growth was not broken down by bench. CI stays under 30 minutes with about 5 to 6 minutes to spare, so the divider and the
 logic need the cuts of finding 35 before they land.
 
 CI work with the divider
 ------------------------
 
 A clean-clone ``.ci/run`` on another 8-core machine of the same kind took 4268 s (design review,
-finding 39). The wall time follows the total simulation work, not the number of workers, so we
-count the work: ``make work`` prints the ngspice runs and accepted time points per bench and
+finding 39). The wall time follows the total simulation work, not the number of workers, so the
+work is counted: ``make work`` prints the ngspice runs and accepted time points per bench and
 corner of the last runs (``saklo/work.py``, which reads every ngspice log under the run folders),
 and the wall time of one typical sweep run simulated again alone, which compares one machine
 with another. ``make test`` prints both at its end.
@@ -909,8 +909,8 @@ for. Two clean-clone runs of the change took 3341 s (spec check 2763 s, faults 2
 sweep run 24.5 s) and 3193 s (2661 s, 261 s, 14.9 s), with the same figures and counts. Against
 the 1907 s run above (lone sweep run 14.3 s) the wall time grew by about two thirds for a fifth
 more work. In the 3193 s run the sweep, start-up and power benches, which the change does not
-touch, ran for about the first 1280 s of the spec check before the model started, and we have no
-such timeline of the 1907 s run, so the growth was not split between the change and the
+touch, ran for about the first 1280 s of the spec check before the model started, and no such
+timeline of the 1907 s run was recorded, so the growth was not split between the change and the
 machine. No cut was made for it.
 
 Varactor bias in short runs
@@ -1167,7 +1167,7 @@ rails, at 1.9828 V.
 
 With the divider, the prescaler and the four-stage buffer in, the whole IP's sweep takes about
 30 CPU minutes per crossing, and the full ``make crossings`` (24 sweeps) did not fit beside the
-other runs of this change. We ran the sweep at the seven crossings where the earlier runs were
+other runs of this change. The sweep ran at the seven crossings where the earlier runs were
 tightest: the six at 1.98 V and -40 C, and ss, 1.62 V, -40 C with the passives low (``signoff sim
 signoff/crossings.toml sweep --corner ...``). The start-up and divider benches ran at all 24
 (``signoff sim signoff/crossings.toml startup divider``), and ``python3 -m saklo.crossings``
@@ -1265,7 +1265,7 @@ Phase noise is Leeson's equation with Scherer's flicker term, in the form of Par
 "Fully Integrated Low Phase-Noise VCOs With On-Chip MEMS Inductors", section II, equation (1),
 with Ps = A^2 / (2 Rp) for the peak differential amplitude A across the tank's parallel loss Rp.
 Saraf, "Low Power Wide Tuning Range LC-VCO using RF MEMS passives", section 2.3, gives the same
-form with half the noise (his equation 2.1), so our figures are the more pessimistic of the two
+form with half the noise (his equation 2.1), so the model's figures are the more pessimistic of the two
 by 3 dB. Two terms are added, because Leeson's form holds neither: the frequency modulation of
 the varactor's bias network, and the tail current's noise through the pushing gain (the
 mechanism of Saraf's section 2.2.2). Both enter as L = S_f / (2 df^2) for a frequency-noise
@@ -1470,7 +1470,7 @@ carries no charge gives the numerical floor.
 
 Sensitivities are in units of the ideal tank's cos(theta) (q_max = C A). The largest shift read
 was 1.83 ps against a floor under 4 fs. The model's Leeson term is within 0.07 dB of the 32-phase
-run at code 0 and 0.03 dB at code 15, inside the 0.5 dB we hold it to; ``make isf`` fails if
+run at code 0 and 0.03 dB at code 15, inside the 0.5 dB it is held to; ``make isf`` fails if
 either code is further off. Two kicks (0 and 90 degrees) fitting c1 and s1 alone read about
 1.3 dB optimistic at code 0 in a trial at the same point, so the model takes four and fits the
 third harmonic too. Finer steps do not move the sensitivity: at 1 ps the kicks land at
@@ -1531,9 +1531,8 @@ which is the linear response that small noise sees, moves only from -0.578 at 50
 at 148 ns (-2.9e-4 rad/ns). The varactor gates sit 0.11 to 0.22 mV off the no-charge twin late
 in the run, against under 5 uV on the last core. The bench's bound, from the 90 degree kick's
 slope against the no-charge twin, reads 0.227 on the sin(theta) part, 1.10 dB at code 0. Taken
-from the odd part it would be 0.047, about 0.2 dB. Neither is counted in the model, and we have
-not found why the quiet runs of this core part after 50 ns. We list it as an open item of the
-model.
+from the odd part it would be 0.047, about 0.2 dB. Neither is counted in the model, and the cause of the quiet runs of
+this core parting after 50 ns was not found. It stands as an open item of the model.
 
 **What sets the AM-to-PM conversion.** The model table now reports df/dA per code. At 0.9 V it
 falls from -238 MHz/V at code 0 to -95 MHz/V at code 15 (tt), with the amplitude recovering in
@@ -1797,7 +1796,7 @@ section too. The top-band tail group sits behind its own drain switch, whose gat
 divided b3, and one inverter on b3 drives the PMOS section switch. The filtered tail gate
 is shared, and a hop between codes 7 and 8 moves it by under 3 mV (band hop above).
 
-We chose the pattern with the model at tt (``signoff sim signoff/saklo.toml model --corner
+The pattern was chosen with the model at tt (``signoff sim signoff/saklo.toml model --corner
 tt``). The first attempt ran on eight codes (0, 3, 4, 7, 8, 11, 12, 15) with the bench's code
 list cut in a scratch copy. Every other run covers all 16 codes.
 
@@ -1988,7 +1987,7 @@ copy of the per-band core, ``signoff sim signoff/saklo.toml model --corner tt`` 
 ``signoff run`` must see the row fail with the patch in. On the last circuit the row failed
 without the patch as well, and the entry could not catch.
 
-The other slips we considered were estimated by hand from the model's terms, not simulated:
+The other slips considered were estimated by hand from the model's terms, not simulated:
 
 - the tail filter resistors at l=1.72 (6 kohm in all): the resistor noise at the tail gate rises
   about 13 dB and the pushing term reaches about -116 dBc/Hz at code 0;
@@ -2017,7 +2016,7 @@ local rails of their own (285 and 256 ohm for the latches, 422 and 214 ohm for t
 with 1.8 pF), because the clocked devices push the latch nodes and the outputs 80 to 110 mV past
 their rails at ff_cold, which would put more than 1.98 V on a device.
 
-We chose the latch by its measured toggle range. ``benches/blocks/vco_qdiv_cml_tb.sp`` drives the
+The latch was chosen by its measured toggle range. ``benches/blocks/vco_qdiv_cml_tb.sp`` drives the
 static pair and a current-mode pair (resistor-loaded latches, a differential to single-ended
 stage per output and the same drivers) from the same clock source, at tt and with its corner
 lines set to ss, 1.62 V and -40 C:
@@ -2122,7 +2121,7 @@ The halt moved to the second stage: halt opens the positive side's upper second-
 run the negative side's lower one, so sqp falls, sqn rises, outp is held low, outn high, and
 only the first stages draw current while en is low.
 
-We compared it with the previous buffer on the same benches:
+It was compared with the previous buffer on the same benches:
 
 .. list-table::
    :header-rows: 1
@@ -2530,7 +2529,7 @@ Each side of the buffer's first stage is an lvt inverter (``xn1p``, ``xp1p``) wh
 driven from the tank through 34 fF and biased through 57 kohm of res_high_po (``xrfp``) from
 its output midp. The resistor and the gate-drain capacitance carry signal both ways and the
 gates are a capacitive load, so the loop has no point where it can be cut without loading it.
-We measure it with Tian's method in the ``buffer_loop`` bench (``python3 -m saklo.bufferloop``):
+It is measured with Tian's method in the ``buffer_loop`` bench (``python3 -m saklo.bufferloop``):
 
 - The script reads ``vco_buffer`` from the netlist that signoff hands it and moves the input
   end of each feedback resistor to a new node (inp_return, inn_return). A 0 V source from the
@@ -2645,7 +2644,7 @@ ff_cold, so the row fails at ss_cold by 6.8 degrees. The row takes four AC decks
 about 8 s of wall time. With the output stage's pull-down on its own low rail (device voltage
 above), the same run at ss_cold reads 38.94 deg with the patch.
 
-We tried these candidates first, each on a patched clone:
+These candidates were tried first, each on a patched clone:
 
 .. list-table::
    :header-rows: 1
@@ -2721,6 +2720,6 @@ inverter at w=2.5 for w=5.5. The falling edges of every quadrature output then s
 their rising ones, and ``signoff sim signoff/saklo.toml quadrature --corner tt`` on a patched clone
 read the duty error at 3.99 to 4.67% over the 8 samples (the quadrature error at 1.56 to
 3.36 deg), so the ``[[fault]]`` entry expects ``spec:duty_mismatch`` to fail. The run takes
-78,200 time points. We tried the slave latch wired to the master's clock phase first: the divider
+78,200 time points. The slave latch wired to the master's clock phase was tried first: the divider
 bench at tt divided none of its 5 points, but ``divider_toggle`` already misses at ss_cold
 (``signoff/pending``), and a fault must turn a passing row into a failing one.
