@@ -117,7 +117,7 @@ The plot was made from the same sweep table by `python3 -m saklo.plot build/sign
 | vdd, vss | supply | 1.62 to 1.98 V | the oscillator's supply |
 | vdd_div | supply | equal to vdd | the divider's and prescaler's supply; it must sit at the level of vdd, because above vdd the divider's clocked pfets leak (design review, finding 37) |
 | iref | bias | 50 uA sunk by the bench | benches put 1 Mohm beside the source; the bench keeps sinking it in power-down, where an nfet clamps the pin to vss |
-| en | static input | CMOS level | high turns the core on; held low inside the IP by two 154 kohm dividers, which draw 24 uA at 1.8 V; its edge charges the footer switch's gate (nfet 320/0.15) and the header inverter's input, each through a res_high_po w=0.35 l=4, so the start-up figures, made with en driven through 100 ohm with 100 ps edges, lengthen with a weaker driver such as a small standard cell |
+| en | static input | CMOS level | high turns the core on; held low inside the IP by two 154 kohm dividers, which draw 24 uA at 1.8 V; its edge charges the footer switch's gate and the header inverter's input through series resistors, so a driver weaker than the benches' (100 ohm, 100 ps edges), such as a small standard cell, lengthens start-up |
 | pd | static input | CMOS level | high powers the IP down; pulled high inside the IP by 540 kohm, so an open pin powers down, and a pin driven low draws 3.3 uA at 1.8 V |
 | vtune | analog input | 0.2 to 1.6 V | benches drive it through 1 kohm; never above 1.8 V, so the varactor's p+ to n-well junctions (n-well at 1.35 to 1.51 V) stay off |
 | b3 b2 b1 b0 | static inputs | CMOS level | b3 is the MSB; code 0 is the top band; a set bit draws about 11.5 uA into the bank's divider, b3 24 uA more into the tail and footer |
