@@ -913,6 +913,15 @@ touch, ran for about the first 1280 s of the spec check before the model started
 timeline of the 1907 s run was recorded, so the growth was not split between the change and the
 machine. No cut was made for it.
 
+A later clean-clone ``.ci/run`` with the same counts failed: the sweep at ff_cold had not finished
+at the 30 minutes that ``signoff`` allows a bench's command by default, and every row that reads
+the sweep gave no value at ff_cold. Its 32 runs took 76 ngspice runs (12 of them a third pass),
+more than any other corner (64 to 73), and it ran beside the other three sweeps and the start-up,
+power and model benches on 8 cores. tt, ss_cold and ff_hot finished in 22, 22 and 18 minutes; at
+ff_cold the last third pass was still running after 28 minutes. The model at tt took 22 minutes
+in the same run. The sweep bench now has ``minutes = 60`` in ``signoff/saklo.toml``. Its work is
+unchanged.
+
 Varactor bias in short runs
 ---------------------------
 
@@ -2372,6 +2381,9 @@ Design failures
 
 - **Standard-threshold core.** No stack headroom at ss_cold (table above). Fixed with the
   low-threshold pair.
+- **Sweep time-out at ff_cold.** In one clean-clone CI run the sweep at ff_cold, the corner
+  with the most third passes, was still running at signoff's 30 minute default for a bench's
+  command. The sweep bench is allowed 60 minutes (CI work with the divider).
 - **Wide tail device.** One tail device near 1600 um fell outside the kit's model bins, which
   stop near 1000 um of total width. The tail is now eleven repeated units.
 - **Tail ratio.** A plain 1:50 mirror gave 2.37 mA at tt, because the tail sees much less drain
