@@ -922,6 +922,17 @@ ff_cold the last third pass was still running after 28 minutes. The model at tt 
 in the same run. The sweep bench now has ``minutes = 60`` in ``signoff/saklo.toml``. Its work is
 unchanged.
 
+The next CI run, with the sweep allowed 60 minutes and the same work, failed in the same way at
+the model bench: at tt the model had not finished after 30 minutes, so every row that the model
+gives at tt had no value there, and the planted well-resistor fault, which is judged by
+``pn_flatness``, could catch nothing (4718 s in all, lone sweep run 26.8 s). At tt the model
+finds the noise of all 16 band centres (332 ngspice runs, 0.74 M points). Run for the planted
+fault, with only the other two faults' short runs beside it, it finished in under 6 minutes in
+the passing clean-clone run before it (3808 s); in that run's spec check it started 22 minutes in, beside the sweeps, start-up decks,
+power-up and the other model corners, and took 27.5 minutes. The other model corners took 16 to
+19 minutes there, and the power-up bench 20 to 22 at each corner. The model and power-up benches
+now have ``minutes = 60`` too. Their work is unchanged.
+
 Varactor bias in short runs
 ---------------------------
 
@@ -2384,6 +2395,9 @@ Design failures
 - **Sweep time-out at ff_cold.** In one clean-clone CI run the sweep at ff_cold, the corner
   with the most third passes, was still running at signoff's 30 minute default for a bench's
   command. The sweep bench is allowed 60 minutes (CI work with the divider).
+- **Model time-out at tt.** In the next CI run the typical model, which runs all 16 band
+  centres, had not finished at the same default, and ``pn_flatness`` gave no value. The model
+  and power-up benches are allowed 60 minutes (CI work with the divider).
 - **Wide tail device.** One tail device near 1600 um fell outside the kit's model bins, which
   stop near 1000 um of total width. The tail is now eleven repeated units.
 - **Tail ratio.** A plain 1:50 mirror gave 2.37 mA at tt, because the tail sees much less drain
