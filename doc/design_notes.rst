@@ -928,10 +928,11 @@ gives at tt had no value there, and the planted well-resistor fault, which is ju
 ``pn_flatness``, could catch nothing (4718 s in all, lone sweep run 26.8 s). At tt the model
 finds the noise of all 16 band centres (332 ngspice runs, 0.74 M points). Run for the planted
 fault, with only the other two faults' short runs beside it, it finished in under 6 minutes in
-the passing clean-clone run before it (3808 s); in that run's spec check it started 22 minutes in, beside the sweeps, start-up decks,
-power-up and the other model corners, and took 27.5 minutes. The other model corners took 16 to
-19 minutes there, and the power-up bench 20 to 22 at each corner. The model and power-up benches
-now have ``minutes = 60`` too. Their work is unchanged.
+the passing clean-clone run before it (3808 s); in that run's spec check it started 22 minutes
+in, beside the sweeps, start-up decks, power-up and the other model corners, and took 27.5
+minutes. The other model corners took 16 to 19 minutes there, and the power-up bench 20 to 22 at
+each corner. The model and power-up benches now have ``minutes = 60`` too. Their work is
+unchanged.
 
 Varactor bias in short runs
 ---------------------------
