@@ -934,6 +934,14 @@ minutes. The other model corners took 16 to 19 minutes there, and the power-up b
 each corner. The model and power-up benches now have ``minutes = 60`` too. Their work is
 unchanged.
 
+The clean-clone ``.ci/run`` of that change (commit 938fe5e) passed in 4668 s: spec check 3907 s,
+faults 410 s, lone sweep run 49.1 s. CI counted the same work as above, spec check 1262 ngspice
+runs and 3,461,326 accepted time points, faults 356 runs and 815,370 points (the model at tt 332
+runs and 737,170 points for the planted fault), and the same figures. In its spec check the model
+took 32.2 minutes at tt and 19 to 22 at the other corners, the power-up bench 24 to 28 minutes at
+each corner and the sweep 35 minutes at ff_cold, so the model at tt would again have run past the
+30 minute default.
+
 Varactor bias in short runs
 ---------------------------
 
