@@ -244,18 +244,20 @@ kit's layers. ``make layout`` writes ``build/gds``, and ``make pictures`` the PN
        across the axis. The three decoupling MIMs sit over the resistor arrays, centred on the
        axis. A p-tap ring closes the block.
    * - ``vco_bank``
-     - 16100 um2
+     - 16110 um2
      - Fifteen units in a row, ordered by bit 3 3 2 3 2 1 3 0 3 1 2 3 2 3 3, so every bit has its
        centroid at the centre. The lp half (MIMs above the switches) and the ln half (below) are
        mirror images about the tank axis, and every MIM has its top plate on the tank. The bit
        lines run twice, once on each side of the switches, so both halves see the same lines.
        The four gate dividers sit left of the bit jumpers, bits 3 and 2 above the axis and 1 and
-       0 mirrored below.
+       0 mirrored below. A p-tap rail runs the bank's length on each side, with psdm 0.125 um
+       beyond the tap on every side, its ends too (psd.5a).
 
 Each block has its own configuration of kind analog with the four corners of the locked limits
-and one bench on the block alone. ``signoff run`` on each showed zero errors in the KLayout and
-Magic decks, an LVS match and C extraction on a clean clone (``HOME=$(mktemp -d) bash .ci/run``,
-1658 s of wall time, per-band core):
+and one bench on the block alone. ``signoff run`` on each showed zero errors in the kit's
+KLayout deck (``sky130A_mr.drc``, which has no rule on the implant's enclosure of diffusion or
+tap) and Magic's deck, an LVS match and C extraction on a clean clone
+(``HOME=$(mktemp -d) bash .ci/run``, 1658 s of wall time, per-band core):
 
 .. list-table::
    :header-rows: 1

@@ -348,7 +348,8 @@ class Bank:
             rect("met1", rail_left, self.tap_bottom, column + 10.0, self.tap_top)
             rect("tap", rail_left, self.tap_bottom, column + 10.0, self.tap_top)
             rect("li", rail_left, self.tap_bottom, column + 10.0, self.tap_top)
-            rect("psdm", rail_left, self.tap_bottom - 0.125, column + 10.0, self.tap_top + 0.125)
+            # psdm 0.125 um beyond the tap on every side, the rail's ends too (psd.5a)
+            rect("psdm", rail_left - 0.125, self.tap_bottom - 0.125, column + 10.125, self.tap_top + 0.125)
             for x in spread(rail_left + 0.1, -span - 0.1, LICON, 0.5) + spread(span + 0.1, column + 9.9, LICON, 0.5):
                 self.cut(top, "licon", x, sign * (self.tap_bottom + 0.2), LICON)
                 self.cut(top, "mcon", x, sign * (self.tap_bottom + 0.2), MCON)

@@ -26,7 +26,7 @@ SAKLO is a differential LC VCO for 2.1 to 2.8 GHz, hard IP on SKY130 for the loc
 |---|---|---|
 | `vco_core` | 880 um2 | [doc/vco_core.png](doc/vco_core.png) |
 | `vco_varactor` | 12754 um2 | [doc/vco_varactor.png](doc/vco_varactor.png) |
-| `vco_bank` | 16100 um2 | [doc/vco_bank.png](doc/vco_bank.png) |
+| `vco_bank` | 16110 um2 | [doc/vco_bank.png](doc/vco_bank.png) |
 
 The pictures are made by `make pictures` (`layout/png.py`) from the GDS that `make layout` writes. The tail, footer, CM hold, varactor bias and buffer stay schematic, and the top cell carries an estimate of the wiring between blocks.
 
@@ -71,7 +71,7 @@ Every figure below comes from the `signoff run signoff/saklo.toml` that `.ci/run
 | pd_outputs: highest output with pd high (project row) | at most 100 mV | 0.0004 mV | ff_hot | extracted | powerup | met |
 | afc_bench, afc_reset, afc_route, afc_setup_slack, afc_hold_slack, afc_count | see the limits | | | | | not built, pending |
 
-The same run signed off each drawn block against its own configuration (`SIGNOFF PASS` for `signoff/vco_core.toml`, `vco_varactor.toml` and `vco_bank.toml`: zero DRC errors in the KLayout and Magic decks, LVS match, C extraction and the rows on the block alone), and caught the planted layout fault of the bank. It caught all three planted faults of the VCO: the buffer's negative second-stage pfet typed ten times too wide fails `buffer_loop_pm` (38.51 deg), the divider drivers' output nfet typed w=2.5 for 5.5 fails `duty_mismatch` (4.67%), and the n-well filter resistor of the varactor bias typed a hundred times too short fails `pn_flatness` (4.89 dB). `.ci/run` took 3193 s of wall time, over the 30 minutes aimed for, on this machine, where one typical sweep run simulated again alone took 14.9 s. Its spec check ran 1262 ngspice runs with 3.46 M accepted time points and its faults 356 runs with 0.82 M, 65% of the 6.56 M before the cuts. The model's tail steps added 0.72 M of that (design notes, CI work with the divider). A later clean-clone `.ci/run` of commit 938fe5e, with the same counts, figures and faults, took 4668 s (spec check 3907 s, faults 410 s) on this machine in a slower state, where the same sweep run alone took 49.1 s; there the model at tt took 32 minutes and ran under the 60 minutes its bench is allowed.
+The same run signed off each drawn block against its own configuration (`SIGNOFF PASS` for `signoff/vco_core.toml`, `vco_varactor.toml` and `vco_bank.toml`: zero DRC errors in the kit's KLayout deck (`sky130A_mr.drc`, which has no rule on the implant's enclosure of diffusion or tap) and Magic's deck, LVS match, C extraction and the rows on the block alone), and caught the planted layout fault of the bank. It caught all three planted faults of the VCO: the buffer's negative second-stage pfet typed ten times too wide fails `buffer_loop_pm` (38.51 deg), the divider drivers' output nfet typed w=2.5 for 5.5 fails `duty_mismatch` (4.67%), and the n-well filter resistor of the varactor bias typed a hundred times too short fails `pn_flatness` (4.89 dB). `.ci/run` took 3193 s of wall time, over the 30 minutes aimed for, on this machine, where one typical sweep run simulated again alone took 14.9 s. Its spec check ran 1262 ngspice runs with 3.46 M accepted time points and its faults 356 runs with 0.82 M, 65% of the 6.56 M before the cuts. The model's tail steps added 0.72 M of that (design notes, CI work with the divider). A later clean-clone `.ci/run` of commit 938fe5e, with the same counts, figures and faults, took 4668 s (spec check 3907 s, faults 410 s) on this machine in a slower state, where the same sweep run alone took 49.1 s; there the model at tt took 32 minutes and ran under the 60 minutes its bench is allowed.
 
 The model reads the frequency of every code within 0.47% of a transient of the same netlist, and gives the figure of merit (-PN + 20 log(f0 / 1 MHz) - 10 log(P / 1 mW), with the core's own power) as 176.0 to 181.6 dB at 2.1 GHz and 171.0 to 184.4 dB at 2.8 GHz over the corners (`make pn-records`). It weights the core's noise by the VCO's own impulse sensitivity, measured at each operating point by charge kicks at four phases of the cycle, and agrees within 0.17 dB with a 32-phase injection run at codes 0 and 15 on this core (`make isf`). It takes the tail's pushing gain from the running VCO, each operating point's own transient run again with 50 uA added into and taken from the tail node, and the tail current's noise from `.noise` at each point. The project row `pushing_agreement` holds that gain within 10% of the VCO's step for 100 uA either way. The tail's noise through the pushing gain is the largest term at most operating points, most of it from the tail filter's 518 kohm, and ff_cold is the worst corner at both frequencies (design notes, phase-noise budget). Its phase noise counts the IP's own devices. The bench's 1 kohm vtune source is listed apart in the model table, and with it the spread at tt reads 3.9985 dB. The spread over the codes is 3.74 dB at tt, where the specification states it, and 4.25 to 5.01 dB at the other corners (ff_cold, `make pn-records`). It stays that low at tt because the core's strength follows the band: the top eight codes run a fixed 60% of the pair on 3.55 mA, and b3 adds the rest of the pair for the lower eight on 3.0 mA (design notes, per-band core strength). The top band pays for it with supply pushing, -101.8 MHz/V at code 0 and 0.2 V at tt and -300.9 MHz/V at ss_cold (`make pushing`, datasheet). `make pn-records` runs the model at the four corners outside CI and plots phase noise against offset and against code:
 
