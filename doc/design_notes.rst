@@ -219,6 +219,8 @@ Layout
 The core, the varactor block and the bank are drawn by ``layout/vco_core.py``,
 ``layout/vco_varactor.py`` and ``layout/vco_bank.py``, each a short klayout.db script on the
 kit's layers. ``make layout`` writes ``build/gds``, and ``make pictures`` the PNGs in ``doc``.
+The areas below are signoff's ``area_um2`` of each block's own configuration in the clean-clone
+``.ci/run`` of commit 79abe54.
 
 .. list-table::
    :header-rows: 1

@@ -28,7 +28,7 @@ SAKLO is a differential LC VCO for 2.1 to 2.8 GHz, hard IP on SKY130 for the loc
 | `vco_varactor` | 12754 um2 | [doc/vco_varactor.png](doc/vco_varactor.png) |
 | `vco_bank` | 16110 um2 | [doc/vco_bank.png](doc/vco_bank.png) |
 
-The pictures are made by `make pictures` (`layout/png.py`) from the GDS that `make layout` writes. The tail, footer, CM hold, varactor bias and buffer stay schematic, and the top cell carries an estimate of the wiring between blocks.
+The areas are signoff's `area_um2` figures of each block's own configuration in the clean-clone `.ci/run` of commit 79abe54 (the core's 879.5 um2 rounded). The pictures are made by `make pictures` (`layout/png.py`) from the GDS that `make layout` writes. The tail, footer, CM hold, varactor bias and buffer stay schematic, and the top cell carries an estimate of the wiring between blocks.
 
 ## Results
 
